@@ -31,8 +31,9 @@ xc a vss cap_cmim w=44.5u l=44.5u   $ 3.0 pF
 .ends bbload
 
 * REFERENCE CURRENT
-.subckt refsource out vdd
-iref vdd out 20u
+* step raises the current by that fraction at tstep, over 10 ns.
+.subckt refsource out vdd step=0 tstep=1
+iref vdd out pwl(0 20u {tstep} 20u {tstep+10n} {20u*(1+step)})
 rpar vdd out 1meg
 .ends refsource
 
@@ -42,3 +43,34 @@ rpar vdd out 1meg
 vlevel drive vss {level}
 rdrive drive out 200
 .ends logic
+
+* STATIC CONTROLS
+* Every control input of sapiq behind a logic driver. A trim code is a sign (0 shunts the
+* p load, 1 the n load) and a magnitude of 0 to 31.
+.subckt controls trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3
++ trim_q4 trim_q5 cal_en sel_q az clk blk_en vss
++ sign_i=0 mag_i=0 sign_q=0 mag_q=0 cal=0 sel=0 zero=0 blocker=0 vlogic=1.2
+.param b0i={floor(mag_i/1)-2*floor(mag_i/2)} b1i={floor(mag_i/2)-2*floor(mag_i/4)}
+.param b2i={floor(mag_i/4)-2*floor(mag_i/8)} b3i={floor(mag_i/8)-2*floor(mag_i/16)}
+.param b4i={floor(mag_i/16)-2*floor(mag_i/32)}
+.param b0q={floor(mag_q/1)-2*floor(mag_q/2)} b1q={floor(mag_q/2)-2*floor(mag_q/4)}
+.param b2q={floor(mag_q/4)-2*floor(mag_q/8)} b3q={floor(mag_q/8)-2*floor(mag_q/16)}
+.param b4q={floor(mag_q/16)-2*floor(mag_q/32)}
+xti0 trim_i0 vss logic level={b0i*vlogic}
+xti1 trim_i1 vss logic level={b1i*vlogic}
+xti2 trim_i2 vss logic level={b2i*vlogic}
+xti3 trim_i3 vss logic level={b3i*vlogic}
+xti4 trim_i4 vss logic level={b4i*vlogic}
+xti5 trim_i5 vss logic level={sign_i*vlogic}
+xtq0 trim_q0 vss logic level={b0q*vlogic}
+xtq1 trim_q1 vss logic level={b1q*vlogic}
+xtq2 trim_q2 vss logic level={b2q*vlogic}
+xtq3 trim_q3 vss logic level={b3q*vlogic}
+xtq4 trim_q4 vss logic level={b4q*vlogic}
+xtq5 trim_q5 vss logic level={sign_q*vlogic}
+xcal cal_en vss logic level={cal*vlogic}
+xsel sel_q vss logic level={sel*vlogic}
+xaz az vss logic level={zero*vlogic}
+xclk clk vss logic level=0
+xblk blk_en vss logic level={blocker*vlogic}
+.ends controls

@@ -13,23 +13,8 @@ xsource src_p src_n blk_en 0 rfsource ptone=-40 f1=2.465g a1=1 a2=0 vlogic={vdd}
 xpackage src_p src_n rf_p rf_n package
 
 * CONTROLS, RECEIVE MODE AT CODE ZERO
-xblk blk_en 0 logic level=0
-xcal cal_en 0 logic level=0
-xsel sel_q 0 logic level=0
-xaz az 0 logic level=0
-xclk clk 0 logic level=0
-xti0 trim_i0 0 logic level=0
-xti1 trim_i1 0 logic level=0
-xti2 trim_i2 0 logic level=0
-xti3 trim_i3 0 logic level=0
-xti4 trim_i4 0 logic level=0
-xti5 trim_i5 0 logic level=0
-xtq0 trim_q0 0 logic level=0
-xtq1 trim_q1 0 logic level=0
-xtq2 trim_q2 0 logic level=0
-xtq3 trim_q3 0 logic level=0
-xtq4 trim_q4 0 logic level=0
-xtq5 trim_q5 0 logic level=0
+xcontrols trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
++ cal_en sel_q az clk blk_en 0 controls vlogic={vdd}
 
 * FRONT-END AND BASEBAND LOADS
 xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref

@@ -83,23 +83,23 @@ xdn4c gn4 t4 dn4 vss sg13_lv_nmos w=0.3u l=0.13u
 xdn4d dn4 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * TRIM ARRAY, P LOAD
-* Bit k is 2^k rhigh units (78 kOhm, 24 um) with a MIM step that raises the node capacitance
+* Bit k is 2^k rhigh units (65 kOhm, 19.5 um) with a MIM step that raises the node capacitance
 * in proportion to the drop in load resistance, so the trim holds at the 20 MHz beat.
 xsp0 sp0 gp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ switch scaled with the bit, 3 % of its shunt
 xsp1 sp1 gp1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xsp2 sp2 gp2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xsp3 sp3 gp3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
 xsp4 sp4 gp4 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
-xhp0 sp0 tapp vss rhigh w=0.5u l=24u b=0 m=1
-xhp1 sp1 tapp vss rhigh w=0.5u l=24u b=0 m=2
-xhp2 sp2 tapp vss rhigh w=0.5u l=24u b=0 m=4
-xhp3 sp3 tapp vss rhigh w=0.5u l=24u b=0 m=8
-xhp4 sp4 tapp vss rhigh w=0.5u l=24u b=0 m=16
-xkp0 out_p sp0 cap_cmim w=1.7u l=1.7u                 $ 4.7 fF per unit, RL C held against 3.3 pF
-xkp1 out_p sp1 cap_cmim w=2.4u l=2.4u
-xkp2 out_p sp2 cap_cmim w=3.4u l=3.4u
-xkp3 out_p sp3 cap_cmim w=4.8u l=4.8u
-xkp4 out_p sp4 cap_cmim w=6.8u l=6.8u
+xhp0 sp0 tapp vss rhigh w=0.5u l=19.5u b=0 m=1
+xhp1 sp1 tapp vss rhigh w=0.5u l=19.5u b=0 m=2
+xhp2 sp2 tapp vss rhigh w=0.5u l=19.5u b=0 m=4
+xhp3 sp3 tapp vss rhigh w=0.5u l=19.5u b=0 m=8
+xhp4 sp4 tapp vss rhigh w=0.5u l=19.5u b=0 m=16
+xkp0 out_p sp0 cap_cmim w=2.15u l=2.15u                 $ 7 fF per unit, RL C held against the node's 3.5 pF and the sense load
+xkp1 out_p sp1 cap_cmim w=3.04u l=3.04u
+xkp2 out_p sp2 cap_cmim w=4.3u l=4.3u
+xkp3 out_p sp3 cap_cmim w=6.07u l=6.07u
+xkp4 out_p sp4 cap_cmim w=8.6u l=8.6u
 
 * TRIM ARRAY, N LOAD
 xsn0 sn0 gn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -107,14 +107,14 @@ xsn1 sn1 gn1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xsn2 sn2 gn2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xsn3 sn3 gn3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
 xsn4 sn4 gn4 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
-xhn0 sn0 tapn vss rhigh w=0.5u l=24u b=0 m=1
-xhn1 sn1 tapn vss rhigh w=0.5u l=24u b=0 m=2
-xhn2 sn2 tapn vss rhigh w=0.5u l=24u b=0 m=4
-xhn3 sn3 tapn vss rhigh w=0.5u l=24u b=0 m=8
-xhn4 sn4 tapn vss rhigh w=0.5u l=24u b=0 m=16
-xkn0 out_n sn0 cap_cmim w=1.7u l=1.7u
-xkn1 out_n sn1 cap_cmim w=2.4u l=2.4u
-xkn2 out_n sn2 cap_cmim w=3.4u l=3.4u
-xkn3 out_n sn3 cap_cmim w=4.8u l=4.8u
-xkn4 out_n sn4 cap_cmim w=6.8u l=6.8u
+xhn0 sn0 tapn vss rhigh w=0.5u l=19.5u b=0 m=1
+xhn1 sn1 tapn vss rhigh w=0.5u l=19.5u b=0 m=2
+xhn2 sn2 tapn vss rhigh w=0.5u l=19.5u b=0 m=4
+xhn3 sn3 tapn vss rhigh w=0.5u l=19.5u b=0 m=8
+xhn4 sn4 tapn vss rhigh w=0.5u l=19.5u b=0 m=16
+xkn0 out_n sn0 cap_cmim w=2.15u l=2.15u
+xkn1 out_n sn1 cap_cmim w=3.04u l=3.04u
+xkn2 out_n sn2 cap_cmim w=4.3u l=4.3u
+xkn3 out_n sn3 cap_cmim w=6.07u l=6.07u
+xkn4 out_n sn4 cap_cmim w=8.6u l=8.6u
 .ends mixer

@@ -1,0 +1,45 @@
+coefficient: I mixer alone in calibration mode, IM2 shift of a 1 % load skew
+.include benches/parts.sp
+
+* The short run that the model's coefficients are taken from: one device class skewed, the
+* blocker off and then on, the shift read as the change of (bb_p - bb_n).
+
+* SUPPLY, REFERENCE AND LO
+vdd vdd 0 {vdd}
+xref iref vdd refsource
+xlo lo_ip lo_in lo_qp lo_qn 0 quadlo
+
+* BLOCKER AT THE MIXER INPUT
+* -15 dBm from 100 ohm gives about 160 mV peak across the pair, as the LNA delivers in
+* calibration mode at -35 dBm.
+xsource rf_p rf_n blk_en 0 rfsource a1=0 a2=0 pblocker=-15 vlogic={vdd}
+vblk blk_drive 0 pwl(0 0 105n 0 105.1n {vdd})
+rblk blk_drive blk_en 200
+
+* CONTROLS, CALIBRATION MODE AT CODE ZERO
+xcontrols trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
++ cal_en sel_q az clk spare 0 controls cal=1 vlogic={vdd}
+
+* MIXER, BIAS AND LOADS
+xbias iref cal_en vg_lna vg_mix vsw vn vdd 0 bias
+xmixer rf_p rf_n lo_ip lo_in bb_p bb_n trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 cal_en vg_mix vsw vdd 0 mixer
+xload_p bb_p 0 bbload
+xload_n bb_n 0 bbload
+xlpf bb_p bb_n lpf_p lpf_n 0 senselpf
+rlo_qp lo_qp 0 1meg
+rlo_qn lo_qn 0 1meg
+
+.option method=gear reltol=1e-4
+.save v(bb_p) v(bb_n)
+
+.control
+alter @n.xmixer.xrup.nr1[m] = 0.99
+tran 10p 210n 0
+rusage time
+let diff = v(bb_p) - v(bb_n)
+meas tran level_off avg diff from=80n to=105n
+meas tran level_on avg diff from=185n to=210n
+let shift_uv = (level_on - level_off) * 1e6
+print shift_uv
+.endc
+.end

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
+and the plan. They worked concrete cases through it and reported the faults they could show.
+A second review of the plan and the specification added four cases (S1 to S4), which were then
+checked against this first circuit with the shortest simulation that shows each one.
+
+The table keeps each finding with its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. A run that is not built yet is marked planned, and
+its item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A shunt changes RL but not the load capacitance, so a DC null leaves jx/(1+jx)^2 of the
+       correction at the 20 MHz beat (about -16 dB), and a long rhigh unit adds its own pole.
+       The +22 dBm draw would stop near +32 to +38 dBm.
+     - high
+     - Each trim bit switches a MIM step with its shunt, so RL C holds at every code. Units are
+       short rhigh strips (65 kOhm, 19.5 um) across the upper part of a tapped load.
+     - ``trim`` bench, own row ``trim_beat`` (at most 10 % of the step left at 20 MHz, every
+       corner); ``worst`` two-tone runs at the found code. Model coefficients at 20 MHz
+       planned.
+   * - R2
+     - At 22 dB of gain the +38 dBm shift is 11 uV, under the sum of quantisation, vote and
+       front-end noise, so calibration would end near +34 to +37 dBm.
+     - high
+     - Calibration mode: cal_en takes the LNA tank shunt out (about +10 dB) and switches
+       43 pF per output in at the mixers (pole near 10 MHz) to keep the 40 MHz blocker tone
+       inside the swing.
+     - ``sparam`` prints the gain in both modes; ``sense`` runs the mixers in calibration
+       mode. The model at every corner, the .noise run of the front end in calibration mode
+       and the swing check at 1.08 V are planned.
+   * - R3
+     - Fewer votes on early bits, no settling after a code change or before az, and
+       12 x 16 x 240 = 46,080 cycles.
+     - high
+     - Equal N for every bit, waits of 12 sense time constants after a code change, settling
+       before az and before the latch, counts for the slowest corner.
+     - Planned: calctrl, its logic bench and the ``cal_cycles`` row.
+   * - R4
+     - rhigh and rppd don't track, so the trim range shrinks to 0.75 of typical at ss_cold
+       wcs, under the worst draw's imbalance.
+     - high
+     - Range of about 4.4 % of RL at typical.
+     - ``trim`` bench, own row ``trim_range`` (at least 3.3 % at every corner). ``worst`` at
+       ss_cold runs in CI; the model's step compression is planned.
+   * - R5
+     - rppd rises to 447 ohm at ss_hot wcs for a 400 ohm load, and the mixer stack needs
+       1.086 V at 1.08 V.
+     - medium
+     - Load at most 370 ohm at typical (355 ohm drawn, 386 ohm at ss_hot wcs).
+     - ``rx`` and ``twotone`` at ss_hot. The crossing runs are planned.
+   * - R6
+     - Applying the model's frozen code to the transistors leaves the model's IM2 error in the
+       lift (14.5 dB at 1.5 dB of model error).
+     - high
+     - The transistors are calibrated by their own trim search, decided by calctrl's rule.
+     - ``worst``.
+   * - R7
+     - "Worst draw" was undefined, and a floor-limited uncalibrated IIP2 makes the lift a
+       bound.
+     - high
+     - Two draws: the largest-imbalance draw and the least-calibrated draw. A floor-limited
+       uncalibrated term gives no lift and fails the run.
+     - ``worst``. Until the model exists it runs the largest-imbalance draw by the draw
+       generator's first-order estimate; the least-calibrated draw is planned.
+   * - R8
+     - The CPU budget left out the coefficient runs (430 to 840 CPU minutes).
+     - medium
+     - Coefficients from short runs of the mixer alone, one per device class. The first
+       circuit times one whole-circuit transient and one coefficient run.
+     - ``doc/cpu-time.md``; CI wall time.
+   * - R9
+     - A configuration of kind models runs no DRC or LVS, so the drawn mixer would never be
+       checked.
+     - medium
+     - ``signoff/mixer.toml`` of kind analog with its own locked limits, added with the
+       layout.
+     - Planned with the layout.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No bench runs the transistor sense path, and the meanings of cmp and of trim bit 5 are
+       not defined. With opposite meanings in the analog and the logic, every magnitude bit
+       adds imbalance and a +22 dBm draw falls to about +14 dBm; a dead preamp passes too.
+     - high
+     - Both polarities are defined: cmp = 1 when (bb_p - bb_n) rose after az was released,
+       and trim bit 5 = 1 shunts the n load. A transistor bench runs both mixers, the sense
+       path and the latch, and decides shifts of both signs for I and Q at code zero and at
+       code +-24.
+     - ``sense`` bench, own row ``sense_chain`` (no wrong decision, every corner).
+   * - S2
+     - The blocker moves both mixer outputs by about 26 mV after az. With the mixer's DC
+       stored behind the first stage, a 0.5 % gain change leaves 60 uV.
+     - medium
+     - Series capacitors at the preamp input hold the mixer's DC and are reset by az to the
+       stage's own level, so no gain stage stores it.
+     - ``sensepath`` bench (26 mV common-mode step with the shift), own row
+       ``sense_decisions``. Its entry in the sense model is planned with the model.
+   * - S3
+     - .noise with the LO stopped leaves out the LNA noise that the mixer converts, so the
+       sense noise and N come out too low.
+     - medium
+     - Not built yet. The model's noise must take the LNA output noise near 2.44 GHz from
+       .noise in calibration mode, apply the conversion gain, count both sidebands, add the
+       mixer's and preamp's baseband noise, and be labelled an estimate.
+     - Planned with the model.
+   * - S4
+     - Output offset storage after 60 dB saturates on the mixer's own DC (12 mV times 1000),
+       so the last bits are decided by latch offset.
+     - high
+     - The input capacitors hold the mixer DC, and every stage of about 20 dB stores its own
+       offset on the next coupling capacitor. The preamp is checked at +-25 mV of input DC.
+     - ``sensepath`` (+-25 mV), ``sense`` (about +-14 mV at code +-24).
