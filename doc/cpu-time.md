@@ -1,0 +1,32 @@
+# CPU time
+
+These are the two runs that the CI budget is built from, both on the schematic at tt, one ngspice
+thread each, measured with ngspice's `rusage` on this machine.
+
+| Run | Simulated | Timepoints | CPU |
+|---|---|---|---|
+| Whole front-end, rx deck (receive mode, one tone, 100 ns settling and a 200 ns record) | 300 ns | 58,470 | 213 s |
+| I mixer alone with its bias and sense load, coefficient deck (calibration mode, blocker off then on) | 210 ns | not counted | 56 s |
+
+The LO edges set the step, so the cost grows with simulated time and device count rather than with
+the signal. The mixer's trim decode (42 transistors in each mixer) takes most of a mixer-alone run:
+the same mixer with its decode replaced by fixed gate levels ran in 15 s against 42 s in an early
+scratch run.
+
+## Budget
+
+From these two runs and the benches as built:
+
+| Bench | Runs in CI | CPU each | CPU |
+|---|---|---|---|
+| rx | 10 mismatch samples at tt and 4 corners | 3.6 min | 50 min |
+| twotone | 4 corners, two records each | 11 min | 44 min |
+| worst | 4 corners: 12 decision runs of 125 ns and two records | 41 min | 164 min |
+| sensepath, sense, trim, sparam, noise, coefficient | 4 corners each | 0.1 to 1.4 min | 13 min |
+| pytest | 1 | under 1 min | 1 min |
+
+That is about 270 CPU minutes. The worst bench runs its blocker-off and blocker-on decks side by
+side, so one corner takes about 21 minutes of wall time. On eight cores the whole run needs at least
+35 minutes, over the 30-minute aim and within the 120-minute limit. The model's coefficient runs
+will add about eight mixer-alone runs per corner for each of the model and worst benches, about
+60 CPU minutes.
