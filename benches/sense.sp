@@ -3,9 +3,9 @@ sense: mixers, sense path and latch deciding small shifts of both signs, I and Q
 .include cells/sapiq.sp
 
 * An RF blocker would need microseconds of settling at picosecond steps, so the LO ports rest
-* and a 1 % step of the reference stands in for the IM2 current. It raises the transconductors'
-* common-mode current exactly as IM2 does, and the load imbalance turns it into a shift of
-* (bb_p - bb_n) = -dI (Rp - Rn).
+* and a 1 % step of the reference stands in for the IM2 current. Like the blocker's IM2, it
+* raises the transconductors' common-mode current, which the load imbalance turns into a shift
+* of (bb_p - bb_n) = -dI (Rp - Rn). It also raises every other bias by 1 %, after az.
 
 .param sign_i=0 mag_i=0 sign_q=0 mag_q=0 selq=0
 .param taz=2u tstep=2.5u tclk=12.5u

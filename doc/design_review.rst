@@ -60,7 +60,8 @@ First review
      - rppd rises to 447 ohm at ss_hot wcs for a 400 ohm load, and the mixer stack needs
        1.086 V at 1.08 V.
      - medium
-     - Load at most 370 ohm at typical (355 ohm drawn, 386 ohm at ss_hot wcs).
+     - Load at most 370 ohm at typical (the trim bench reads 355 ohm at tt and 386 ohm at
+       ss_hot, schematic).
      - ``rx`` and ``twotone`` at ss_hot. The crossing runs are planned.
    * - R6
      - Applying the model's frozen code to the transistors leaves the model's IM2 error in the

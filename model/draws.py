@@ -10,8 +10,6 @@ import numpy as np
 # sigma = coefficient / sqrt(W L m), W and L in um; resistors and MIM as relative sigma
 NMOS_DELVTO_V = 3.9e-3
 NMOS_FACTUO = 0.005
-PMOS_DELVTO_V = 2.2e-3
-PMOS_FACTUO = 0.0033
 RPPD_RELATIVE = 0.015
 RHIGH_RELATIVE = 0.05
 CMIM_RELATIVE = 0.01
@@ -91,7 +89,7 @@ class Device:
     role: str          # switch, transconductor, load, unit or step
     side: str          # p or n for loads, units and steps; pair for switches
     name: str
-    kind: str          # nmos, pmos, rppd, rhigh or cmim
+    kind: str          # nmos, rppd, rhigh or cmim
     area_um2: float
     multiplier: float
 
@@ -143,12 +141,10 @@ def mixer_devices(subcircuits, name="mixer"):
 
 
 def sigmas(device):
-    """(delvto sigma in V, factuo sigma) for a MOS, (relative sigma,) for a resistor or MIM."""
+    """(delvto sigma in V, factuo sigma) for an NMOS, (relative sigma,) for a resistor or MIM."""
     root = math.sqrt(device.area_um2 * device.multiplier)
     if device.kind == "nmos":
         return NMOS_DELVTO_V / root, NMOS_FACTUO / root
-    if device.kind == "pmos":
-        return PMOS_DELVTO_V / root, PMOS_FACTUO / root
     return ({"rppd": RPPD_RELATIVE, "rhigh": RHIGH_RELATIVE, "cmim": CMIM_RELATIVE}[device.kind] / root,)
 
 
@@ -175,10 +171,9 @@ def alter_lines(sample, devices, prefix):
     for (mixer, name), deviation in sorted(sample.deviations.items()):
         device = next(d for d in devices if d.name == name)
         path = f"{prefix}.{mixer}.{name}"
-        if device.kind in ("nmos", "pmos"):
-            model = f"nsg13_lv_{device.kind}"
-            lines.append(f"alter @n.{path}.{model}[delvto] = {deviation[0]:.6e}")
-            lines.append(f"alter @n.{path}.{model}[factuo] = {1 + deviation[1]:.8f}")
+        if device.kind == "nmos":
+            lines.append(f"alter @n.{path}.nsg13_lv_nmos[delvto] = {deviation[0]:.6e}")
+            lines.append(f"alter @n.{path}.nsg13_lv_nmos[factuo] = {1 + deviation[1]:.8f}")
         elif device.kind in ("rppd", "rhigh"):
             # the multiplier scales the whole resistance, contacts included
             lines.append(f"alter @n.{path}.nr1[m] = {device.multiplier / (1 + deviation[0]):.8f}")

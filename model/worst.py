@@ -172,13 +172,15 @@ def main():
 
     results = runner.two_tones({"uncal": ((0, 0), (0, 0)), "cal": (code_i, code_q)})
     before, after = results["uncal"], results["cal"]
+    # The rows' own figures (iip2_cal_dbm, lift_db) belong to the model's worst draws, so this
+    # draw's figures are printed under names of their own.
     print(f"iip2_uncal_dbm = {before.dbm:.3f}")
     print(f"iip2_uncal_bound = {int(before.bound)}")
-    print(f"iip2_cal_dbm = {after.dbm:.3f}")
+    print(f"iip2_cal_first_order_dbm = {after.dbm:.3f}")
     print(f"iip2_cal_bound = {int(after.bound)}")
     if before.bound:
         raise SystemExit("worst: the uncalibrated IIP2 is floor-limited, so the lift is no figure")
-    print(f"lift_db = {after.dbm - before.dbm:.3f}")
+    print(f"lift_first_order_db = {after.dbm - before.dbm:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,117 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import draws  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return draws.mixer_devices(draws.read_netlist(ROOT / "cells/mixer.sp"))
+
+
+# DEVICES BY THEIR NETS
+def test_mixer_devices_found_by_role(devices):
+    roles = [d.role for d in devices]
+    assert roles.count("switch") == 4
+    assert roles.count("transconductor") == 2
+    assert roles.count("load") == 4
+    assert roles.count("unit") == roles.count("step") == 10
+    switches = {d.name: d.side for d in devices if d.role == "switch"}
+    assert switches == {"xm3": "0p", "xm4": "0n", "xm5": "1p", "xm6": "1n"}
+
+
+def test_top_level_mixers():
+    assert draws.instances_of(draws.read_netlist(ROOT / "cells/sapiq.sp"), "sapiq", "mixer") == ["xmixer_i", "xmixer_q"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        draws.read_netlist(tmp_path / "absent.spice")
+
+
+def test_empty_netlist_fails(tmp_path):
+    path = tmp_path / "empty.spice"
+    path.write_text("* nothing here\n")
+    with pytest.raises(ValueError):
+        draws.read_netlist(path)
+
+
+def test_unrecognised_mixer_fails(tmp_path):
+    path = tmp_path / "mixer.spice"
+    path.write_text(".subckt mixer rf_p rf_n lo_p lo_n out_p out_n vdd vss\nxr1 vdd out_p vss rppd w=1u l=1u\n.ends\n")
+    with pytest.raises(ValueError):
+        draws.mixer_devices(draws.read_netlist(path))
+
+
+def test_garbled_number_fails():
+    with pytest.raises(ValueError):
+        draws.number("12x3u")
+
+
+# SIGMAS FROM SIZE
+def test_switch_sigma_from_area(devices):
+    switch = next(d for d in devices if d.name == "xm3")
+    delvto, factuo = draws.sigmas(switch)
+    assert delvto == pytest.approx(3.9e-3 / math.sqrt(32 * 0.13), rel=1e-9)
+    assert factuo == pytest.approx(0.005 / math.sqrt(32 * 0.13), rel=1e-9)
+
+
+def test_unit_sigma_counts_multiplier(devices):
+    msb = next(d for d in devices if d.name == "xhp4")
+    assert draws.sigmas(msb)[0] == pytest.approx(0.05 / math.sqrt(0.5 * 19.5 * 16), rel=1e-9)
+
+
+# SEEDED DRAWS
+def test_draw_repeats_with_its_seed(devices):
+    first = draws.draw(7, ["xmixer_i"], devices)
+    again = draws.draw(7, ["xmixer_i"], devices)
+    other = draws.draw(8, ["xmixer_i"], devices)
+    assert first.deviations == again.deviations
+    assert first.sense_offset_v == again.sense_offset_v
+    assert first.deviations != other.deviations
+
+
+def test_alter_lines(devices):
+    sample = draws.Draw(1, {("xmixer_i", d.name): (0.01, 0.002) if d.kind == "nmos" else (0.02,) for d in devices}, 0.0)
+    lines = draws.alter_lines(sample, devices, "xdut")
+    assert "alter @n.xdut.xmixer_i.xm3.nsg13_lv_nmos[delvto] = 1.000000e-02" in lines
+    assert "alter @n.xdut.xmixer_i.xm3.nsg13_lv_nmos[factuo] = 1.00200000" in lines
+    # a resistor 2 % up is a multiplier 2 % down
+    assert f"alter @n.xdut.xmixer_i.xhp4.nr1[m] = {16 / 1.02:.8f}" in lines
+    assert "alter @c.xdut.xmixer_i.xkp0.c1[scale] = 1.02000000" in lines
+
+
+# FIRST-ORDER IMBALANCE
+def _one_load_up(devices, side, amount):
+    deviations = {("xmixer_i", d.name): (0.0, 0.0) if d.kind == "nmos" else (0.0,) for d in devices}
+    for d in devices:
+        if d.role == "load" and d.side == side:
+            deviations[("xmixer_i", d.name)] = (amount,)
+    return draws.Draw(1, deviations, 0.0)
+
+
+def test_imbalance_sign_follows_the_loads(devices):
+    assert draws.imbalance(_one_load_up(devices, "p", 0.01), devices, "xmixer_i") == pytest.approx(0.01)
+    assert draws.imbalance(_one_load_up(devices, "n", 0.01), devices, "xmixer_i") == pytest.approx(-0.01)
+
+
+def test_imbalance_sign_follows_the_switches(devices):
+    deviations = {("xmixer_i", d.name): (0.0, 0.0) if d.kind == "nmos" else (0.0,) for d in devices}
+    deviations[("xmixer_i", "xm3")] = (1e-3, 0.0)  # p switch of pair 0 conducts less
+    sample = draws.Draw(1, deviations, 0.0)
+    expected = -2 * 1e-3 / (draws.LO_SLOPE_V_PER_S * draws.LO_PERIOD_S)
+    assert draws.imbalance(sample, devices, "xmixer_i") == pytest.approx(expected)
+
+
+def test_largest_imbalance_in_both_orders(devices):
+    small = _one_load_up(devices, "p", 0.001)
+    large = _one_load_up(devices, "n", 0.02)
+    key = lambda sample: abs(draws.imbalance(sample, devices, "xmixer_i"))
+    assert max([small, large], key=key) is large
+    assert max([large, small], key=key) is large
