@@ -1,8 +1,9 @@
 coefficient: I mixer alone in calibration mode, IM2 shift of a 1 % load skew
 .include benches/parts.sp
 
-* The short run that the model's coefficients are taken from: one device class skewed, the
-* blocker off and then on, the shift read as the change of (bb_p - bb_n).
+* The short runs that the model's coefficients are taken from: one device class skewed, a run
+* with the blocker off and one with it on, each read over the same window after the blocker's
+* 40 MHz onset has died away, and the shift taken as the change of (bb_p - bb_n).
 
 * SUPPLY, REFERENCE AND LO
 vdd vdd 0 {vdd}
@@ -13,7 +14,8 @@ xlo lo_ip lo_in lo_qp lo_qn 0 quadlo
 * -15 dBm from 100 ohm gives about 160 mV peak across the pair, as the LNA delivers in
 * calibration mode at -35 dBm.
 xsource rf_p rf_n blk_en 0 rfsource a1=0 a2=0 pblocker=-15 vlogic={vdd}
-vblk blk_drive 0 pwl(0 0 105n 0 105.1n {vdd})
+.param blocker=0
+vblk blk_drive 0 {blocker*vdd}
 rblk blk_drive blk_en 200
 
 * CONTROLS, CALIBRATION MODE AT CODE ZERO
@@ -33,13 +35,21 @@ rlo_qn lo_qn 0 1meg
 .save v(bb_p) v(bb_n)
 
 .control
+* blocker off
 alter @n.xmixer.xrup.nr1[m] = 0.99
-tran 10p 210n 0
+tran 10p 225n 0
 rusage time
 let diff = v(bb_p) - v(bb_n)
-meas tran level_off avg diff from=80n to=105n
-meas tran level_on avg diff from=185n to=210n
-let shift_uv = (level_on - level_off) * 1e6
+meas tran level_off avg diff from=200n to=225n
+
+* blocker on
+alterparam blocker=1
+reset
+alter @n.xmixer.xrup.nr1[m] = 0.99
+tran 10p 225n 0
+let diff = v(bb_p) - v(bb_n)
+meas tran level_on avg diff from=200n to=225n
+let shift_uv = (level_on - tran1.level_off) * 1e6
 print shift_uv
 .endc
 .end

@@ -46,10 +46,12 @@ rdrive drive out 200
 
 * STATIC CONTROLS
 * Every control input of sapiq behind a logic driver. A trim code is a sign (0 shunts the
-* p load, 1 the n load) and a magnitude of 0 to 31.
+* p load, 1 the n load) and a magnitude of 0 to 31. az is held high while the sense path is
+* idle, so the preamp's storage nodes sit at a defined level. With az low they float, and the
+* operating point at ss_cold needed ngspice's transient fallback.
 .subckt controls trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3
 + trim_q4 trim_q5 cal_en sel_q az clk blk_en vss
-+ sign_i=0 mag_i=0 sign_q=0 mag_q=0 cal=0 sel=0 zero=0 blocker=0 vlogic=1.2
++ sign_i=0 mag_i=0 sign_q=0 mag_q=0 cal=0 sel=0 autozero=1 blocker=0 vlogic=1.2
 .param b0i={floor(mag_i/1)-2*floor(mag_i/2)} b1i={floor(mag_i/2)-2*floor(mag_i/4)}
 .param b2i={floor(mag_i/4)-2*floor(mag_i/8)} b3i={floor(mag_i/8)-2*floor(mag_i/16)}
 .param b4i={floor(mag_i/16)-2*floor(mag_i/32)}
@@ -70,7 +72,7 @@ xtq4 trim_q4 vss logic level={b4q*vlogic}
 xtq5 trim_q5 vss logic level={sign_q*vlogic}
 xcal cal_en vss logic level={cal*vlogic}
 xsel sel_q vss logic level={sel*vlogic}
-xaz az vss logic level={zero*vlogic}
+xaz az vss logic level={autozero*vlogic}
 xclk clk vss logic level=0
 xblk blk_en vss logic level={blocker*vlogic}
 .ends controls

@@ -26,7 +26,7 @@ xrsw swsrc vss vss rppd w=1u l=6u b=0                 $ 1.6 kOhm, 60 mV
 xcf2 vsw vss cap_cmim w=20u l=20u
 
 * LNA INPUT REPLICA
-xmp3 vg_lna pgate vdd vdd sg13_lv_pmos w=17u l=1u     $ 42 uA, 1/24 of an input device at its own drain voltage
+xmp3 vg_lna pgate vdd vdd sg13_lv_pmos w=17u l=1u     $ 42 uA, 1/25 of an input device at its own drain voltage
 xmr3 vg_lna vg_lna vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ 200 um / 20
 xcf3 vg_lna vss cap_cmim w=20u l=20u
 

@@ -1,7 +1,7 @@
 .subckt mixer rf_p rf_n lo_p lo_n out_p out_n t0 t1 t2 t3 t4 t5 cal_en vg vsw vdd vss
 
 * TRANSCONDUCTOR
-xcrp rf_p g1 cap_cmim w=25u l=25u                     $ 0.95 pF, 15 MHz high-pass with the bias resistor
+xcrp rf_p g1 cap_cmim w=25u l=25u                     $ 0.95 pF, 17 MHz high-pass with the bias resistor
 xcrn rf_n g2 cap_cmim w=25u l=25u
 xrgp g1 vg vss rppd w=0.5u l=19u b=0                  $ 10 kOhm, far above the gate impedance at 2.44 GHz
 xrgn g2 vg vss rppd w=0.5u l=19u b=0
@@ -20,7 +20,7 @@ xm6 out_n lgp cs2 vss sg13_lv_nmos w=32u l=0.13u ng=4
 
 * LOADS
 xrup vdd tapp vss rppd w=4u l=3u b=0                  $ upper part, 212 ohm, spanned by the trim
-xrlp2 tapp out_p vss rppd w=4u l=2.1u b=0             $ lower part, 370 ohm in all at typical
+xrlp2 tapp out_p vss rppd w=4u l=2.1u b=0             $ lower part, 355 ohm in all at typical
 xrun vdd tapn vss rppd w=4u l=3u b=0
 xrln2 tapn out_n vss rppd w=4u l=2.1u b=0
 

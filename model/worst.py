@@ -12,9 +12,11 @@ import spectrum   # noqa: E402
 
 # DECISION RUN TIMING
 # A blocker-off run and a blocker-on run are read over the same window, so the settling that
-# follows the LO's start cancels. The window starts five calibration-mode time constants in and
-# spans one 40 MHz period, which is also 61 LO periods.
-WINDOW_START_NS = 100
+# follows the LO's start cancels. The blocker's 40 MHz tone starts at zero time and leaves a tail
+# through the calibration-mode pole (16 ns), so the window starts twelve time constants in; at
+# 100 ns the tail moved the null by 4 to 12 codes at ss_hot. The window spans one 40 MHz period,
+# which is also 61 LO periods.
+WINDOW_START_NS = 200
 WINDOW_NS = 25
 STOP_NS = WINDOW_START_NS + WINDOW_NS
 

@@ -19,7 +19,7 @@ ROWS = 20001
 COMMON = 0.6
 NAMES = ["time", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)"]
 
-# Tones and mixing products of 25 and 45 MHz up to third order, worked out by hand.
+# Tones and mixing products of 25 and 45 MHz up to third order, written out in full.
 PRODUCTS_MHZ = {5, 20, 25, 45, 50, 65, 70, 75, 90, 95, 115, 135}
 
 RX_SETTINGS = {"pin_dbm": -40, "source_ohm": 100, "record_ns": 200}

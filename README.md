@@ -53,10 +53,11 @@ Nominal devices except where mismatch samples are named.
 | Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | sensepath |
 
 The calibrated IIP2 rows are open until the model exists. The worst bench already runs the trim
-search on transistors at tt, on the largest-imbalance draw of the draw generator's own first-order
-estimate (draw 84): the search sets I to -8 (n load) and Q to 0, and the worse channel's IIP2 rises
-from +37.9 to +45.0 dBm. The I channel sets both figures, and Q stays at +46 dBm or more
-(floor-limited) before and after. `signoff/pending` lists every row and part not met or built yet.
+search on transistors, on the largest-imbalance draw of the draw generator's own first-order
+estimate (draw 84). At tt the search sets I to -6 (n load) and Q to 0, and the worse channel's
+IIP2 rises from +36.5 dBm to +46.5 dBm or more, where the numerical floor bounds it. A run of the
+same command at ss_hot outside signoff, with signoff's header and netlist, set I to -8 and lifted it from
++30.8 dBm to +45.7 dBm or more. `signoff/pending` lists every row and part not met or built yet.
 
 ## Set-up and use
 
@@ -93,6 +94,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/
 | cmp = 1 | (bb_p - bb_n) rose after az was released, at the latch's rising clock edge |
 | trim bit 5 = 1 | the n load (bb_in, bb_qn) takes the shunts; 0 the p load |
 | trim bits 4..0 | number of shunt units, binary weighted |
+| az = 1 | the preamp stores its offsets; held high while the sense path is idle, as in receive mode |
 
 A blocker raises the transconductors' common-mode current, so a lower p load lifts bb_p. The trim
 search takes the sign bit from cmp at code zero and keeps a trial magnitude bit while cmp still

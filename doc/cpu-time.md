@@ -6,7 +6,7 @@ thread each, measured with ngspice's `rusage` on this machine.
 | Run | Simulated | Timepoints | CPU |
 |---|---|---|---|
 | Whole front-end, rx deck (receive mode, one tone, 100 ns settling and a 200 ns record) | 300 ns | 58,470 | 213 s |
-| I mixer alone with its bias and sense load, coefficient deck (calibration mode, blocker off then on) | 210 ns | not counted | 56 s |
+| I mixer alone with its bias and sense load, coefficient deck (calibration mode, the blocker-off run of its pair) | 225 ns | not counted | 60 s |
 
 The LO edges set the step, so the cost grows with simulated time and device count rather than with
 the signal. The mixer's trim decode (42 transistors in each mixer) takes most of a mixer-alone run:
@@ -21,12 +21,17 @@ From these two runs and the benches as built:
 |---|---|---|---|
 | rx | 10 mismatch samples at tt and 4 corners | 3.6 min | 50 min |
 | twotone | 4 corners, two records each | 11 min | 44 min |
-| worst | 4 corners: 12 decision runs of 125 ns and two records | 41 min | 164 min |
-| sensepath, sense, trim, sparam, noise, coefficient | 4 corners each | 0.1 to 1.4 min | 13 min |
+| worst | 4 corners: 12 decision runs of 225 ns and two records | 66 min | 264 min |
+| sensepath, sense, trim, sparam, noise | 4 corners each | 0.1 to 1.4 min | 9 min |
 | pytest | 1 | under 1 min | 1 min |
 
-That is about 270 CPU minutes. The worst bench runs its blocker-off and blocker-on decks side by
-side, so one corner takes about 21 minutes of wall time. On eight cores the whole run needs at least
-35 minutes, over the 30-minute aim and within the 120-minute limit. The model's coefficient runs
-will add about eight mixer-alone runs per corner for each of the model and worst benches, about
-60 CPU minutes.
+That is about 370 CPU minutes. The worst bench runs its blocker-off and blocker-on decks side by
+side, so one corner takes about 40 minutes of wall time, which sets the CI time. The first whole
+CI run (`.ci/run` on a clean clone, eight cores), with decision runs of 125 ns, took 37 minutes
+30 seconds, of which the spec check took 2,236 s. Either is over the 30-minute aim and within the
+120-minute limit. The model's coefficient runs will add
+about eight mixer-alone runs per corner for each of the model and worst benches, about 60 CPU
+minutes.
+
+`signoff run` does not run the coefficient bench, because no row reads it. It is run with
+`signoff sim signoff/sapiq.toml coefficient --corner tt`.

@@ -46,7 +46,7 @@ the noise bandwidth at about 270 kHz.
 ## Stability
 
 While az is high each stage is a unity-feedback loop through its switches. Its loop gain was taken
-by hand with voltage and current injection between the switches and the gates (Middlebrook's
+in separate ngspice runs with voltage and current injection between the switches and the gates (Middlebrook's
 method), in the sensepath set-up with the LPF and mux, at a mixer common mode of 0.6, 0.7 and
 0.876 V. The loop gain at low frequency is 15.5 to 20.5 dB.
 
@@ -57,7 +57,7 @@ method), in the sensepath set-up with the LPF and mux, at a mixer common mode of
 | ss_cold | 0.56 to 10.6 MHz | 82 degrees |
 | ff_cold | 1.3 to 17.8 MHz | 97 degrees |
 
-This is a hand run and not yet a bench, because the loop must be broken inside the cell.
+These are runs outside the benches, because the loop must be broken inside the cell.
 
 ## Timing
 
@@ -75,7 +75,7 @@ stay high until it has.
 A 50 mV step between I and Q leaves 2.3 mV at the preamp input if az falls 2 us after sel_q, and
 0.8 uV at ss_hot if it falls 26 us after. At one code, the part of the previous blocker-on shift
 that is left when az falls is carried into the next comparison. It scales that comparison but keeps
-its sign. Hand runs with a previous shift of 150 uV gave these residuals at the release of az:
+its sign. Separate runs with a previous shift of 150 uV gave these residuals at the release of az:
 
 | az high after blocker off | tt | ss_hot |
 |---|---|---|
@@ -118,7 +118,7 @@ reference, which its 1 MOhm raises from 10 to 10.8 uA at tt, so the preamp draws
 an exact 10 uA. The latch adds about 3 uA when clocked at 20 MHz (3.1 uA at tt, 3.5 uA at ff_cold,
 from the latch alone).
 
-Hand runs of the same deck at the crossings also made no wrong decision:
+Runs of the same deck at the crossings, outside CI, also made no wrong decision:
 
 | Process | Passives | vdd | Temperature | preamp_gain_db |
 |---|---|---|---|---|
