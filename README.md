@@ -29,21 +29,21 @@ the typical corner. The model, the controller, the layout and the planted faults
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, from `signoff sim` runs of the
-testbench named, one corner at a time, on the circuit as committed. Corners: tt (1.2 V, 27 C),
+All figures are from the schematic, with estimated wire loads, from the CI run (`.ci/run` on a
+clean clone) of commit 38cc021, whose `signoff run` ended SIGNOFF OPEN. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 Nominal devices except where mismatch samples are named.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Image rejection, least of 10 mismatch samples | 30 dB min | 41.3 dB | | | | rx |
-| Image rejection, nominal devices | 30 dB min | 107.8 dB | 109.7 dB | 109.1 dB | 116.3 dB | rx |
+| Image rejection, nominal devices | 30 dB min | 88.2 dB | 75.0 dB | 77.3 dB | 90.4 dB | rx |
 | Conversion gain, lower of I and Q | 16 dB min | 23.3 dB | 22.1 dB | 24.0 dB | 23.3 dB | rx |
 | Conversion gain, 10 mismatch samples | 16 dB min | 23.0 to 24.1 dB | | | | rx |
 | Supply current, receive mode | 12 mA max at tt | 7.56 mA | 7.08 mA | 6.93 mA | 7.98 mA | rx |
-| IIP3, worse of I and Q | -22 dBm min | -12.1 dBm | -13.7 dBm | -14.7 dBm | -11.6 dBm | twotone |
+| IIP3, worse of I and Q | -22 dBm min | -12.0 dBm | -13.6 dBm | -14.7 dBm | -11.6 dBm | twotone |
 | Gain compression of one tone 10 dB above the test level | 1 dB max | 0.08 dB | 0.14 dB | 0.17 dB | 0.05 dB | twotone |
-| IIP2, nominal devices (a bound where floor-limited) | none | +46.9 dBm or more | +45.7 dBm or more | +50.1 dBm | +45.6 dBm or more | twotone |
+| IIP2, nominal devices (a bound where floor-limited) | none | +46.1 dBm or more | +46.3 dBm or more | +46.3 dBm | +47.4 dBm or more | twotone |
 | S11, 2.4 to 2.4835 GHz | -10 dB max | -17.4 dB | -14.6 dB | -15.1 dB | -15.6 dB | sparam |
 | LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | noise |
 | LNA gain, receive and calibration mode | | 15.9 / 25.1 dB | 15.4 / 23.0 dB | 15.5 / 23.2 dB | 15.8 / 26.4 dB | sparam |
@@ -51,13 +51,16 @@ Nominal devices except where mismatch samples are named.
 | Trim step missing at the 20 MHz beat | 10 % max | 2.6 % | 2.5 % | 5.9 % | 2.9 % | trim |
 | Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | sense |
 | Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | sensepath |
+| Trim search: IIP2 of the worse channel before and after (draw 84) | | +36.5 to +46.5 dBm or more | +30.8 to +45.7 dBm or more | +29.2 to +38.8 dBm | +33.6 to +42.9 dBm | worst |
+| Trim search: codes found, I and Q | | -6, 0 | -8, 0 | -11, +2 | -7, 0 | worst |
 
 The calibrated IIP2 rows are open until the model exists. The worst bench already runs the trim
 search on transistors, on the largest-imbalance draw of the draw generator's own first-order
-estimate (draw 84). At tt the search sets I to -6 (n load) and Q to 0, and the worse channel's
-IIP2 rises from +36.5 dBm to +46.5 dBm or more, where the numerical floor bounds it. A run of the
-same command at ss_hot outside signoff, with signoff's header and netlist, set I to -8 and lifted it from
-+30.8 dBm to +45.7 dBm or more. `signoff/pending` lists every row and part not met or built yet.
+estimate (draw 84), and calibration lifts the worse channel by 9 dB or more at every corner (a
+lower bound where the calibrated figure is floor-limited). The I channel carries the imbalance.
+At ss_cold the search also moved Q to +2, which lowered it from +42.8 to +38.8 dBm, so there the Q
+channel sets the calibrated figure. `signoff/pending` lists every row and part not met or built
+yet.
 
 ## Set-up and use
 

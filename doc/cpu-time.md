@@ -26,10 +26,10 @@ From these two runs and the benches as built:
 | pytest | 1 | under 1 min | 1 min |
 
 That is about 370 CPU minutes. The worst bench runs its blocker-off and blocker-on decks side by
-side, so one corner takes about 40 minutes of wall time, which sets the CI time. The first whole
-CI run (`.ci/run` on a clean clone, eight cores), with decision runs of 125 ns, took 37 minutes
-30 seconds, of which the spec check took 2,236 s. Either is over the 30-minute aim and within the
-120-minute limit. The model's coefficient runs will add
+side, so one corner takes about 40 minutes of wall time, which sets the CI time. On a clean clone
+with eight cores, `.ci/run` took 37 minutes 30 seconds with decision runs of 125 ns (the spec check
+2,236 s), and 45 minutes 16 seconds with the 225 ns runs of commit 38cc021 (the spec check
+2,705 s). Both are over the 30-minute aim and within the 120-minute limit. The model's coefficient runs will add
 about eight mixer-alone runs per corner for each of the model and worst benches, about 60 CPU
 minutes.
 

@@ -9,8 +9,11 @@ On the largest-imbalance draw, the I mixer alone in receive mode gave these IM2 
 | -5 | 1.02e-4 | -5.19e-5 |
 | -10 | -7.83e-5 | -3.62e-5 |
 
-The real part crosses zero near code -7.8, while the DC shift that the search nulls crosses zero
-near -9.8. The imaginary part, about -4e-5 there, is left whatever the code. Its likely source is
+The real part crosses zero near code -7.8. The DC shift that the search nulls, read after the
+blocker's onset tail has died away, crosses zero near -8.6 at the calibration level and -9.2 at
+10 dB less (the same mixer alone, calibration mode). At ss_hot the beat null is near -6.4 and the
+DC null near -7.9 to -8.2. The gap of about one to one and a half LSB is not explained yet.
+
+The imaginary part, about -4e-5 near the null, is left whatever the code. Its likely source is
 the load resistors' own mismatch, which moves R but not C, so its pole differs from the trim's
-RC-held step. Together they cap the lift of this draw near 16 dB at the beat null and near 10 dB
-at the DC null. The cause of the two-LSB gap between the DC and beat nulls is not found yet.
+RC-held step. It caps the lift of this draw near 16 dB at tt.
