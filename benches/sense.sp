@@ -7,7 +7,7 @@ sense: mixers, sense path and latch deciding small shifts of both signs, I and Q
 * raises the transconductors' common-mode current, which the load imbalance turns into a shift
 * of (bb_p - bb_n) = -dI (Rp - Rn). It also raises every other bias by 1 %, after az.
 
-.param sign_i=0 mag_i=0 sign_q=0 mag_q=0 selq=0
+.param sign_i=0 mag_i=0 sign_q=0 mag_q=0 selq=0 start=0
 .param taz=2u tstep=2.5u tclk=12.5u
 
 * SUPPLY AND REFERENCE
@@ -44,7 +44,8 @@ xload_qn bb_qn 0 bbload
 cw_cmp cmp 0 10f
 
 .option method=gear reltol=1e-4
-.nodeset v(cmp)=0 v(xdut.xlatch.cmp_b)=1
+* The SR latch starts opposite to the expected decision, so that every decision must flip it.
+.ic v(cmp)={vdd*start} v(xdut.xlatch.cmp_b)={vdd*(1-start)}
 .save v(cmp) v(vdd) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 
 .control
@@ -62,6 +63,8 @@ while k lt 8
   let skew = 0.03 * (j eq 2) - 0.03 * (j eq 3)
   let expected = (j eq 0) + (j eq 3)
   let zero = 0
+  let startc = 1 - expected
+  alterparam start = $&startc
   alterparam selq = $&channel
   if channel eq 0
     alterparam sign_i = $&sign

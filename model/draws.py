@@ -191,11 +191,8 @@ def imbalance(sample, devices, mixer):
     def deviation(role, side):
         return [sample.deviations[(mixer, d.name)] for d in devices if d.role == role and d.side == side]
 
-    loads = {side: [d for d in devices if d.role == "load" and d.side == side] for side in "pn"}
-    resistance = {}
-    for side in "pn":
-        # both segments are taken as equal shares of the load
-        resistance[side] = sum(sample.deviations[(mixer, d.name)][0] for d in loads[side]) / len(loads[side])
+    # both segments are taken as equal shares of the load
+    resistance = {side: np.mean([d[0] for d in deviation("load", side)]) for side in "pn"}
     load_term = resistance["p"] - resistance["n"]
 
     def threshold(pair, side):

@@ -57,6 +57,9 @@ xload_ip bb_ip 0 bbload
 xload_in bb_in 0 bbload
 xload_qp bb_qp 0 bbload
 xload_qn bb_qn 0 bbload
+
+.option method=gear reltol=1e-4
+.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 """
 
 
@@ -78,15 +81,14 @@ class Runner:
                             f".control\n{self.alters}\n{control}\n.endc\n.end\n")
             started.append((deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, text=True,
                                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
-        logs = []
-        for deck, process in started:
-            log = process.communicate()[0]
+        # every run finishes before any is judged, so a failure leaves no ngspice behind
+        logs = [process.communicate()[0] for _, process in started]
+        for (deck, process), log in zip(started, logs):
             deck.with_suffix(".log").write_text(log)
             trouble = [line for line in log.splitlines()
                        if re.search(r"^\s*(error|fatal)\b|timestep too small|no matching instance|interrupted", line, re.I)]
             if process.returncode or trouble:
                 raise SystemExit(f"worst: {deck.name} failed: {(trouble or ['exit code %d' % process.returncode])[0]}")
-            logs.append(log)
         return logs
 
     def shifts(self, code):
@@ -99,7 +101,6 @@ class Runner:
         jobs = []
         for blocker in (False, True):
             body = front_end(code, calibrate=True, tones=False, blocker=blocker)
-            body += ".option method=gear reltol=1e-4\n.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)\n"
             jobs.append((f"blocker_{'on' if blocker else 'off'}", body, "\n".join(control)))
         levels = []
         for log in self.run(jobs):
@@ -122,7 +123,6 @@ wrdata {name}.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)"""
         jobs = []
         for name, code in codes.items():
             body = front_end(code, calibrate=False, tones=True)
-            body += ".option method=gear reltol=1e-4\n.save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)\n"
             jobs.append((name, body, control.format(name=name)))
         self.run(jobs)
         results = {}
