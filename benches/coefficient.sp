@@ -1,4 +1,4 @@
-coefficient: I mixer alone in calibration mode, IM2 shift of a 1 % load skew
+coefficient: I mixer alone in calibration mode, IM2 shift of a load skew
 .include benches/parts.sp
 
 * The short runs that the model's coefficients are taken from: one device class skewed, a run
@@ -24,10 +24,14 @@ xcontrols trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q
 
 * MIXER, BIAS AND LOADS
 xbias iref cal_en vg_lna vg_mix vsw vn vdd 0 bias
-xmixer rf_p rf_n lo_ip lo_in bb_p bb_n trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 cal_en vg_mix vsw vdd 0 mixer
+xmixer rf_p rf_n lo_ip lo_in bb_p bb_n trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 vg_mix vsw vdd 0 mixer
+xcal bb_p bb_n cal_en 0 calcap
 xload_p bb_p 0 bbload
 xload_n bb_n 0 bbload
 xlpf bb_p bb_n lpf_p lpf_n 0 senselpf
+* A kit resistor beside the p load lowers it by about 1.8 %, reached at the port so that the drawn
+* mixer needs no instance names.
+xskew_p vdd bb_p 0 rppd w=0.5u l=38u b=0
 rlo_qp lo_qp 0 1meg
 rlo_qn lo_qn 0 1meg
 
@@ -36,7 +40,6 @@ rlo_qn lo_qn 0 1meg
 
 .control
 * blocker off
-alter @n.xmixer.xrup.nr1[m] = 0.99
 tran 10p 225n 0
 rusage time
 let diff = v(bb_p) - v(bb_n)
@@ -45,7 +48,6 @@ meas tran level_off avg diff from=200n to=225n
 * blocker on
 alterparam blocker=1
 reset
-alter @n.xmixer.xrup.nr1[m] = 0.99
 tran 10p 225n 0
 let diff = v(bb_p) - v(bb_n)
 meas tran level_on avg diff from=200n to=225n

@@ -14,12 +14,13 @@ rqn sqn lo_qn 50
 
 * RF SOURCE
 * 100 ohm differential. Each tone's emf is sqrt(8 R P) peak across the pair, so P is the
-* available power of one tone. The blocker sits at LO+40 MHz and follows blk_en.
-.subckt rfsource src_p src_n blk_en vss ptone=-40 f1=2.465g a1=1 f2=2.485g a2=0 pblocker=-35 fblocker=2.48g vlogic=1.2
+* available power of one tone. The blocker sits at LO+40 MHz, starts at phase bphase (degrees)
+* and follows blk_en.
+.subckt rfsource src_p src_n blk_en vss ptone=-40 f1=2.465g a1=1 f2=2.485g a2=0 pblocker=-35 fblocker=2.48g bphase=0 vlogic=1.2
 .param e1={a1*sqrt(8*100*1e-3*pow(10, ptone/10))/2}
 .param e2={a2*sqrt(8*100*1e-3*pow(10, ptone/10))/2}
 .param eb={sqrt(8*100*1e-3*pow(10, pblocker/10))/2}
-bemf_p ep vss v = {e1}*sin(2*pi*{f1}*time) + {e2}*sin(2*pi*{f2}*time) + {eb}*v(blk_en, vss)/{vlogic}*sin(2*pi*{fblocker}*time)
+bemf_p ep vss v = {e1}*sin(2*pi*{f1}*time) + {e2}*sin(2*pi*{f2}*time) + {eb}*v(blk_en, vss)/{vlogic}*sin(2*pi*{fblocker}*time + {bphase*pi/180})
 bemf_n en vss v = -v(ep, vss)
 rs_p ep src_p 50
 rs_n en src_n 50

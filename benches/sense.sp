@@ -43,6 +43,14 @@ xload_qp bb_qp 0 bbload
 xload_qn bb_qn 0 bbload
 cw_cmp cmp 0 10f
 
+* LOAD SKEWS
+* A kit resistor beside a load lowers it by about 1.8 % (6.3 ohm at tt) when its multiplier is
+* raised to one. It reaches the load at the port, so the drawn mixer needs no instance names.
+xskew_ip vdd bb_ip 0 rppd w=0.5u l=38u b=0 m=1e-9
+xskew_in vdd bb_in 0 rppd w=0.5u l=38u b=0 m=1e-9
+xskew_qp vdd bb_qp 0 rppd w=0.5u l=38u b=0 m=1e-9
+xskew_qn vdd bb_qn 0 rppd w=0.5u l=38u b=0 m=1e-9
+
 .option method=gear reltol=1e-4
 * The SR latch starts opposite to the expected decision, so that every decision must flip it.
 .ic v(cmp)={vdd*start} v(xdut.xlatch.cmp_b)={vdd*(1-start)}
@@ -51,7 +59,7 @@ cw_cmp cmp 0 10f
 .control
 * CASES
 * Four per channel (0 I, 1 Q): code +24 (p load shunted), code -24 (n load), and code zero
-* with the upper p load raised and lowered by 3 %. With the current rising, a lower p load
+* with the n load and then the p load skewed down. With the current rising, a lower p load
 * lifts bb_p, so the expected decisions are 1, 0, 0 and 1.
 let errors = 0
 let k = 0
@@ -60,7 +68,7 @@ while k lt 8
   let j = k - 4 * channel
   let sign = j eq 1
   let mag = 24 * (j lt 2)
-  let skew = 0.03 * (j eq 2) - 0.03 * (j eq 3)
+  let skew = (j eq 3) - (j eq 2)
   let expected = (j eq 0) + (j eq 3)
   let zero = 0
   let startc = 1 - expected
@@ -78,11 +86,20 @@ while k lt 8
     alterparam mag_q = $&mag
   end
   reset
-  let scale = 1 / (1 + skew)
   if channel eq 0
-    alter @n.xdut.xmixer_i.xrup.nr1[m] = $&scale
+    if skew gt 0
+      alter @n.xskew_ip.nr1[m] = 1
+    end
+    if skew lt 0
+      alter @n.xskew_in.nr1[m] = 1
+    end
   else
-    alter @n.xdut.xmixer_q.xrup.nr1[m] = $&scale
+    if skew gt 0
+      alter @n.xskew_qp.nr1[m] = 1
+    end
+    if skew lt 0
+      alter @n.xskew_qn.nr1[m] = 1
+    end
   end
   tran 2n 12.6u 0 20n
 

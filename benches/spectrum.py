@@ -12,6 +12,7 @@ TONE1_HZ = 25e6
 TONE2_HZ = 45e6
 FLOOR_LOW_HZ = 5e6
 FLOOR_HIGH_HZ = 1e9
+FLOOR_NEAR_HZ = 100e6  # the products next to DC are also held to the floor up to here
 FLOOR_ORDER = 3
 BOUND_MARGIN_DB = 20.0  # a product closer than this to the floor only bounds the intercept
 TONE_ABOVE_FLOOR_DB = 20.0
@@ -132,9 +133,9 @@ def read_wrdata(path):
 
 # COHERENT RECORD
 
-def coherent_record(time, signals, record_ns=RECORD_NS, step_ps=STEP_PS, source="record"):
+def coherent_record(time, signals, record_ns=RECORD_NS, step_ps=STEP_PS, source="record", detrend=False):
     """Check that time spans exactly record_ns in uniform steps of step_ps, both ends included,
-    and return the signals without their last sample."""
+    and return the signals without their last sample, with their drift taken out if detrend is set."""
     time = np.asarray(time, dtype=float)
     step = step_ps * 1e-12
     record = record_ns * 1e-9
@@ -158,7 +159,22 @@ def coherent_record(time, signals, record_ns=RECORD_NS, step_ps=STEP_PS, source=
     if abs(span - record) > 0.01 * step:
         raise MeasureError(f"{source}: record spans {span * 1e9:.6f} ns, not {record_ns:g} ns")
 
-    return [np.asarray(signal, dtype=float)[:count] for signal in signals]
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if detrend:
+        signals = [remove_drift(signal) for signal in signals]
+    return [signal[:count] for signal in signals]
+
+
+def remove_drift(samples):
+    """Subtract the straight line through the first and the last sample.
+
+    In periodic steady state the last sample repeats the first, so the line is what is left of a
+    slow settling. Left in, the rectangular window spreads it as 1/f, onto the products next to DC
+    most of all."""
+    samples = np.asarray(samples, dtype=float)
+    if len(samples) < 2:
+        raise MeasureError("a drift needs at least two samples")
+    return samples - (samples[-1] - samples[0]) * np.arange(len(samples)) / (len(samples) - 1)
 
 
 # SPECTRUM
@@ -220,7 +236,7 @@ def read_iq(path, record_ns=RECORD_NS, step_ps=STEP_PS):
     i, q = coherent_record(
         table.column("time"),
         [table.differential("bb_ip", "bb_in"), table.differential("bb_qp", "bb_qn")],
-        record_ns, step_ps, source=path)
+        record_ns, step_ps, source=path, detrend=True)
     return coherent_spectrum(i, record_ns), coherent_spectrum(q, record_ns)
 
 
@@ -335,7 +351,10 @@ def two_tone(spectrum, pin_dbm, f1_hz=TONE1_HZ, f2_hz=TONE2_HZ, channel=""):
     for freq in (f1_hz, f2_hz, im2_hz, im3_hz):
         spectrum.bin(freq)
 
-    floor_db = numerical_floor_db(spectrum, [f1_hz, f2_hz])
+    # Settling left in the record and the simulator's step errors both pile up next to DC, where
+    # IM2 and IM3 lie, so the median over the whole band alone would read them as clearer than they are.
+    floor_db = max(numerical_floor_db(spectrum, [f1_hz, f2_hz]),
+                   numerical_floor_db(spectrum, [f1_hz, f2_hz], high_hz=FLOOR_NEAR_HZ))
     check_tones(spectrum, [f1_hz, f2_hz], floor_db, channel=channel)
     tone_db = spectrum.level_db(f1_hz)
     mismatch = spectrum.level_db(f2_hz) - tone_db

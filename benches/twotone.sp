@@ -10,6 +10,8 @@ xlo lo_ip lo_in lo_qp lo_qn 0 quadlo
 
 * RF INPUT
 * a2 = 1 gives the second tone; the compression run takes it out and lifts the first by 10 dB.
+* The tones stay at -40 dBm. At -37 dBm the free bins next to DC rose by 8 dB in Q, because
+* part of that floor is the circuit's own higher-order products, and the IIP2 ceiling fell.
 .param tone_dbm=-40 second=1
 xsource src_p src_n blk_en 0 rfsource ptone={tone_dbm} f1=2.465g a1=1 f2=2.485g a2={second} vlogic={vdd}
 xpackage src_p src_n rf_p rf_n package
@@ -27,8 +29,10 @@ xload_in bb_in 0 bbload
 xload_qp bb_qp 0 bbload
 xload_qn bb_qn 0 bbload
 
-* reltol 1e-4 puts the numerical floor near -130 dB of amplitude, which resolves
-* IIP2 to about +46 dBm. With 1e-5 one record had not finished after 20 minutes.
+* The record starts at 200 ns because the outputs still settle from start-up (tau near 20 ns),
+* which holds the bins next to DC only 92 dB under the tones from 100 ns. The 2 ps maximum step
+* keeps the simulator's own error there about 120 dB under the tones, against 97 dB with the
+* default 10 ps and 102 dB with 4 ps. reltol 1e-5 had not finished a record after 20 minutes.
 .option method=gear reltol=1e-4
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 
@@ -41,7 +45,8 @@ set wr_singlescale
 set wr_vecnames
 
 * two tones
-tran 10p 300n 100n
+tran 10p 400n 200n 2p
+rusage trantime tranpoints
 linearize v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 wrdata twotone.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 
@@ -49,7 +54,8 @@ wrdata twotone.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 alterparam tone_dbm=-30
 alterparam second=0
 reset
-tran 10p 300n 100n
+tran 10p 400n 200n 2p
+rusage trantime tranpoints
 linearize v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 wrdata compress.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 .endc

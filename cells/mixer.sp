@@ -1,4 +1,4 @@
-.subckt mixer rf_p rf_n lo_p lo_n out_p out_n t0 t1 t2 t3 t4 t5 cal_en vg vsw vdd vss
+.subckt mixer rf_p rf_n lo_p lo_n out_p out_n t0 t1 t2 t3 t4 t5 vg vsw vdd vss
 
 * TRANSCONDUCTOR
 xcrp rf_p g1 cap_cmim w=25u l=25u                     $ 0.95 pF, 17 MHz high-pass with the bias resistor
@@ -23,19 +23,6 @@ xrup vdd tapp vss rppd w=4u l=3u b=0                  $ upper part, 212 ohm, spa
 xrlp2 tapp out_p vss rppd w=4u l=2.1u b=0             $ lower part, 355 ohm in all at typical
 xrun vdd tapn vss rppd w=4u l=3u b=0
 xrln2 tapn out_n vss rppd w=4u l=2.1u b=0
-
-* CALIBRATION CAPACITANCE
-* Switched at the ground end because the outputs sit too close to vdd for a series switch.
-xcap1 out_p cbp cap_cmim w=85u l=85u                  $ 4 x 10.9 pF, pole near 10 MHz with the load
-xcap2 out_p cbp cap_cmim w=85u l=85u
-xcap3 out_p cbp cap_cmim w=85u l=85u
-xcap4 out_p cbp cap_cmim w=85u l=85u
-xcan1 out_n cbn cap_cmim w=85u l=85u
-xcan2 out_n cbn cap_cmim w=85u l=85u
-xcan3 out_n cbn cap_cmim w=85u l=85u
-xcan4 out_n cbn cap_cmim w=85u l=85u
-xmcp cbp cal_en vss vss sg13_lv_nmos w=80u l=0.13u ng=8  $ about 20 ohm on, small against the load
-xmcn cbn cal_en vss vss sg13_lv_nmos w=80u l=0.13u ng=8
 
 * TRIM DECODE
 * A low gate turns a shunt on; t5 = 0 trims the p load, t5 = 1 the n load.
@@ -83,8 +70,9 @@ xdn4c gn4 t4 dn4 vss sg13_lv_nmos w=0.3u l=0.13u
 xdn4d dn4 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * TRIM ARRAY, P LOAD
-* Bit k is 2^k rhigh units (65 kOhm, 19.5 um) with a MIM step that raises the node capacitance
-* in proportion to the drop in load resistance, so the trim holds at the 20 MHz beat.
+* Bit k is 2^k rhigh units (65 kOhm, 19.5 um) across the upper part of the load. The shunt moves
+* R alone, as the loads' own mismatch does, so a DC null holds at the 20 MHz beat. Units are short
+* so that their own pole lies far above 20 MHz.
 xsp0 sp0 gp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ switch scaled with the bit, 3 % of its shunt
 xsp1 sp1 gp1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xsp2 sp2 gp2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
@@ -95,11 +83,6 @@ xhp1 sp1 tapp vss rhigh w=0.5u l=19.5u b=0 m=2
 xhp2 sp2 tapp vss rhigh w=0.5u l=19.5u b=0 m=4
 xhp3 sp3 tapp vss rhigh w=0.5u l=19.5u b=0 m=8
 xhp4 sp4 tapp vss rhigh w=0.5u l=19.5u b=0 m=16
-xkp0 out_p sp0 cap_cmim w=2.15u l=2.15u                 $ 7 fF per unit, RL C held against the node's 3.5 pF and the sense load
-xkp1 out_p sp1 cap_cmim w=3.04u l=3.04u
-xkp2 out_p sp2 cap_cmim w=4.3u l=4.3u
-xkp3 out_p sp3 cap_cmim w=6.07u l=6.07u
-xkp4 out_p sp4 cap_cmim w=8.6u l=8.6u
 
 * TRIM ARRAY, N LOAD
 xsn0 sn0 gn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -112,9 +95,4 @@ xhn1 sn1 tapn vss rhigh w=0.5u l=19.5u b=0 m=2
 xhn2 sn2 tapn vss rhigh w=0.5u l=19.5u b=0 m=4
 xhn3 sn3 tapn vss rhigh w=0.5u l=19.5u b=0 m=8
 xhn4 sn4 tapn vss rhigh w=0.5u l=19.5u b=0 m=16
-xkn0 out_n sn0 cap_cmim w=2.15u l=2.15u
-xkn1 out_n sn1 cap_cmim w=3.04u l=3.04u
-xkn2 out_n sn2 cap_cmim w=4.3u l=4.3u
-xkn3 out_n sn3 cap_cmim w=6.07u l=6.07u
-xkn4 out_n sn4 cap_cmim w=8.6u l=8.6u
 .ends mixer

@@ -8,9 +8,11 @@ xbias iref cal_en vg_lna vg_mix vsw vn vdd vss bias
 * RF PATH
 xlna rf_p rf_n lna_p lna_n cal_en vg_lna vdd vss lna
 xmixer_i lna_p lna_n lo_ip lo_in bb_ip bb_in trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5
-+ cal_en vg_mix vsw vdd vss mixer
++ vg_mix vsw vdd vss mixer
 xmixer_q lna_p lna_n lo_qp lo_qn bb_qp bb_qn trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
-+ cal_en vg_mix vsw vdd vss mixer
++ vg_mix vsw vdd vss mixer
+xcal_i bb_ip bb_in cal_en vss calcap
+xcal_q bb_qp bb_qn cal_en vss calcap
 
 * SENSE PATH
 xlpf_i bb_ip bb_in lpf_ip lpf_in vss senselpf

@@ -27,11 +27,13 @@ First review
        correction at the 20 MHz beat (about -16 dB), and a long rhigh unit adds its own pole.
        The +22 dBm draw would stop near +32 to +38 dBm.
      - high
-     - Each trim bit switches a MIM step with its shunt, so RL C holds at every code. Units are
-       short rhigh strips (65 kOhm, 19.5 um) across the upper part of a tapped load.
-     - ``trim`` bench, own row ``trim_beat`` (at most 10 % of the step left at 20 MHz, every
-       corner); ``worst`` two-tone runs at the found code. Model coefficients at 20 MHz
-       planned.
+     - Units are short rhigh strips (65 kOhm, 19.5 um) across the upper part of a tapped load.
+       The first circuit also switched a MIM step with each shunt to hold RL C. C3 below showed
+       that the imbalance is mostly the loads' own resistance mismatch, which moves R alone, so
+       the steps were removed and the shunt now moves R alone too.
+     - ``trim`` bench, own row ``trim_beat`` (the trim step against a load-resistance skew at
+       20 MHz, at most 10 %, every corner); ``worst`` two-tone runs at the found code. Model
+       coefficients at 20 MHz planned.
    * - R2
      - At 22 dB of gain the +38 dBm shift is 11 uV, under the sum of quantisation, vote and
        front-end noise, so calibration would end near +34 to +37 dBm.
@@ -136,3 +138,62 @@ Second review
      - The input capacitors hold the mixer DC, and every stage of about 20 dB stores its own
        offset on the next coupling capacitor. The preamp is checked at +-25 mV of input DC.
      - ``sensepath`` (+-25 mV), ``sense`` (about +-14 mV at code +-24).
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was reviewed against its CI run. Four repairs came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``.ci/run`` took 45 minutes on a clean clone, over the 30-minute aim, and the worst bench
+       took about 264 of its 370 CPU minutes with decision runs of 225 ns.
+     - medium
+     - Each decision takes a blocker-off run and two blocker-on runs whose blockers start half a
+       period apart. Their mean cancels the blocker's onset tail and a DC term of about 20 uV
+       that is odd in the blocker, so the window moves from 200 to 225 ns to 75 to 100 ns. The
+       uncalibrated two-tone record runs beside the search. A reduced deck (LNA, one mixer with
+       its sense path and latch, the other mixer as load) was timed against the whole front-end
+       over the same 125 ns and took as long (273 s against 264 s, same load), because the LO
+       edges set the step, so the whole front-end stays and both searches share each run.
+     - ``doc/cpu-time.md``; CI wall time, recorded at each landing.
+   * - C2
+     - The two-tone floor capped every IIP2 near +46 dBm, so the lift and the stretch row could
+       not be shown. The floor was also read over the whole band, while settling and step
+       errors pile up next to DC, where IM2 lies, so the true ceiling there was near +32 dBm.
+     - high
+     - The record runs from 200 to 400 ns with a 2 ps maximum step, the drift left by settling
+       is taken out before the FFT, and IM2 and IM3 are held to the worse of the whole-band and
+       the 5 to 100 MHz floor (doc/notes/twotone-floor.md). The ceiling is now +54.8 dBm at tt
+       and +51.4 dBm at ss_cold on the nominal schematic, short of the +56 dBm aimed at. Raising
+       the tones lowered it, because the circuit's own fifth-order products sit in the free bins
+       next to DC, so the tones stay at -40 dBm. Listed in ``signoff/pending``.
+     - ``twotone`` (``compression`` row, at most 1 dB at 10 dB over the tones); the two-tone
+       runs of ``worst``; tests of spectrum.py.
+   * - C3
+     - At ss_cold the worst bench moved the nearly balanced Q channel from code 0 to +2 and from
+       +42.8 to +38.8 dBm, under the +41 dBm design target.
+     - high
+     - Two causes were found and fixed (doc/notes/dc-and-beat-null.md). The MIM steps held RL C
+       while the imbalance is mostly the loads' own R mismatch, so the trim missed a load skew
+       by 13 % at the beat, and a single blocker-on run carried about 20 uV of odd-order DC,
+       four codes at ss_cold. The steps are gone and the decisions are paired. A third cause is
+       open: at ss_cold the whole front-end's common-mode IM2 current in calibration mode is
+       about 11 uA against 60 uA at tt, so a code moves the shift by only about 5 uV and terms
+       that the trim does not null set the code. Listed in ``signoff/pending``.
+     - ``trim`` (``trim_beat`` now against a load skew); ``worst`` at every corner.
+   * - C4
+     - No bench showed the stability of the preamp's auto-zero loops.
+     - medium
+     - A bench breaks each stage's loop inside the cell (an injection between the az switches
+       and the gates) and prints the least phase margin. No block is self-biased, so no start-up
+       row applies.
+     - ``stability`` bench, own row ``stability`` (at least 60 degrees, every corner).

@@ -7,12 +7,11 @@ from dataclasses import dataclass, field
 import numpy as np
 
 # KIT MISMATCH COEFFICIENTS
-# sigma = coefficient / sqrt(W L m), W and L in um; resistors and MIM as relative sigma
+# sigma = coefficient / sqrt(W L m), W and L in um; resistors as relative sigma
 NMOS_DELVTO_V = 3.9e-3
 NMOS_FACTUO = 0.005
 RPPD_RELATIVE = 0.015
 RHIGH_RELATIVE = 0.05
-CMIM_RELATIVE = 0.01
 
 # FIRST-ORDER IMBALANCE ESTIMATE
 # The bench LO crosses its 0.6 V swing at the switch gates in about 40 ps, and a switch at
@@ -86,66 +85,81 @@ def instances_of(subcircuits, parent, model):
 
 @dataclass
 class Device:
-    role: str          # switch, transconductor, load, unit or step
-    side: str          # p or n for loads, units and steps; pair for switches
-    name: str
-    kind: str          # nmos, rppd, rhigh or cmim
-    area_um2: float
-    multiplier: float
+    role: str          # switch, transconductor, load or unit
+    side: str          # p or n for loads and units; pair for switches
+    name: str          # role, side and position, the same in the schematic and the extracted netlist
+    kind: str          # nmos, rppd or rhigh
+    area_um2: float    # the whole device, every finger and unit together
+    instances: tuple   # (instance name, multiplier) of each piece
 
 
 def mixer_devices(subcircuits, name="mixer"):
-    """The IIP2-setting devices of the mixer, found by the nets they sit on."""
+    """The IIP2-setting devices of the mixer, found by the nets they sit on.
+
+    A drawn device may be split into fingers or units, each its own instance in the extracted
+    netlist. The pieces that share a device's nets are taken as one device, so the schematic and
+    the extracted mixer get the same devices in the same order, and so the same draw.
+    """
     mixer = subcircuits[name]
     out_p, out_n, vdd = mixer.ports[4], mixer.ports[5], mixer.ports[-2]
 
     def area(inst):
-        return number(inst.params["w"]) * number(inst.params["l"]) * 1e12
+        return number(inst.params["w"]) * number(inst.params["l"]) * 1e12 * multiplier(inst)
 
     def multiplier(inst):
         return number(inst.params.get("m", "1"))
 
+    def device(role, side, label, kind, pieces):
+        return Device(role, side, label, kind, sum(area(i) for i in pieces),
+                      tuple((i.name, multiplier(i)) for i in pieces))
+
+    def channel(inst):
+        return {inst.nets[0], inst.nets[2]}
+
+    nmos = [i for i in mixer.instances if i.model == "sg13_lv_nmos"]
+    switches = [i for i in nmos if channel(i) & {out_p, out_n}]
+    common_sources = sorted({n for i in switches for n in channel(i)} - {out_p, out_n})
     devices = []
-    switches = [i for i in mixer.instances if i.model == "sg13_lv_nmos" and i.nets[0] in (out_p, out_n)]
-    common_sources = {i.nets[2] for i in switches}
-    for inst in switches:
-        pair = sorted(common_sources).index(inst.nets[2])
-        devices.append(Device("switch", f"{pair}{'p' if inst.nets[0] == out_p else 'n'}", inst.name, "nmos", area(inst), 1))
-    for inst in mixer.instances:
-        if inst.model == "sg13_lv_nmos" and inst.nets[0] in common_sources:
-            devices.append(Device("transconductor", str(sorted(common_sources).index(inst.nets[0])), inst.name, "nmos", area(inst), 1))
+    for pair, source in enumerate(common_sources):
+        for side, out in (("p", out_p), ("n", out_n)):
+            pieces = [i for i in switches if channel(i) == {out, source}]
+            devices.append(device("switch", f"{pair}{side}", f"switch_{pair}{side}", "nmos", pieces))
+    for pair, source in enumerate(common_sources):
+        pieces = [i for i in nmos if source in channel(i) and not channel(i) & {out_p, out_n}]
+        devices.append(device("transconductor", str(pair), f"transconductor_{pair}", "nmos", pieces))
 
-    # loads: the rppd chain from vdd through a tap to each output
-    taps = {}
-    for inst in mixer.instances:
-        if inst.model == "rppd" and vdd in inst.nets[:2]:
-            taps[[n for n in inst.nets[:2] if n != vdd][0]] = inst
-    for inst in mixer.instances:
-        if inst.model == "rppd" and set(inst.nets[:2]) & {out_p, out_n} and set(inst.nets[:2]) & set(taps):
-            side = "p" if out_p in inst.nets[:2] else "n"
-            tap = [n for n in inst.nets[:2] if n in taps][0]
-            devices.append(Device("load", side, taps[tap].name, "rppd", area(taps[tap]), multiplier(taps[tap])))
-            devices.append(Device("load", side, inst.name, "rppd", area(inst), multiplier(inst)))
-            for unit in mixer.instances:
-                if unit.model == "rhigh" and tap in unit.nets[:2]:
-                    devices.append(Device("unit", side, unit.name, "rhigh", area(unit), multiplier(unit)))
-                    node = [n for n in unit.nets[:2] if n != tap][0]
-                    for step in mixer.instances:
-                        if step.model == "cap_cmim" and node in step.nets and (out_p in step.nets or out_n in step.nets):
-                            devices.append(Device("step", side, step.name, "cmim", area(step), 1))
+    # loads: the rppd chain from vdd through a tap to each output, with the rhigh units on the tap
+    resistors = [i for i in mixer.instances if i.model == "rppd"]
+    for side, out in (("p", out_p), ("n", out_n)):
+        lower = [i for i in resistors if out in i.nets[:2] and vdd not in i.nets[:2]]
+        taps = {n for i in lower for n in i.nets[:2]} - {out}
+        upper = [i for i in resistors if vdd in i.nets[:2] and set(i.nets[:2]) & taps]
+        if len(taps) != 1 or not upper:
+            continue
+        tap = taps.pop()
+        devices.append(device("load", side, f"load_{side}_upper", "rppd", upper))
+        devices.append(device("load", side, f"load_{side}_lower", "rppd", lower))
+        units = {}
+        for inst in mixer.instances:
+            if inst.model == "rhigh" and tap in inst.nets[:2] and inst.nets[0] != inst.nets[1]:
+                units.setdefault([n for n in inst.nets[:2] if n != tap][0], []).append(inst)
+        # bit k holds 2^k units, so the bits are ordered by their unit count
+        for bit, pieces in enumerate(sorted(units.values(), key=lambda group: sum(multiplier(i) for i in group))):
+            devices.append(device("unit", side, f"unit_{side}{bit}", "rhigh", pieces))
 
-    counts = {role: sum(d.role == role for d in devices) for role in ("switch", "transconductor", "load", "unit", "step")}
-    if counts["switch"] != 4 or counts["transconductor"] != 2 or counts["load"] != 4 or counts["unit"] != counts["step"] or not counts["unit"]:
+    counts = {role: sum(d.role == role for d in devices) for role in ("switch", "transconductor", "load", "unit")}
+    empty = [d for d in devices if not d.instances]
+    if counts["switch"] != 4 or counts["transconductor"] != 2 or counts["load"] != 4 or not counts["unit"] or empty:
         raise ValueError(f"mixer devices not recognised by their nets: {counts}")
     return devices
 
 
 def sigmas(device):
-    """(delvto sigma in V, factuo sigma) for an NMOS, (relative sigma,) for a resistor or MIM."""
-    root = math.sqrt(device.area_um2 * device.multiplier)
+    """(delvto sigma in V, factuo sigma) for an NMOS, (relative sigma,) for a resistor."""
+    root = math.sqrt(device.area_um2)
     if device.kind == "nmos":
         return NMOS_DELVTO_V / root, NMOS_FACTUO / root
-    return ({"rppd": RPPD_RELATIVE, "rhigh": RHIGH_RELATIVE, "cmim": CMIM_RELATIVE}[device.kind] / root,)
+    return ({"rppd": RPPD_RELATIVE, "rhigh": RHIGH_RELATIVE}[device.kind] / root,)
 
 
 @dataclass
@@ -166,19 +180,21 @@ def draw(seed, mixers, devices):
 
 
 def alter_lines(sample, devices, prefix):
-    """ngspice alter commands that put a draw on the instances under `prefix` (for example xdut)."""
+    """ngspice alter commands that put a draw on the instances under `prefix` (for example xdut).
+
+    Every piece of a device takes the device's deviation.
+    """
     lines = []
     for (mixer, name), deviation in sorted(sample.deviations.items()):
         device = next(d for d in devices if d.name == name)
-        path = f"{prefix}.{mixer}.{name}"
-        if device.kind == "nmos":
-            lines.append(f"alter @n.{path}.nsg13_lv_nmos[delvto] = {deviation[0]:.6e}")
-            lines.append(f"alter @n.{path}.nsg13_lv_nmos[factuo] = {1 + deviation[1]:.8f}")
-        elif device.kind in ("rppd", "rhigh"):
-            # the multiplier scales the whole resistance, contacts included
-            lines.append(f"alter @n.{path}.nr1[m] = {device.multiplier / (1 + deviation[0]):.8f}")
-        else:
-            lines.append(f"alter @c.{path}.c1[scale] = {1 + deviation[0]:.8f}")
+        for instance, multiplier in device.instances:
+            path = f"{prefix}.{mixer}.{instance}"
+            if device.kind == "nmos":
+                lines.append(f"alter @n.{path}.nsg13_lv_nmos[delvto] = {deviation[0]:.6e}")
+                lines.append(f"alter @n.{path}.nsg13_lv_nmos[factuo] = {1 + deviation[1]:.8f}")
+            else:
+                # the multiplier scales the whole resistance, contacts included
+                lines.append(f"alter @n.{path}.nr1[m] = {multiplier / (1 + deviation[0]):.8f}")
     return lines
 
 

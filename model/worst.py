@@ -11,17 +11,18 @@ import draws      # noqa: E402
 import spectrum   # noqa: E402
 
 # DECISION RUN TIMING
-# A blocker-off run and a blocker-on run are read over the same window, so the settling that
-# follows the LO's start cancels. The blocker's 40 MHz tone starts at zero time and leaves a tail
-# through the calibration-mode pole (16 ns), so the window starts twelve time constants in; at
-# 100 ns the tail moved the null by 4 to 12 codes at ss_hot. The window spans one 40 MHz period,
-# which is also 61 LO periods.
-WINDOW_START_NS = 200
+# Each decision takes a blocker-off run and two blocker-on runs whose blockers start half a
+# period apart. The blocker's 40 MHz tone starts at zero time and leaves a tail through the
+# calibration-mode pole (16 ns), and an odd-order DC term of about 20 uV stays after it. Both are
+# odd in the blocker, so they cancel in the mean of the two blocker-on runs, while the IM2 shift,
+# which is even, stays. The shift is 95 % settled 75 ns in (it settles with about 35 ns). The
+# window spans one 40 MHz period, which is also 61 LO periods.
+WINDOW_START_NS = 75
 WINDOW_NS = 25
 STOP_NS = WINDOW_START_NS + WINDOW_NS
 
 DRAW_SEEDS = range(1, 101)
-TONE_DBM = -40
+TONE_DBM = -40  # as in the twotone bench, whose record and step the two-tone runs here copy
 
 
 def setting(name):
@@ -31,7 +32,7 @@ def setting(name):
     return value
 
 
-def front_end(code, calibrate, tones, blocker=False):
+def front_end(code, calibrate, tones, blocker=False, phase=0):
     """The deck body: the front-end with its package, sources and loads."""
     (sign_i, magnitude_i), (sign_q, magnitude_q) = code
     tone = "a1=1 a2=1" if tones else "a1=0 a2=0"
@@ -43,7 +44,7 @@ def front_end(code, calibrate, tones, blocker=False):
 vdd vdd 0 {{vdd}}
 xref iref vdd refsource
 xlo lo_ip lo_in lo_qp lo_qn 0 quadlo
-xsource src_p src_n blk_en 0 rfsource ptone={TONE_DBM} f1=2.465g {tone} f2=2.485g vlogic={{vdd}}
+xsource src_p src_n blk_en 0 rfsource ptone={TONE_DBM} f1=2.465g {tone} f2=2.485g bphase={phase} vlogic={{vdd}}
 xpackage src_p src_n rf_p rf_n package
 
 xcontrols trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
@@ -71,8 +72,8 @@ class Runner:
         self.alters = "\n".join(draws.alter_lines(sample, devices, "xdut"))
         self.count = 0
 
-    def run(self, jobs):
-        """Run decks side by side in the run folder and return their logs; any ngspice error stops the bench."""
+    def start(self, jobs):
+        """Start decks side by side in the run folder."""
         started = []
         for name, body, control in jobs:
             self.count += 1
@@ -81,6 +82,10 @@ class Runner:
                             f".control\n{self.alters}\n{control}\n.endc\n.end\n")
             started.append((deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, text=True,
                                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
+        return started
+
+    def finish(self, started):
+        """Wait for started decks and return their logs; any ngspice error stops the bench."""
         # every run finishes before any is judged, so a failure leaves no ngspice behind
         logs = [process.communicate()[0] for _, process in started]
         for (deck, process), log in zip(started, logs):
@@ -91,6 +96,9 @@ class Runner:
                 raise SystemExit(f"worst: {deck.name} failed: {(trouble or ['exit code %d' % process.returncode])[0]}")
         return logs
 
+    def run(self, jobs):
+        return self.finish(self.start(jobs))
+
     def shifts(self, code):
         """Baseband DC shift (bb_p - bb_n) of each mixer that the blocker causes, in volts."""
         control = [f"tran 10p {STOP_NS}n 0"]
@@ -98,10 +106,10 @@ class Runner:
             control += [f"let diff_{channel} = v(bb_{channel}p) - v(bb_{channel}n)",
                         f"meas tran level_{channel} avg diff_{channel} from={WINDOW_START_NS}n to={STOP_NS}n"]
         control.append("print level_i level_q")
-        jobs = []
-        for blocker in (False, True):
-            body = front_end(code, calibrate=True, tones=False, blocker=blocker)
-            jobs.append((f"blocker_{'on' if blocker else 'off'}", body, "\n".join(control)))
+        jobs = [("blocker_off", front_end(code, calibrate=True, tones=False), "\n".join(control))]
+        for phase in (0, 180):
+            body = front_end(code, calibrate=True, tones=False, blocker=True, phase=phase)
+            jobs.append((f"blocker_on_{phase}", body, "\n".join(control)))
         levels = []
         for log in self.run(jobs):
             found = {}
@@ -111,27 +119,25 @@ class Runner:
                     raise SystemExit(f"worst: level_{channel} missing in run {self.count}")
                 found[channel] = float(value[-1])
             levels.append(found)
-        return {channel: levels[1][channel] - levels[0][channel] for channel in "iq"}
+        off, on_0, on_180 = levels
+        return {channel: (on_0[channel] + on_180[channel]) / 2 - off[channel] for channel in "iq"}
 
-    def two_tones(self, codes):
-        """IIP2 of the worse channel at each code, with the runs side by side."""
-        control = """tran 10p 300n 100n
+    def start_two_tone(self, name, code):
+        """Start the two-tone record of one code."""
+        control = f"""tran 10p 400n 200n 2p
 linearize v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)"""
-        jobs = []
-        for name, code in codes.items():
-            body = front_end(code, calibrate=False, tones=True)
-            jobs.append((name, body, control.format(name=name)))
-        self.run(jobs)
-        results = {}
-        for name in codes:
-            channel_i, channel_q = spectrum.read_two_tone(self.folder / f"{name}.dat", TONE_DBM)
-            for channel, result in (("i", channel_i), ("q", channel_q)):
-                print(f"iip2_{channel}_{name}_dbm = {result.iip2.dbm:.3f}")
-            results[name] = spectrum.worse_intercept(channel_i.iip2, channel_q.iip2)
-        return results
+        return self.start([(name, front_end(code, calibrate=False, tones=True), control)])
+
+    def two_tone(self, name, started):
+        """IIP2 of the worse channel in a started two-tone record."""
+        self.finish(started)
+        channel_i, channel_q = spectrum.read_two_tone(self.folder / f"{name}.dat", TONE_DBM)
+        for channel, result in (("i", channel_i), ("q", channel_q)):
+            print(f"iip2_{channel}_{name}_dbm = {result.iip2.dbm:.3f}")
+        return spectrum.worse_intercept(channel_i.iip2, channel_q.iip2)
 
 
 def search(runner, threshold_v):
@@ -168,12 +174,20 @@ def main():
         print(f"imbalance_{mixer[-1]}_pct = {100 * draws.imbalance(sample, devices, mixer):.4f}")
 
     runner = Runner(sample, devices)
-    code_i, code_q = search(runner, sample.sense_offset_v)
+    # the uncalibrated record needs no decision, so it runs beside the search
+    uncalibrated = runner.start_two_tone("uncal", ((0, 0), (0, 0)))
+    try:
+        code_i, code_q = search(runner, sample.sense_offset_v)
+    except BaseException:
+        for _, process in uncalibrated:
+            process.kill()
+        raise
     for channel, (sign, magnitude) in (("i", code_i), ("q", code_q)):
         print(f"code_{channel} = {-magnitude if sign else magnitude}")
 
-    results = runner.two_tones({"uncal": ((0, 0), (0, 0)), "cal": (code_i, code_q)})
-    before, after = results["uncal"], results["cal"]
+    calibrated = runner.start_two_tone("cal", (code_i, code_q))
+    before = runner.two_tone("uncal", uncalibrated)
+    after = runner.two_tone("cal", calibrated)
     # The rows' own figures (iip2_cal_dbm, lift_db) belong to the model's worst draws, so this
     # draw's figures are printed under names of their own.
     print(f"iip2_uncal_dbm = {before.dbm:.3f}")

@@ -21,9 +21,13 @@ def test_mixer_devices_found_by_role(devices):
     assert roles.count("switch") == 4
     assert roles.count("transconductor") == 2
     assert roles.count("load") == 4
-    assert roles.count("unit") == roles.count("step") == 10
-    switches = {d.name: d.side for d in devices if d.role == "switch"}
-    assert switches == {"xm3": "0p", "xm4": "0n", "xm5": "1p", "xm6": "1n"}
+    assert roles.count("unit") == 10
+    assert "step" not in roles
+    switches = {d.name: d.instances for d in devices if d.role == "switch"}
+    assert switches == {"switch_0p": (("xm3", 1.0),), "switch_0n": (("xm4", 1.0),),
+                        "switch_1p": (("xm5", 1.0),), "switch_1n": (("xm6", 1.0),)}
+    units = [d.instances for d in devices if d.role == "unit" and d.side == "p"]
+    assert units == [((f"xhp{k}", 2.0 ** k),) for k in range(5)]
 
 
 def test_top_level_mixers():
@@ -54,16 +58,60 @@ def test_garbled_number_fails():
         draws.number("12x3u")
 
 
+def _split(path, tmp_path):
+    """The schematic mixer as an extraction gives it: fingers and units apart, some drains and
+    sources swapped, renumbered, and a shorted dummy unit."""
+    lines, count = [], 0
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            lines.append(line.rstrip())
+            continue
+        params = dict(w.split("=") for w in words if "=" in w)
+        nets = [w for w in words[1:] if "=" not in w]
+        model = nets.pop()
+        pieces = int(float(params.pop("m", "1")))
+        fingers = int(params.pop("ng", "1")) if model == "sg13_lv_nmos" else 1
+        for piece in range(pieces * fingers):
+            width = params.get("w")
+            if fingers > 1:
+                width = f"{float(width[:-1]) / fingers}u"
+            order = nets if piece % 2 == 0 or model != "sg13_lv_nmos" else [nets[2], nets[1], nets[0], nets[3]]
+            sizes = " ".join(f"{k}={width if k == 'w' else v}" for k, v in params.items())
+            lines.append(f"X{count} {' '.join(order)} {model} {sizes}")
+            count += 1
+        if model == "rhigh" and words[0] == "xhp0":
+            lines.append(f"X{count} tapp tapp vss rhigh w=0.5u l=19.5u b=0")
+            count += 1
+    split = tmp_path / "mixer_extracted.spice"
+    split.write_text("\n".join(lines) + "\n")
+    return split
+
+
+def test_extracted_pieces_give_the_same_draw(devices, tmp_path):
+    split = draws.mixer_devices(draws.read_netlist(_split(ROOT / "cells/mixer.sp", tmp_path)))
+    assert [(d.role, d.side, d.name, d.kind) for d in split] == [(d.role, d.side, d.name, d.kind) for d in devices]
+    for whole, pieces in zip(devices, split):
+        assert pieces.area_um2 == pytest.approx(whole.area_um2, rel=1e-9)
+    switch = next(d for d in split if d.name == "switch_0p")
+    assert len(switch.instances) == 4
+    assert len(next(d for d in split if d.name == "unit_n4").instances) == 16
+    assert draws.draw(5, ["xmixer_i"], split).deviations == draws.draw(5, ["xmixer_i"], devices).deviations
+    lines = draws.alter_lines(draws.draw(5, ["xmixer_i"], split), split, "xdut")
+    assert sum("nr1[m]" in line for line in lines) == 2 * 31 + 4
+    assert not any("tapp tapp" in line for line in lines)
+
+
 # SIGMAS FROM SIZE
 def test_switch_sigma_from_area(devices):
-    switch = next(d for d in devices if d.name == "xm3")
+    switch = next(d for d in devices if d.name == "switch_0p")
     delvto, factuo = draws.sigmas(switch)
     assert delvto == pytest.approx(3.9e-3 / math.sqrt(32 * 0.13), rel=1e-9)
     assert factuo == pytest.approx(0.005 / math.sqrt(32 * 0.13), rel=1e-9)
 
 
 def test_unit_sigma_counts_multiplier(devices):
-    msb = next(d for d in devices if d.name == "xhp4")
+    msb = next(d for d in devices if d.name == "unit_p4")
     assert draws.sigmas(msb)[0] == pytest.approx(0.05 / math.sqrt(0.5 * 19.5 * 16), rel=1e-9)
 
 
@@ -84,7 +132,6 @@ def test_alter_lines(devices):
     assert "alter @n.xdut.xmixer_i.xm3.nsg13_lv_nmos[factuo] = 1.00200000" in lines
     # a resistor 2 % up is a multiplier 2 % down
     assert f"alter @n.xdut.xmixer_i.xhp4.nr1[m] = {16 / 1.02:.8f}" in lines
-    assert "alter @c.xdut.xmixer_i.xkp0.c1[scale] = 1.02000000" in lines
 
 
 # FIRST-ORDER IMBALANCE
@@ -103,7 +150,7 @@ def test_imbalance_sign_follows_the_loads(devices):
 
 def test_imbalance_sign_follows_the_switches(devices):
     deviations = {("xmixer_i", d.name): (0.0, 0.0) if d.kind == "nmos" else (0.0,) for d in devices}
-    deviations[("xmixer_i", "xm3")] = (1e-3, 0.0)  # p switch of pair 0 conducts less
+    deviations[("xmixer_i", "switch_0p")] = (1e-3, 0.0)  # p switch of pair 0 conducts less
     sample = draws.Draw(1, deviations, 0.0)
     expected = -2 * 1e-3 / (draws.LO_SLOPE_V_PER_S * draws.LO_PERIOD_S)
     assert draws.imbalance(sample, devices, "xmixer_i") == pytest.approx(expected)

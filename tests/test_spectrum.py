@@ -23,6 +23,7 @@ NAMES = ["time", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)"]
 PRODUCTS_MHZ = {5, 20, 25, 45, 50, 65, 70, 75, 90, 95, 115, 135}
 
 RX_SETTINGS = {"pin_dbm": -40, "source_ohm": 100, "record_ns": 200}
+BOUND_MARGIN = 20.0
 TWOTONE_SETTINGS = {"pin_dbm": -40, "pin_high_dbm": -30, "source_ohm": 100, "record_ns": 200}
 
 
@@ -38,11 +39,13 @@ def cosine(time, amplitude, freq_mhz, degrees=0.0):
 
 def floor_comb(time, low, high, seed):
     """95 free bins from 5 MHz to 1 GHz at amplitude low and the other 93 at high, random phases,
-    so the median lies on low only if the 12 tone and product bins are left out."""
+    so the median lies on low only if the 12 tone and product bins are left out. The 10 free bins
+    up to 100 MHz are all low."""
     free = [freq for freq in range(5, 1001, 5) if freq not in PRODUCTS_MHZ]
     assert len(free) == 188
     rng = np.random.default_rng(seed)
-    order = rng.permutation(free)
+    near = [freq for freq in free if freq <= 100]
+    order = near + list(rng.permutation([freq for freq in free if freq > 100]))
     phases = rng.uniform(0, 360, len(free))
     signal = np.zeros_like(time)
     for rank, (freq, phase) in enumerate(zip(order, phases)):
@@ -238,6 +241,28 @@ def test_iip3_floor_bound(margin, bound, iip3):
     assert result.iip2.bound is False
 
 
+def split_comb(time, near, far):
+    """Every free bin up to 100 MHz at amplitude near, and every one above at far."""
+    free = [freq for freq in range(5, 1001, 5) if freq not in PRODUCTS_MHZ]
+    return sum(cosine(time, near if freq <= 100 else far, freq, 3 * freq) for freq in free)
+
+
+@pytest.mark.parametrize("near, far, floor", [(1e-6, 1e-8, -120.0), (1e-8, 1e-6, -120.0), (1e-7, 1e-7, -140.0)],
+                         ids=["near-dc", "whole-band", "flat"])
+@pytest.mark.parametrize("margin, bound", [(21.0, False), (19.0, True)])
+def test_products_are_held_to_the_higher_floor(near, far, floor, margin, bound):
+    time = sample_times()
+    im2 = 10 ** ((floor + margin) / 20)
+    signal = (cosine(time, 0.01, 25) + cosine(time, 0.01, 45) + cosine(time, im2, 20)
+              + cosine(time, 1e-3, 5) + split_comb(time, near, far))
+    result = spectrum.two_tone(record_spectrum(signal), -40, 25e6, 45e6)
+    assert result.floor_db == pytest.approx(floor, abs=0.01)
+    assert result.iip2.margin_db == pytest.approx(margin, abs=0.01)
+    assert result.iip2.bound is bound
+    used = floor + (BOUND_MARGIN if bound else margin)
+    assert result.iip2.dbm == pytest.approx(-40 + (-40 - used), abs=0.01)
+
+
 def test_intercept_rule():
     exact = spectrum.intercept(-40, -40, -100, -130, 2)
     assert (exact.dbm, exact.bound) == (pytest.approx(20.0), False)
@@ -382,6 +407,47 @@ def test_record_keeps_all_but_the_last_sample():
     time = sample_times(start=0.0)
     (signal,) = spectrum.coherent_record(time, [np.arange(ROWS, dtype=float)])
     assert len(signal) == 20000 and signal[-1] == 19999
+
+
+def test_drift_is_taken_out_exactly():
+    time = sample_times()
+    periodic = two_tone_signal(time)
+    drift = 3e-5 * (time - time[0]) / 200e-9 + 1e-3
+    level = spectrum.remove_drift(periodic + drift)
+    assert np.max(np.abs(level - periodic - 1e-3)) < 1e-12
+    (kept,) = spectrum.coherent_record(time, [periodic + drift], detrend=True)
+    assert len(kept) == 20000
+    assert np.max(np.abs(kept - periodic[:20000] - 1e-3)) < 1e-12
+
+
+def test_drift_needs_two_samples():
+    with pytest.raises(spectrum.MeasureError, match="two samples"):
+        spectrum.remove_drift([0.5])
+
+
+def test_drift_left_in_spreads_over_the_bins():
+    time = sample_times()
+    drifting = two_tone_signal(time) + 1e-4 * (time - time[0]) / 200e-9
+    plain = spectrum.two_tone(record_spectrum(drifting), -40, 25e6, 45e6)
+    # A 100 uV ramp leaks 100 uV / (pi k) into bin k: 8 uV at 20 MHz, against an IM2 of 20 uV.
+    assert plain.floor_db > -140.0 + 15
+    assert abs(plain.iip2.dbm - 20.0) > 1.0
+
+
+@pytest.mark.parametrize("drift_i, drift_q", [(1e-4, -3e-5), (-2e-5, 2e-4)])
+def test_twotone_ignores_a_settling_drift(tmp_path, drift_i, drift_q):
+    time = sample_times()
+    ramp = (time - time[0]) / 200e-9
+    i = two_tone_signal(time, seed=1) + drift_i * ramp
+    q = two_tone_signal(time, im2=4e-5, im3=1e-4, seed=2) + drift_q * ramp
+    make_twotone(tmp_path, i=i, q=q)
+    values = figures(run_cli("twotone", tmp_path))
+    assert values["iip2_i_dbm"] == pytest.approx(20.0, abs=0.01)
+    assert values["iip2_q_dbm"] == pytest.approx(13.9794, abs=0.01)
+    assert values["iip3_i_dbm"] == pytest.approx(-20.0, abs=0.01)
+    assert values["iip3_q_dbm"] == pytest.approx(-16.9897, abs=0.01)
+    assert values["floor_db"] == pytest.approx(-140.0, abs=0.01)
+    assert values["im2_above_floor_db"] == pytest.approx(52.0412, abs=0.01)
 
 
 def test_window_from_the_settings_is_checked(tmp_path):

@@ -8,9 +8,16 @@ search trims the shunts until the blocker no longer moves the DC. This nulls the
 leakage. The target is a calibrated IIP2 of +38 dBm or more over mismatch, from 1.08 to 1.32 V and
 -40 to 105 C.
 
-This is the first circuit: every analog block is on transistors and the whole front-end works at
-the typical corner. The model, the controller, the layout and the planted faults are not built yet;
-`signoff/pending` lists them.
+Every analog block is on transistors, and the I mixer with both trim arrays is drawn and
+extracted (`layout/mixer.py`, checked in `signoff/mixer.toml`). The whole front-end in
+`signoff/sapiq.toml` still simulates the schematic mixer. The model, the controller and most of
+the planted faults are not built yet, and `signoff/pending` lists them.
+
+No block is self-biased, so no start-up row applies. The bias cell mirrors the bench's 20 uA
+reference into every stage and the switch gates, and the latch is clocked. In a DC run at tt
+outside CI with the reference at zero, every block but the latch drew 0.2 uA or less. The latch
+drew 29 uA there because its operating point settles with the SR outputs half-way, which does not
+depend on the reference.
 
 ## Block diagram
 
@@ -82,13 +89,14 @@ CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit per block (bias, lna, mixer, senselpf, iqmux, preamp, latch) and the top level sapiq |
+| `cells/` | one subcircuit per block (bias, lna, mixer, calcap, senselpf, iqmux, preamp, latch) and the top level sapiq |
+| `layout/` | the script that draws the mixer from the PDK's PCells (`make layout`), and its picture |
 | `models/coil.sp` | lumped coil model, L with series R for its Q at 2.44 GHz |
 | `benches/` | ngspice testbenches, bench parts (package, LO, sources, loads) and the FFT and intercept code |
 | `model/` | mismatch draws and the trim search of the worst bench |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, CPU times and design notes |
+| `doc/` | design review table, CPU times, crossing runs, the layout picture and design notes |
 
 ## Polarities
 

@@ -1,37 +1,35 @@
 # CPU time
 
-These are the two runs that the CI budget is built from, both on the schematic at tt, one ngspice
-thread each, measured with ngspice's `rusage` on this machine.
+These are the runs that the CI budget is built from, all at tt, one ngspice thread each. Times
+under load were taken with other runs on the same eight cores and are marked so.
 
-| Run | Simulated | Timepoints | CPU |
-|---|---|---|---|
-| Whole front-end, rx deck (receive mode, one tone, 100 ns settling and a 200 ns record) | 300 ns | 58,470 | 213 s |
-| I mixer alone with its bias and sense load, coefficient deck (calibration mode, the blocker-off run of its pair) | 225 ns | not counted | 60 s |
+| Run | Simulated | CPU |
+|---|---|---|
+| Whole front-end, rx deck (receive mode, one tone, 100 ns settling and a 200 ns record), schematic | 300 ns | 213 s |
+| Whole front-end, worst decision deck (calibration mode), schematic, under load | 400 ns | 368 s |
+| Whole front-end, twotone record (200 to 400 ns, 2 ps maximum step), schematic | 400 ns | 639 s |
+| Same decision deck, 60 ns, schematic against the extracted mixer in both mixers, side by side under load | 60 ns | 180 s against about 2.1 times that |
+| Reduced decision deck (LNA, one mixer with its sense path and latch, the other mixer as load) against the whole front-end, side by side under load | 125 ns | 273 s against 264 s |
 
-The LO edges set the step, so the cost grows with simulated time and device count rather than with
-the signal. The mixer's trim decode (42 transistors in each mixer) takes most of a mixer-alone run:
-the same mixer with its decode replaced by fixed gate levels ran in 15 s against 42 s in an early
-scratch run.
+The LO edges set the step, so the cost grows with simulated time rather than with the signal or
+the number of blocks, and the reduced deck saved nothing. The extracted mixer is flat, with one
+device per finger and per rhigh unit and 712 coupling capacitors, and it makes the whole front-end
+about 2.1 times slower. That is why `signoff/sapiq.toml` still simulates the schematic mixer and
+only `signoff/mixer.toml` runs the extracted one.
 
 ## Budget
-
-From these two runs and the benches as built:
 
 | Bench | Runs in CI | CPU each | CPU |
 |---|---|---|---|
 | rx | 10 mismatch samples at tt and 4 corners | 3.6 min | 50 min |
-| twotone | 4 corners, two records each | 11 min | 44 min |
-| worst | 4 corners: 12 decision runs of 225 ns and two records | 66 min | 264 min |
-| sensepath, sense, trim, sparam, noise | 4 corners each | 0.1 to 1.4 min | 9 min |
+| twotone | 4 corners, two records each | 10.7 min | 86 min |
+| worst | 4 corners: 18 decision runs of 100 ns and two records | 48 min | 194 min |
+| rx in signoff/mixer.toml, extracted mixer | 4 corners | 7.5 min | 30 min |
+| sensepath, sense, trim, sparam, noise, stability | 4 corners each | 0.1 to 1.4 min | 12 min |
 | pytest | 1 | under 1 min | 1 min |
 
-That is about 370 CPU minutes. The worst bench runs its blocker-off and blocker-on decks side by
-side, so one corner takes about 40 minutes of wall time, which sets the CI time. On a clean clone
-with eight cores, `.ci/run` took 37 minutes 30 seconds with decision runs of 125 ns (the spec check
-2,236 s), and 45 minutes 16 seconds with the 225 ns runs of commit 38cc021 (the spec check
-2,705 s). Both are over the 30-minute aim and within the 120-minute limit. The model's coefficient runs will add
-about eight mixer-alone runs per corner for each of the model and worst benches, about 60 CPU
-minutes.
-
-`signoff run` does not run the coefficient bench, because no row reads it. It is run with
-`signoff sim signoff/sapiq.toml coefficient --corner tt`.
+That is about 370 CPU minutes, about the same as before, because the twotone records grew to
+resolve IIP2 next to DC while the worst bench shrank from 264 to about 194 minutes. The worst
+bench runs its three decision decks side by side and its uncalibrated record beside the search,
+so one corner takes six decision runs and one record of wall time, about 20 to 25 minutes, over
+the 15-minute target. `signoff run` does not run the coefficient bench, because no row reads it.

@@ -45,19 +45,25 @@ the noise bandwidth at about 270 kHz.
 
 ## Stability
 
-While az is high each stage is a unity-feedback loop through its switches. Its loop gain was taken
-in separate ngspice runs with voltage and current injection between the switches and the gates (Middlebrook's
-method), in the sensepath set-up with the LPF and mux, at a mixer common mode of 0.6, 0.7 and
-0.876 V. The loop gain at low frequency is 15.5 to 20.5 dB.
+While az is high each stage is a unity-feedback loop through its switches. The stability bench
+(benches/stability.py) copies the preamp from the netlist under test and breaks each stage's loop
+inside the cell, with a differential voltage source in series between the switches and the gate
+nodes and a differential current source into the switch side. It runs .ac with az high in the sensepath set-up (LPF and mux ahead, I
+selected, the latch as load) at a mixer common mode of 0.6, 0.7 and 0.876 V, combines the two
+injections by Middlebrook's method and reads the least phase margin over the unity-gain crossings of
+each stage. A loop gain that does not cross unity fails the bench. The loop gain at low frequency is
+15.5 to 20.5 dB.
 
-| Corner | Unity-gain frequency | Least phase margin |
-|---|---|---|
-| tt | 0.8 to 11.9 MHz | 98 degrees |
-| ss_hot | 0.5 to 7.9 MHz | 96 degrees |
-| ss_cold | 0.56 to 10.6 MHz | 82 degrees |
-| ff_cold | 1.3 to 17.8 MHz | 97 degrees |
+| Corner | Unity-gain frequency | Least phase margin | Stage |
+|---|---|---|---|
+| tt | 0.79 to 11.6 MHz | 97.6 degrees | 3 |
+| ss_hot | 0.48 to 7.7 MHz | 96.5 degrees | 1 |
+| ss_cold | 0.56 to 10.2 MHz | 82.2 degrees | 1 |
+| ff_cold | 1.23 to 17.2 MHz | 97.1 degrees | 3 |
 
-These are runs outside the benches, because the loop must be broken inside the cell.
+These are from `signoff sim signoff/sapiq.toml stability --corner C`, schematic, working tree of
+commit 6a78871. Only stage 1 moves with the common mode. At ss_cold it has 121, 88 and 82 degrees at
+0.6, 0.7 and 0.876 V. The row stability holds the least margin to 60 degrees.
 
 ## Timing
 

@@ -1,0 +1,173 @@
+# Crossings of the ranges
+
+The four locked corners move process, passives and supply together: ss with wcs passives at
+1.08 V, ff with bcs passives at 1.32 V. The ranges of 1.08 to 1.32 V and -40 to 105 C also allow
+crossings that none of them covers, where fast transistors meet a low supply and high temperature,
+or where the rppd loads and rhigh trim units sit at the other corner from the transistors. We ran
+the shortest bench of each block once at six of these crossings, outside CI, on the schematic.
+
+| Crossing | Process | Passives (res, cap, hbt) | vdd | Temperature |
+|---|---|---|---|---|
+| ff_hot_low_bcs | ff | bcs | 1.08 V | 105 C |
+| ff_hot_low_wcs | ff | wcs | 1.08 V | 105 C |
+| ss_cold_low_bcs | ss | bcs | 1.08 V | -40 C |
+| ss_hot_low_bcs | ss | bcs | 1.08 V | 105 C |
+| ff_cold_high_wcs | ff | wcs | 1.32 V | -40 C |
+| ss_cold_high_wcs | ss | wcs | 1.32 V | -40 C |
+
+| Block | Bench | Rows |
+|---|---|---|
+| LNA | sparam, noise | s11, nf |
+| mixer | trim | trim_range, trim_beat |
+| sense path | sensepath | sense_decisions |
+| bias and whole front-end | rx, with its post `python3 benches/spectrum.py rx` | function, gain, idd |
+
+## Runs
+
+`make crossings` runs `python3 benches/crossings.py`, which is not part of `make test`. The script
+unpacks the cells, benches and rows of one commit (HEAD unless `--commit` names another) into
+build/crossings/source/, so that edits in the working tree do not reach the runs. For each crossing
+it writes the header that signoff writes for a corner:
+
+- the cornerMOSlv, cornerMOShv and cornerDIO sections of the process
+- the cornerRES, cornerCAP and cornerHBT sections of the passives, and the bondpad library
+- seed 1, the temperature, vdd and models/coil.sp
+
+The library cells go into cells.spice, and every other include of the deck is written in place.
+Each run has its own folder, build/crossings/CROSSING/BENCH, with a .spiceinit that sets one
+ngspice thread, and at most two runs go at a time. A run fails on an ngspice error, a timestep
+too small, a transient operating point or a missing figure. The script judges every figure against
+its row in signoff/sapiq.toml and signoff/sapiq.limits.toml and leaves the table in
+build/crossings/report.txt.
+
+Every figure below is from one run of `python3 benches/crossings.py --jobs 2` on commit 6a78871,
+schematic with estimated wire loads, nominal devices and seed 1. It took 14 minutes on two cores
+(28 CPU minutes). The idd row holds at tt alone, so its figure is given for reference.
+
+## Results
+
+### ff_hot_low_bcs
+
+ff, bcs passives, 1.08 V, 105 C. Run folder build/crossings/ff_hot_low_bcs, commit 6a78871, schematic.
+
+| Figure | Row | Limit | Value | Result |
+|---|---|---|---|---|
+| sparam.s11_max_db | s11 | -10 dB max | -16.9 dB | pass |
+| noise.nf_db | nf | 4 dB max | 2.57 dB | pass |
+| trim.trim_range_pct | trim_range | 3.3 % min | 6.08 % | pass |
+| trim.trim_beat_error_pct | trim_beat | 10 % max | 4.33 % | pass |
+| sensepath.errors | sense_decisions | 0 max | 0 | pass |
+| rx.irr_db | function | 30 dB min | 78.3 dB | pass |
+| rx.gain_db | gain | 16 dB min | 20.5 dB | pass |
+| rx.idd_ma | idd | 12 mA max at tt | 7.74 mA | reference |
+
+### ff_hot_low_wcs
+
+ff, wcs passives, 1.08 V, 105 C. Run folder build/crossings/ff_hot_low_wcs, commit 6a78871, schematic.
+
+| Figure | Row | Limit | Value | Result |
+|---|---|---|---|---|
+| sparam.s11_max_db | s11 | -10 dB max | -17.1 dB | pass |
+| noise.nf_db | nf | 4 dB max | 2.37 dB | pass |
+| trim.trim_range_pct | trim_range | 3.3 % min | 4.42 % | pass |
+| trim.trim_beat_error_pct | trim_beat | 10 % max | 2.76 % | pass |
+| sensepath.errors | sense_decisions | 0 max | 0 | pass |
+| rx.irr_db | function | 30 dB min | 69.5 dB | pass |
+| rx.gain_db | gain | 16 dB min | 22.5 dB | pass |
+| rx.idd_ma | idd | 12 mA max at tt | 7.73 mA | reference |
+
+### ss_cold_low_bcs
+
+ss, bcs passives, 1.08 V, -40 C. Run folder build/crossings/ss_cold_low_bcs, commit 6a78871, schematic.
+
+| Figure | Row | Limit | Value | Result |
+|---|---|---|---|---|
+| sparam.s11_max_db | s11 | -10 dB max | -15.6 dB | pass |
+| noise.nf_db | nf | 4 dB max | 1.97 dB | pass |
+| trim.trim_range_pct | trim_range | 3.3 % min | 4.63 % | pass |
+| trim.trim_beat_error_pct | trim_beat | 10 % max | 2.87 % | pass |
+| sensepath.errors | sense_decisions | 0 max | 0 | pass |
+| rx.irr_db | function | 30 dB min | 88.6 dB | pass |
+| rx.gain_db | gain | 16 dB min | 21.8 dB | pass |
+| rx.idd_ma | idd | 12 mA max at tt | 6.92 mA | reference |
+
+### ss_hot_low_bcs
+
+ss, bcs passives, 1.08 V, 105 C. Run folder build/crossings/ss_hot_low_bcs, commit 6a78871, schematic.
+
+| Figure | Row | Limit | Value | Result |
+|---|---|---|---|---|
+| sparam.s11_max_db | s11 | -10 dB max | -14.4 dB | pass |
+| noise.nf_db | nf | 4 dB max | 2.87 dB | pass |
+| trim.trim_range_pct | trim_range | 3.3 % min | 5.96 % | pass |
+| trim.trim_beat_error_pct | trim_beat | 10 % max | 4.40 % | pass |
+| sensepath.errors | sense_decisions | 0 max | 0 | pass |
+| rx.irr_db | function | 30 dB min | 83.6 dB | pass |
+| rx.gain_db | gain | 16 dB min | 19.9 dB | pass |
+| rx.idd_ma | idd | 12 mA max at tt | 7.08 mA | reference |
+
+### ff_cold_high_wcs
+
+ff, wcs passives, 1.32 V, -40 C. Run folder build/crossings/ff_cold_high_wcs, commit 6a78871, schematic.
+
+| Figure | Row | Limit | Value | Result |
+|---|---|---|---|---|
+| sparam.s11_max_db | s11 | -10 dB max | -15.4 dB | pass |
+| noise.nf_db | nf | 4 dB max | 1.50 dB | pass |
+| trim.trim_range_pct | trim_range | 3.3 % min | 3.51 % | pass |
+| trim.trim_beat_error_pct | trim_beat | 10 % max | 5.86 % | pass |
+| sensepath.errors | sense_decisions | 0 max | 0 | pass |
+| rx.irr_db | function | 30 dB min | 92.2 dB | pass |
+| rx.gain_db | gain | 16 dB min | 25.8 dB | pass |
+| rx.idd_ma | idd | 12 mA max at tt | 8.00 mA | reference |
+
+### ss_cold_high_wcs
+
+ss, wcs passives, 1.32 V, -40 C. Run folder build/crossings/ss_cold_high_wcs, commit 6a78871, schematic.
+
+| Figure | Row | Limit | Value | Result |
+|---|---|---|---|---|
+| sparam.s11_max_db | s11 | -10 dB max | -16.9 dB | pass |
+| noise.nf_db | nf | 4 dB max | 1.61 dB | pass |
+| trim.trim_range_pct | trim_range | 3.3 % min | 3.51 % | pass |
+| trim.trim_beat_error_pct | trim_beat | 10 % max | 5.63 % | pass |
+| sensepath.errors | sense_decisions | 0 max | 0 | pass |
+| rx.irr_db | function | 30 dB min | 96.2 dB | pass |
+| rx.gain_db | gain | 16 dB min | 25.6 dB | pass |
+| rx.idd_ma | idd | 12 mA max at tt | 7.57 mA | reference |
+
+### Other figures
+
+The same runs print these figures, which no row holds.
+
+| Crossing | LNA gain, receive / calibration | Mixer load at code zero | preamp_gain_db | sense_current_ua |
+|---|---|---|---|---|
+| ff_hot_low_bcs | 15.1 / 25.3 dB | 323 ohm | 72.0 | 66.3 |
+| ff_hot_low_wcs | 16.0 / 23.3 dB | 384 ohm | 76.5 | 64.6 |
+| ss_cold_low_bcs | 14.5 / 25.1 dB | 324 ohm | 90.0 | 59.5 |
+| ss_hot_low_bcs | 14.4 / 24.7 dB | 324 ohm | 72.4 | 62.5 |
+| ff_cold_high_wcs | 16.8 / 24.2 dB | 387 ohm | 96.4 | 67.9 |
+| ss_cold_high_wcs | 16.5 / 24.3 dB | 389 ohm | 97.0 | 63.7 |
+
+## Findings
+
+Every block works and meets every row at all six crossings, so no fix is proposed.
+
+- The conversion gain is lowest with bcs passives when hot: 19.9 dB at ss_hot_low_bcs and 20.5 dB
+  at ff_hot_low_bcs, against 22.1 dB at the locked ss_hot corner. The bcs loads are about 16 %
+  lower (323 against 384 ohm), and the gain follows the load. No locked corner covers this case,
+  and it keeps 3.9 dB over the 16 dB row.
+- The trim range is the closest row, 3.51 % at both cold wcs crossings against 3.3 %. It follows
+  the passives and the temperature, hardly the transistors, since ff and ss give 3.508 and 3.511 %
+  there. The locked ss_cold corner stays the least, at 3.37 % in the CI run of commit 38cc021.
+- S11 and the noise figure are worst at ss_hot_low_bcs (-14.4 dB and 2.87 dB), near the
+  locked ss_hot corner (-14.6 dB and 2.65 dB).
+- The sense path made no wrong decision anywhere. Its preamp gain spans 72.0 to 97.0 dB.
+
+## Not covered
+
+- twotone, sense, worst and coefficient were not run at the crossings.
+- The runs hold commit 6a78871. The working tree also held an uncommitted change of the mixer
+  (its calibration capacitors moved into calcap, the MIM trim steps removed) and of the trim
+  bench, which these runs do not include. `make crossings` on the commit that carries it gives
+  its figures.
