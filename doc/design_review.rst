@@ -164,7 +164,9 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        its sense path and latch, the other mixer as load) was timed against the whole front-end
        over the same 125 ns and took as long (273 s against 264 s, same load), because the LO
        edges set the step, so the whole front-end stays and both searches share each run.
-     - ``doc/cpu-time.md``; CI wall time, recorded at each landing.
+     - ``doc/cpu-time.md``; CI wall time, recorded at each landing. The CI run of commit 24b2493
+       took 74 minutes, still over the aim, because the extracted mixer's configuration runs
+       first and alone and the two-tone records grew (C2).
    * - C2
      - The two-tone floor capped every IIP2 near +46 dBm, so the lift and the stretch row could
        not be shown. The floor was also read over the whole band, while settling and step
@@ -188,7 +190,9 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        four codes at ss_cold. The steps are gone and the decisions are paired. A third cause is
        open: at ss_cold the whole front-end's common-mode IM2 current in calibration mode is
        about 11 uA against 60 uA at tt, so a code moves the shift by only about 5 uV and terms
-       that the trim does not null set the code. Listed in ``signoff/pending``.
+       that the trim does not null set the code. In the CI run of commit 24b2493 the lift of the
+       worse channel was 14.0 dB at tt, 16.4 dB at ff_cold and 3 to 5 dB at the ss corners.
+       Listed in ``signoff/pending``.
      - ``trim`` (``trim_beat`` now against a load skew); ``worst`` at every corner.
    * - C4
      - No bench showed the stability of the preamp's auto-zero loops.

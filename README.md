@@ -36,38 +36,45 @@ depend on the reference.
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, from the CI run (`.ci/run` on a
-clean clone) of commit 38cc021, whose `signoff run` ended SIGNOFF OPEN. Corners: tt (1.2 V, 27 C),
-ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
-Nominal devices except where mismatch samples are named.
+Figures are from the CI run (`.ci/run` on a clean clone) of commit 24b2493, in which
+`signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN. Corners: tt (1.2 V,
+27 C), ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C,
+bcs). Nominal devices except where mismatch samples or draws are named. "Schematic" is the
+schematic with estimated wire loads; "extracted" is the drawn mixer extracted by Magic (C only)
+in the whole front-end, with every other block as schematic.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Image rejection, least of 10 mismatch samples | 30 dB min | 41.3 dB | | | | rx |
-| Image rejection, nominal devices | 30 dB min | 88.2 dB | 75.0 dB | 77.3 dB | 90.4 dB | rx |
-| Conversion gain, lower of I and Q | 16 dB min | 23.3 dB | 22.1 dB | 24.0 dB | 23.3 dB | rx |
-| Conversion gain, 10 mismatch samples | 16 dB min | 23.0 to 24.1 dB | | | | rx |
-| Supply current, receive mode | 12 mA max at tt | 7.56 mA | 7.08 mA | 6.93 mA | 7.98 mA | rx |
-| IIP3, worse of I and Q | -22 dBm min | -12.0 dBm | -13.6 dBm | -14.7 dBm | -11.6 dBm | twotone |
-| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.08 dB | 0.14 dB | 0.17 dB | 0.05 dB | twotone |
-| IIP2, nominal devices (a bound where floor-limited) | none | +46.1 dBm or more | +46.3 dBm or more | +46.3 dBm | +47.4 dBm or more | twotone |
-| S11, 2.4 to 2.4835 GHz | -10 dB max | -17.4 dB | -14.6 dB | -15.1 dB | -15.6 dB | sparam |
-| LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | noise |
-| LNA gain, receive and calibration mode | | 15.9 / 25.1 dB | 15.4 / 23.0 dB | 15.5 / 23.2 dB | 15.8 / 26.4 dB | sparam |
-| Trim range, either load | 3.3 % min | 4.47 % | 4.42 % | 3.37 % | 4.83 % | trim |
-| Trim step missing at the 20 MHz beat | 10 % max | 2.6 % | 2.5 % | 5.9 % | 2.9 % | trim |
-| Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | sense |
-| Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | sensepath |
-| Trim search: IIP2 of the worse channel before and after (draw 84) | | +36.5 to +46.5 dBm or more | +30.8 to +45.7 dBm or more | +29.2 to +38.8 dBm | +33.6 to +42.9 dBm | worst |
-| Trim search: codes found, I and Q | | -6, 0 | -8, 0 | -11, +2 | -7, 0 | worst |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Image rejection, least of 10 mismatch samples | 30 dB min | 38.6 dB | | | | schematic | rx |
+| Image rejection, nominal devices | 30 dB min | 88.6 dB | 74.7 dB | 76.7 dB | 98.9 dB | schematic | rx |
+| Conversion gain, lower of I and Q | 16 dB min | 23.3 dB | 22.1 dB | 24.0 dB | 23.3 dB | schematic | rx |
+| Conversion gain, 10 mismatch samples | 16 dB min | 23.0 to 24.1 dB | | | | schematic | rx |
+| Conversion gain, lower of I and Q | 16 dB min | 22.9 dB | 21.5 dB | 23.5 dB | 23.0 dB | extracted | rx in mixer.toml |
+| Supply current, receive mode | 12 mA max at tt | 7.55 mA | | | | schematic | rx |
+| IIP3, worse of I and Q | -22 dBm min | -12.1 dBm | -13.8 dBm | -14.7 dBm | -11.3 dBm | schematic | twotone |
+| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.08 dB | 0.14 dB | 0.17 dB | 0.04 dB | schematic | twotone |
+| IIP2, nominal devices (floor-limited bound) | none | +54.8 dBm or more | +54.6 dBm or more | +51.4 dBm or more | +57.5 dBm or more | schematic | twotone |
+| S11, 2.4 to 2.4835 GHz | -10 dB max | -17.4 dB | -14.6 dB | -15.1 dB | -15.6 dB | schematic | sparam |
+| LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | schematic | noise |
+| Trim range, either load | 3.3 % min | 4.47 % | 4.42 % | 3.37 % | 4.83 % | schematic | trim |
+| Trim step against a load skew at the 20 MHz beat | 10 % max | 1.39 % | 1.50 % | 2.09 % | 1.17 % | schematic | trim |
+| Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | schematic | sense |
+| Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | schematic | sensepath |
+| Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic | stability |
+| Trim search, worse channel before and after (draw 21) | | +31.8 to +45.9 dBm | +29.5 to +34.1 dBm | +26.0 to +29.3 dBm | +28.2 to +44.6 dBm | schematic | worst |
+| Trim search, lift of the worse channel | | 14.0 dB | 4.7 dB | 3.3 dB | 16.4 dB | schematic | worst |
+| Trim search, codes found, I and Q | | -8, -1 | -4, 0 | -5, 0 | -8, -1 | schematic | worst |
+| Mixer core area | | 11,869 um2 | | | | layout | mixer.toml |
 
-The calibrated IIP2 rows are open until the model exists. The worst bench already runs the trim
-search on transistors, on the largest-imbalance draw of the draw generator's own first-order
-estimate (draw 84), and calibration lifts the worse channel by 9 dB or more at every corner (a
-lower bound where the calibrated figure is floor-limited). The I channel carries the imbalance.
-At ss_cold the search also moved Q to +2, which lowered it from +42.8 to +38.8 dBm, so there the Q
-channel sets the calibrated figure. `signoff/pending` lists every row and part not met or built
-yet.
+The calibrated IIP2 rows are open until the model exists. The worst bench runs the trim search
+on transistors, on the largest-imbalance draw of the draw generator's own first-order estimate
+(draw 21, whose I mixer carries -1.39 % of imbalance), and none of its IIP2 figures is
+floor-limited. Calibration lifts I by 14 to 16 dB at tt and ff_cold but only by 3 to 5 dB at the
+ss corners, where the DC null that the search finds lies far from the 20 MHz null
+(doc/notes/dc-and-beat-null.md). A run of the worst bench at tt on the extracted mixer, outside
+CI, found a systematic IM2 shift from the layout's asymmetry, so `signoff/sapiq.toml` keeps the
+schematic mixer until the layout has another pass. `signoff/pending` lists every row and part
+not met or built yet.
 
 ## Set-up and use
 

@@ -33,3 +33,11 @@ resolve IIP2 next to DC while the worst bench shrank from 264 to about 194 minut
 bench runs its three decision decks side by side and its uncalibrated record beside the search,
 so one corner takes six decision runs and one record of wall time, about 20 to 25 minutes, over
 the 15-minute target. `signoff run` does not run the coefficient bench, because no row reads it.
+
+## CI run
+
+`.ci/run` on a clean clone of commit 24b2493 took 74 minutes 7 seconds. `make test` runs the two
+configurations one after the other: `signoff/mixer.toml` took 1,391 s for its rx bench on the
+extracted mixer at four corners (ss_cold alone about 23 minutes, while the other cores stood
+idle), and `signoff/sapiq.toml` then took 3,035 s. That is over the 30-minute aim and inside the
+120-minute limit. Running the two configurations at once would save most of the first 23 minutes.

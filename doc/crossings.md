@@ -40,99 +40,100 @@ too small, a transient operating point or a missing figure. The script judges ev
 its row in signoff/sapiq.toml and signoff/sapiq.limits.toml and leaves the table in
 build/crossings/report.txt.
 
-Every figure below is from one run of `python3 benches/crossings.py --jobs 2` on commit 6a78871,
-schematic with estimated wire loads, nominal devices and seed 1. It took 14 minutes on two cores
+Every figure below is from one run of `python3 benches/crossings.py --jobs 2` on commit 24b2493,
+schematic with estimated wire loads, nominal devices and seed 1. It ran at low priority beside a
+CI run, so its time is not given. An earlier run of the same script took 14 minutes on two cores
 (28 CPU minutes). The idd row holds at tt alone, so its figure is given for reference.
 
 ## Results
 
 ### ff_hot_low_bcs
 
-ff, bcs passives, 1.08 V, 105 C. Run folder build/crossings/ff_hot_low_bcs, commit 6a78871, schematic.
+ff, bcs passives, 1.08 V, 105 C. Run folder build/crossings/ff_hot_low_bcs, commit 24b2493, schematic.
 
 | Figure | Row | Limit | Value | Result |
 |---|---|---|---|---|
 | sparam.s11_max_db | s11 | -10 dB max | -16.9 dB | pass |
 | noise.nf_db | nf | 4 dB max | 2.57 dB | pass |
 | trim.trim_range_pct | trim_range | 3.3 % min | 6.08 % | pass |
-| trim.trim_beat_error_pct | trim_beat | 10 % max | 4.33 % | pass |
+| trim.beat_shape_error_pct | trim_beat | 10 % max | 0.81 % | pass |
 | sensepath.errors | sense_decisions | 0 max | 0 | pass |
-| rx.irr_db | function | 30 dB min | 78.3 dB | pass |
+| rx.irr_db | function | 30 dB min | 79.5 dB | pass |
 | rx.gain_db | gain | 16 dB min | 20.5 dB | pass |
-| rx.idd_ma | idd | 12 mA max at tt | 7.74 mA | reference |
+| rx.idd_ma | idd | 12 mA max at tt | 7.75 mA | reference |
 
 ### ff_hot_low_wcs
 
-ff, wcs passives, 1.08 V, 105 C. Run folder build/crossings/ff_hot_low_wcs, commit 6a78871, schematic.
+ff, wcs passives, 1.08 V, 105 C. Run folder build/crossings/ff_hot_low_wcs, commit 24b2493, schematic.
 
 | Figure | Row | Limit | Value | Result |
 |---|---|---|---|---|
 | sparam.s11_max_db | s11 | -10 dB max | -17.1 dB | pass |
 | noise.nf_db | nf | 4 dB max | 2.37 dB | pass |
 | trim.trim_range_pct | trim_range | 3.3 % min | 4.42 % | pass |
-| trim.trim_beat_error_pct | trim_beat | 10 % max | 2.76 % | pass |
+| trim.beat_shape_error_pct | trim_beat | 10 % max | 1.48 % | pass |
 | sensepath.errors | sense_decisions | 0 max | 0 | pass |
-| rx.irr_db | function | 30 dB min | 69.5 dB | pass |
+| rx.irr_db | function | 30 dB min | 70.4 dB | pass |
 | rx.gain_db | gain | 16 dB min | 22.5 dB | pass |
 | rx.idd_ma | idd | 12 mA max at tt | 7.73 mA | reference |
 
 ### ss_cold_low_bcs
 
-ss, bcs passives, 1.08 V, -40 C. Run folder build/crossings/ss_cold_low_bcs, commit 6a78871, schematic.
+ss, bcs passives, 1.08 V, -40 C. Run folder build/crossings/ss_cold_low_bcs, commit 24b2493, schematic.
 
 | Figure | Row | Limit | Value | Result |
 |---|---|---|---|---|
 | sparam.s11_max_db | s11 | -10 dB max | -15.6 dB | pass |
 | noise.nf_db | nf | 4 dB max | 1.97 dB | pass |
 | trim.trim_range_pct | trim_range | 3.3 % min | 4.63 % | pass |
-| trim.trim_beat_error_pct | trim_beat | 10 % max | 2.87 % | pass |
+| trim.beat_shape_error_pct | trim_beat | 10 % max | 1.24 % | pass |
 | sensepath.errors | sense_decisions | 0 max | 0 | pass |
-| rx.irr_db | function | 30 dB min | 88.6 dB | pass |
+| rx.irr_db | function | 30 dB min | 88.5 dB | pass |
 | rx.gain_db | gain | 16 dB min | 21.8 dB | pass |
 | rx.idd_ma | idd | 12 mA max at tt | 6.92 mA | reference |
 
 ### ss_hot_low_bcs
 
-ss, bcs passives, 1.08 V, 105 C. Run folder build/crossings/ss_hot_low_bcs, commit 6a78871, schematic.
+ss, bcs passives, 1.08 V, 105 C. Run folder build/crossings/ss_hot_low_bcs, commit 24b2493, schematic.
 
 | Figure | Row | Limit | Value | Result |
 |---|---|---|---|---|
 | sparam.s11_max_db | s11 | -10 dB max | -14.4 dB | pass |
 | noise.nf_db | nf | 4 dB max | 2.87 dB | pass |
 | trim.trim_range_pct | trim_range | 3.3 % min | 5.96 % | pass |
-| trim.trim_beat_error_pct | trim_beat | 10 % max | 4.40 % | pass |
+| trim.beat_shape_error_pct | trim_beat | 10 % max | 0.84 % | pass |
 | sensepath.errors | sense_decisions | 0 max | 0 | pass |
-| rx.irr_db | function | 30 dB min | 83.6 dB | pass |
+| rx.irr_db | function | 30 dB min | 85.5 dB | pass |
 | rx.gain_db | gain | 16 dB min | 19.9 dB | pass |
 | rx.idd_ma | idd | 12 mA max at tt | 7.08 mA | reference |
 
 ### ff_cold_high_wcs
 
-ff, wcs passives, 1.32 V, -40 C. Run folder build/crossings/ff_cold_high_wcs, commit 6a78871, schematic.
+ff, wcs passives, 1.32 V, -40 C. Run folder build/crossings/ff_cold_high_wcs, commit 24b2493, schematic.
 
 | Figure | Row | Limit | Value | Result |
 |---|---|---|---|---|
 | sparam.s11_max_db | s11 | -10 dB max | -15.4 dB | pass |
 | noise.nf_db | nf | 4 dB max | 1.50 dB | pass |
 | trim.trim_range_pct | trim_range | 3.3 % min | 3.51 % | pass |
-| trim.trim_beat_error_pct | trim_beat | 10 % max | 5.86 % | pass |
+| trim.beat_shape_error_pct | trim_beat | 10 % max | 2.00 % | pass |
 | sensepath.errors | sense_decisions | 0 max | 0 | pass |
-| rx.irr_db | function | 30 dB min | 92.2 dB | pass |
+| rx.irr_db | function | 30 dB min | 89.6 dB | pass |
 | rx.gain_db | gain | 16 dB min | 25.8 dB | pass |
 | rx.idd_ma | idd | 12 mA max at tt | 8.00 mA | reference |
 
 ### ss_cold_high_wcs
 
-ss, wcs passives, 1.32 V, -40 C. Run folder build/crossings/ss_cold_high_wcs, commit 6a78871, schematic.
+ss, wcs passives, 1.32 V, -40 C. Run folder build/crossings/ss_cold_high_wcs, commit 24b2493, schematic.
 
 | Figure | Row | Limit | Value | Result |
 |---|---|---|---|---|
 | sparam.s11_max_db | s11 | -10 dB max | -16.9 dB | pass |
-| noise.nf_db | nf | 4 dB max | 1.61 dB | pass |
+| noise.nf_db | nf | 4 dB max | 1.60 dB | pass |
 | trim.trim_range_pct | trim_range | 3.3 % min | 3.51 % | pass |
-| trim.trim_beat_error_pct | trim_beat | 10 % max | 5.63 % | pass |
+| trim.beat_shape_error_pct | trim_beat | 10 % max | 2.03 % | pass |
 | sensepath.errors | sense_decisions | 0 max | 0 | pass |
-| rx.irr_db | function | 30 dB min | 96.2 dB | pass |
+| rx.irr_db | function | 30 dB min | 89.4 dB | pass |
 | rx.gain_db | gain | 16 dB min | 25.6 dB | pass |
 | rx.idd_ma | idd | 12 mA max at tt | 7.57 mA | reference |
 
@@ -142,10 +143,10 @@ The same runs print these figures, which no row holds.
 
 | Crossing | LNA gain, receive / calibration | Mixer load at code zero | preamp_gain_db | sense_current_ua |
 |---|---|---|---|---|
-| ff_hot_low_bcs | 15.1 / 25.3 dB | 323 ohm | 72.0 | 66.3 |
+| ff_hot_low_bcs | 15.1 / 25.3 dB | 322 ohm | 72.0 | 66.3 |
 | ff_hot_low_wcs | 16.0 / 23.3 dB | 384 ohm | 76.5 | 64.6 |
 | ss_cold_low_bcs | 14.5 / 25.1 dB | 324 ohm | 90.0 | 59.5 |
-| ss_hot_low_bcs | 14.4 / 24.7 dB | 324 ohm | 72.4 | 62.5 |
+| ss_hot_low_bcs | 14.4 / 24.7 dB | 324 ohm | 72.5 | 62.5 |
 | ff_cold_high_wcs | 16.8 / 24.2 dB | 387 ohm | 96.4 | 67.9 |
 | ss_cold_high_wcs | 16.5 / 24.3 dB | 389 ohm | 97.0 | 63.7 |
 
@@ -167,7 +168,5 @@ Every block works and meets every row at all six crossings, so no fix is propose
 ## Not covered
 
 - twotone, sense, worst and coefficient were not run at the crossings.
-- The runs hold commit 6a78871. The working tree also held an uncommitted change of the mixer
-  (its calibration capacitors moved into calcap, the MIM trim steps removed) and of the trim
-  bench, which these runs do not include. `make crossings` on the commit that carries it gives
-  its figures.
+- The runs use the schematic mixer, as signoff/sapiq.toml does. The drawn mixer is checked at the
+  four locked corners in signoff/mixer.toml only.
