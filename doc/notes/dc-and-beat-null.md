@@ -26,7 +26,7 @@ about -4e-5 was left whatever the code, which capped the lift near 16 dB at tt.
   first trim switched a MIM step with each shunt to hold RL C, so at 20 MHz its step had a shape
   13 % away from that of a load skew (trim bench, tt), and a DC null left 13 % of the imbalance
   at the beat, in quadrature. The steps were removed, and the shunt alone now matches a load
-  skew within 0.8 to 1.7 % at the four corners.
+  skew within 1.2 to 2.1 % at the four corners (trim bench, CI run of commit 24b2493, schematic).
 - A single blocker-on run carried a DC term that is odd in the blocker, about 20 uV at tt even
   400 ns in. At ss_cold a code moves the shift by only about 5 uV, so this term alone moved the
   null by about four codes. The worst bench now takes the mean of two blocker-on runs whose
@@ -34,10 +34,12 @@ about -4e-5 was left whatever the code, which capped the lift near 16 dB at tt.
 
 ## Still open at ss_cold
 
-With both fixes, the worst bench at ss_cold on the schematic (draw 21, I imbalance -1.39 %)
-found code -5 for I, and I went from +24.8 to only +27.5 dBm. In calibration mode a code moves
+With both fixes, `signoff sim signoff/sapiq.toml worst --corner ss_cold` on the schematic, on the
+working tree that became commit 24b2493 (draw 21, I imbalance -1.39 %), found code -5 for I, and I
+went from +24.8 to only +27.5 dBm. The CI run of 24b2493 gave +26.0 to +29.3 dBm there. In calibration mode a code moves
 the shift there by about 4.8 uV, which is a blocker common-mode IM2 current of about 11 uA,
-against about 60 uA at tt. In receive mode at ss_cold the shift moves the other way as the n load
+against about 60 uA at tt. The remaining figures are from separate ngspice runs of the same decks on that working tree,
+schematic. In receive mode at ss_cold the shift moves the other way as the n load
 is trimmed (-56.5 uV at code 0, -31.4 uV at code -8), and taking the calibration capacitors out
 did not change it (-56.8 uV). The mixer alone at the coefficient level gives 125 uA at tt and
 144 uA at ss_cold, so the whole front-end loses or cancels most of the mixer's common-mode IM2
