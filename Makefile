@@ -28,8 +28,19 @@ crossings: setup
 pytest: setup
 	python3 -m pytest -q tests
 
+# The configurations run side by side, because the drawn mixer's slow corner would otherwise leave
+# most cores idle. Each log is printed whole once both have ended.
 test: build layout pytest
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	rm -rf build/logs && mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build .pytest_cache

@@ -19,10 +19,12 @@ xm5 out_p lgn cs2 vss sg13_lv_nmos w=32u l=0.13u ng=4
 xm6 out_n lgp cs2 vss sg13_lv_nmos w=32u l=0.13u ng=4
 
 * LOADS
-xrup vdd tapp vss rppd w=4u l=3u b=0                  $ upper part, 212 ohm, spanned by the trim
-xrlp2 tapp out_p vss rppd w=4u l=2.1u b=0             $ lower part, 355 ohm in all at typical
-xrun vdd tapn vss rppd w=4u l=3u b=0
-xrln2 tapn out_n vss rppd w=4u l=2.1u b=0
+* 266 ohm in all leaves the switches 0.35 V of drain-source voltage at ss_cold, so that they stay
+* out of triode and the output's DC level does not steer the blocker's IM2 (doc/notes/trim-dc-step.md).
+xrup vdd tapp vss rppd w=4u l=2.25u b=0               $ upper part, 159 ohm, spanned by the trim
+xrlp2 tapp out_p vss rppd w=4u l=1.575u b=0           $ lower part, 266 ohm in all at typical
+xrun vdd tapn vss rppd w=4u l=2.25u b=0
+xrln2 tapn out_n vss rppd w=4u l=1.575u b=0
 
 * TRIM DECODE
 * A low gate turns a shunt on; t5 = 0 trims the p load, t5 = 1 the n load.
@@ -70,7 +72,7 @@ xdn4c gn4 t4 dn4 vss sg13_lv_nmos w=0.3u l=0.13u
 xdn4d dn4 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * TRIM ARRAY, P LOAD
-* Bit k is 2^k rhigh units (65 kOhm, 19.5 um) across the upper part of the load. The shunt moves
+* Bit k is 2^k rhigh units (48 kOhm, 14.5 um) across the upper part of the load. The shunt moves
 * R alone, as the loads' own mismatch does, so a DC null holds at the 20 MHz beat. Units are short
 * so that their own pole lies far above 20 MHz.
 xsp0 sp0 gp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ switch scaled with the bit, 3 % of its shunt
@@ -78,11 +80,11 @@ xsp1 sp1 gp1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xsp2 sp2 gp2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xsp3 sp3 gp3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
 xsp4 sp4 gp4 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
-xhp0 sp0 tapp vss rhigh w=0.5u l=19.5u b=0 m=1
-xhp1 sp1 tapp vss rhigh w=0.5u l=19.5u b=0 m=2
-xhp2 sp2 tapp vss rhigh w=0.5u l=19.5u b=0 m=4
-xhp3 sp3 tapp vss rhigh w=0.5u l=19.5u b=0 m=8
-xhp4 sp4 tapp vss rhigh w=0.5u l=19.5u b=0 m=16
+xhp0 sp0 tapp vss rhigh w=0.5u l=14.5u b=0 m=1
+xhp1 sp1 tapp vss rhigh w=0.5u l=14.5u b=0 m=2
+xhp2 sp2 tapp vss rhigh w=0.5u l=14.5u b=0 m=4
+xhp3 sp3 tapp vss rhigh w=0.5u l=14.5u b=0 m=8
+xhp4 sp4 tapp vss rhigh w=0.5u l=14.5u b=0 m=16
 
 * TRIM ARRAY, N LOAD
 xsn0 sn0 gn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -90,9 +92,9 @@ xsn1 sn1 gn1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xsn2 sn2 gn2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xsn3 sn3 gn3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
 xsn4 sn4 gn4 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
-xhn0 sn0 tapn vss rhigh w=0.5u l=19.5u b=0 m=1
-xhn1 sn1 tapn vss rhigh w=0.5u l=19.5u b=0 m=2
-xhn2 sn2 tapn vss rhigh w=0.5u l=19.5u b=0 m=4
-xhn3 sn3 tapn vss rhigh w=0.5u l=19.5u b=0 m=8
-xhn4 sn4 tapn vss rhigh w=0.5u l=19.5u b=0 m=16
+xhn0 sn0 tapn vss rhigh w=0.5u l=14.5u b=0 m=1
+xhn1 sn1 tapn vss rhigh w=0.5u l=14.5u b=0 m=2
+xhn2 sn2 tapn vss rhigh w=0.5u l=14.5u b=0 m=4
+xhn3 sn3 tapn vss rhigh w=0.5u l=14.5u b=0 m=8
+xhn4 sn4 tapn vss rhigh w=0.5u l=14.5u b=0 m=16
 .ends mixer

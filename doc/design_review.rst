@@ -27,7 +27,7 @@ First review
        correction at the 20 MHz beat (about -16 dB), and a long rhigh unit adds its own pole.
        The +22 dBm draw would stop near +32 to +38 dBm.
      - high
-     - Units are short rhigh strips (65 kOhm, 19.5 um) across the upper part of a tapped load.
+     - Units are short rhigh strips (48 kOhm, 14.5 um) across the upper part of a tapped load.
        The first circuit also switched a MIM step with each shunt to hold RL C. C3 below showed
        that the imbalance is mostly the loads' own resistance mismatch, which moves R alone, so
        the steps were removed and the shunt now moves R alone too.

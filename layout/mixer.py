@@ -160,6 +160,10 @@ for track in TRACKS:
 # Each side holds its output and LO verticals, its bias resistors and its two coupling capacitors.
 
 LOAD_Y = 56.0
+LOWER_LENGTH = 1.575
+UPPER_LENGTH = 2.25
+UPPER_Y = LOAD_Y + LOWER_LENGTH + 1.9
+VDD_Y = UPPER_Y + UPPER_LENGTH
 SIDES = {-1: dict(out="out_p", rf="rf_p", lo_port="lo_p"), 1: dict(out="out_n", rf="rf_n", lo_port="lo_n")}
 
 for sign, nets in SIDES.items():
@@ -216,25 +220,25 @@ for sign, nets in SIDES.items():
     # substrate tie beside the transconductor, and the vss vertical up to the decode rail
     side.device("ptap1", 6.9, ROW_T + 0.5, w="1u", l="7u")
     side.stack(6.98, ROW_T + 3.0, 7.82, ROW_T + 5.0, 1, 3)
-    side.rect("Metal3", 6.98, ROW_T + 3.0, 7.82, 84.6)
+    side.rect("Metal3", 6.98, ROW_T + 3.0, 7.82, 78.3)
 
     # LOADS
     # Lower part from the output up to the trim tap, upper part from the tap to vdd
-    side.device("rppd", 5.5, LOAD_Y, w="4u", l="2.1u", b=0)
-    side.device("rppd", 5.5, LOAD_Y + 4.0, w="4u", l="3u", b=0)
+    side.device("rppd", 5.5, LOAD_Y, w="4u", l=f"{LOWER_LENGTH:g}u", b=0)
+    side.device("rppd", 5.5, UPPER_Y, w="4u", l=f"{UPPER_LENGTH:g}u", b=0)
     side.rect("Metal1", 5.52, LOAD_Y - 0.7, 9.48, LOAD_Y - 0.13)
     side.stack(8.4, LOAD_Y - 0.7, 9.2, LOAD_Y - 0.13, 1, 3)
-    side.rect("Metal1", 4.7, LOAD_Y + 2.23, 9.48, LOAD_Y + 3.87)
-    side.rect("Metal1", 4.7, LOAD_Y + 2.23, 5.2, 66.15)
-    side.rect("Metal1", 5.52, LOAD_Y + 7.13, 9.48, LOAD_Y + 7.9)
-    side.stack(8.4, LOAD_Y + 7.3, 9.4, LOAD_Y + 7.9, 1, 4)
+    side.rect("Metal1", 4.7, LOAD_Y + LOWER_LENGTH + 0.13, 9.48, UPPER_Y - 0.13)
+    side.rect("Metal1", 4.7, LOAD_Y + LOWER_LENGTH + 0.13, 5.2, 64.85)
+    side.rect("Metal1", 5.52, VDD_Y + 0.13, 9.48, VDD_Y + 0.9)
+    side.stack(8.4, VDD_Y + 0.3, 9.4, VDD_Y + 0.9, 1, 4)
 
 centre.rect("Metal2", -13.18, 4.0, 13.18, 4.6)
 centre.label("Metal2", "vg", 0.0, 4.3)
 centre.rect("Metal2", -13.18, 52.6, 13.18, 53.1)
 centre.label("Metal2", "vsw", 0.0, 52.85)
-centre.rect("Metal4", -13.4, LOAD_Y + 7.3, 13.4, LOAD_Y + 7.9)
-centre.label("Metal4", "vdd", 0.0, LOAD_Y + 7.6)
+centre.rect("Metal4", -13.4, VDD_Y + 0.3, 13.4, VDD_Y + 0.9)
+centre.label("Metal4", "vdd", 0.0, VDD_Y + 0.6)
 
 
 # TRIM ARRAYS
@@ -242,26 +246,27 @@ centre.label("Metal4", "vdd", 0.0, LOAD_Y + 7.6)
 # array and each bit's units share a bar on top that its switch reaches.
 
 UNIT = 1.5
+UNIT_LENGTH = 14.5
 ARRAY_X = 14.0
-ARRAY_Y = 66.3
-SWITCH_Y = 88.4
-LINE_Y = [94.3 + 0.8 * bit for bit in range(5)]
+ARRAY_Y = 65.0
+SWITCH_Y = ARRAY_Y + UNIT_LENGTH + 2.6
+LINE_Y = [88.0 + 0.8 * bit for bit in range(5)]
 roles = ["dummy"] + [bit for bit in range(5) for _ in range(2 ** bit)] + ["dummy"]
 
 for sign in SIDES:
     side = Frame(sx=sign)
     lefts = [ARRAY_X + UNIT * index for index in range(len(roles))]
     for left, role in zip(lefts, roles):
-        side.device("rhigh", left, ARRAY_Y, w="0.5u", l="19.5u", b=0)
+        side.device("rhigh", left, ARRAY_Y, w="0.5u", l=f"{UNIT_LENGTH:g}u", b=0)
         if role == "dummy":
-            side.rect("Metal1", left + 0.02, ARRAY_Y - 0.2, left + 0.48, ARRAY_Y + 19.91)
+            side.rect("Metal1", left + 0.02, ARRAY_Y - 0.2, left + 0.48, ARRAY_Y + UNIT_LENGTH + 0.41)
     side.rect("Metal1", 4.7, ARRAY_Y - 1.0, lefts[-1] + 0.48, ARRAY_Y - 0.15)
 
     for bit in range(5):
         units = [left for left, role in zip(lefts, roles) if role == bit]
         group = (units[0] - 0.28, units[-1] + 0.78)
         middle = (units[0] + units[-1] + 0.5) / 2
-        side.rect("Metal1", group[0], ARRAY_Y + 19.65, group[1], ARRAY_Y + 20.6)
+        side.rect("Metal1", group[0], ARRAY_Y + UNIT_LENGTH + 0.15, group[1], ARRAY_Y + UNIT_LENGTH + 1.1)
 
         # switch over the middle of its units
         width = 0.6 * 2 ** bit
@@ -272,7 +277,7 @@ for sign in SIDES:
         lines = {"drive": (LINE_Y[bit], LINE_Y[bit] + 0.4)}
         mos(side, "pmos", x, SWITCH_Y, width, fingers, stripes, "drive", {"vdd": (SWITCH_Y + 0.05, SWITCH_Y + 0.55)}, lines)
         drain = x + finger_pitch(1)
-        side.rect("Metal1", drain - 0.08, ARRAY_Y + 20.5, drain + 0.08, SWITCH_Y + 0.1)
+        side.rect("Metal1", drain - 0.08, ARRAY_Y + UNIT_LENGTH + 1.0, drain + 0.08, SWITCH_Y + 0.1)
         side.rect("Metal2", 2.0 + 2.0 * bit - 0.3, LINE_Y[bit], x + 0.66 + 0.3 if fingers == 2 else x + 0.405 + 0.3, LINE_Y[bit] + 0.4)
         if bit:
             side.device("ntap1", x + extent + 0.6, SWITCH_Y - 0.2, w="1u", l="1u")
@@ -282,21 +287,21 @@ for sign in SIDES:
     side.rect("NWell", ARRAY_X - 0.6, SWITCH_Y - 0.6, lefts[-1] + 0.8, SWITCH_Y + 5.2)
 
     # vdd from the loads up to the switch row and the decode rail
-    side.rect("Metal4", 12.8, LOAD_Y + 7.3, 13.4, SWITCH_Y + 0.55)
+    side.rect("Metal4", 12.8, VDD_Y + 0.3, 13.4, SWITCH_Y + 0.55)
     side.stack(12.8, SWITCH_Y + 0.05, 13.4, SWITCH_Y + 0.55, 2, 4)
-    side.rect("Metal2", 12.8, SWITCH_Y + 0.05, 13.4, 92.9)
-    side.stack(12.8, 92.3, 13.4, 92.9, 1, 2)
+    side.rect("Metal2", 12.8, SWITCH_Y + 0.05, 13.4, 86.6)
+    side.stack(12.8, 86.0, 13.4, 86.6, 1, 2)
 
 
 # TRIM DECODE
 # Each NAND is one two-finger PMOS over one two-finger NMOS with the polys joined. The inputs
 # cross on Metal2 between them, and the output climbs on Metal3 to its switch's gate line.
 
-RAIL_VSS = (84.0, 84.6)
-N_Y = 85.2
-P_Y = 91.4
-RAIL_VDD = (92.3, 92.9)
-INPUTS = {name: 86.2 + 0.7 * index for index, name in enumerate(["t0", "t1", "t2", "t3", "t4", "t5", "t5b"])}
+RAIL_VSS = (77.7, 78.3)
+N_Y = 78.9
+P_Y = 85.1
+RAIL_VDD = (86.0, 86.6)
+INPUTS = {name: 79.9 + 0.7 * index for index, name in enumerate(["t0", "t1", "t2", "t3", "t4", "t5", "t5b"])}
 
 
 def poly_input(frame, centre, net):

@@ -81,7 +81,7 @@ def _split(path, tmp_path):
             lines.append(f"X{count} {' '.join(order)} {model} {sizes}")
             count += 1
         if model == "rhigh" and words[0] == "xhp0":
-            lines.append(f"X{count} tapp tapp vss rhigh w=0.5u l=19.5u b=0")
+            lines.append(f"X{count} tapp tapp vss rhigh w=0.5u l=14.5u b=0")
             count += 1
     split = tmp_path / "mixer_extracted.spice"
     split.write_text("\n".join(lines) + "\n")
@@ -112,7 +112,7 @@ def test_switch_sigma_from_area(devices):
 
 def test_unit_sigma_counts_multiplier(devices):
     msb = next(d for d in devices if d.name == "unit_p4")
-    assert draws.sigmas(msb)[0] == pytest.approx(0.05 / math.sqrt(0.5 * 19.5 * 16), rel=1e-9)
+    assert draws.sigmas(msb)[0] == pytest.approx(0.05 / math.sqrt(0.5 * 14.5 * 16), rel=1e-9)
 
 
 # SEEDED DRAWS

@@ -64,7 +64,7 @@ in the whole front-end, with every other block as schematic.
 | Trim search, worse channel before and after (draw 21) | | +31.8 to +45.9 dBm | +29.5 to +34.1 dBm | +26.0 to +29.3 dBm | +28.2 to +44.6 dBm | schematic | worst |
 | Trim search, lift of the worse channel | | 14.0 dB | 4.7 dB | 3.3 dB | 16.4 dB | schematic | worst |
 | Trim search, codes found, I and Q | | -8, -1 | -4, 0 | -5, 0 | -8, -1 | schematic | worst |
-| Mixer core area | | 11,869 um2 | | | | layout | mixer.toml |
+| Mixer core area | | 11,078 um2 | | | | layout | mixer.toml |
 
 The calibrated IIP2 rows are open until the model exists. The worst bench runs the trim search
 on transistors, on the largest-imbalance draw of the draw generator's own first-order estimate
