@@ -14,6 +14,7 @@ FLOOR_LOW_HZ = 5e6
 FLOOR_HIGH_HZ = 1e9
 FLOOR_NEAR_HZ = 100e6  # the products next to DC are also held to the floor up to here
 FLOOR_ORDER = 3
+FLOOR_NEAR_ORDER = 5  # the circuit's own fifth-order products fill a third of the bins next to DC
 BOUND_MARGIN_DB = 20.0  # a product closer than this to the floor only bounds the intercept
 TONE_ABOVE_FLOOR_DB = 20.0
 TONE_MATCH_DB = 1.0
@@ -353,8 +354,10 @@ def two_tone(spectrum, pin_dbm, f1_hz=TONE1_HZ, f2_hz=TONE2_HZ, channel=""):
 
     # Settling left in the record and the simulator's step errors both pile up next to DC, where
     # IM2 and IM3 lie, so the median over the whole band alone would read them as clearer than they are.
+    # Next to DC the circuit's own products up to fifth order are left out, because they are real
+    # and fall on bins of their own.
     floor_db = max(numerical_floor_db(spectrum, [f1_hz, f2_hz]),
-                   numerical_floor_db(spectrum, [f1_hz, f2_hz], high_hz=FLOOR_NEAR_HZ))
+                   numerical_floor_db(spectrum, [f1_hz, f2_hz], order=FLOOR_NEAR_ORDER, high_hz=FLOOR_NEAR_HZ))
     check_tones(spectrum, [f1_hz, f2_hz], floor_db, channel=channel)
     tone_db = spectrum.level_db(f1_hz)
     mismatch = spectrum.level_db(f2_hz) - tone_db

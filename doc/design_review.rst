@@ -165,8 +165,9 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        over the same 125 ns and took as long (273 s against 264 s, same load), because the LO
        edges set the step, so the whole front-end stays and both searches share each run.
      - ``doc/cpu-time.md``; CI wall time, recorded at each landing. The CI run of commit 24b2493
-       took 74 minutes, still over the aim, because the extracted mixer's configuration runs
-       first and alone and the two-tone records grew (C2).
+       took 74 minutes, because the extracted mixer's configuration ran first and alone and the
+       two-tone records grew (C2). The two configurations now run side by side, and the CI run
+       of commit 4aeb25e took 57 minutes, still over the aim.
    * - C2
      - The two-tone floor capped every IIP2 near +46 dBm, so the lift and the stretch row could
        not be shown. The floor was also read over the whole band, while settling and step
@@ -174,25 +175,29 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
      - high
      - The record runs from 200 to 400 ns with a 2 ps maximum step, the drift left by settling
        is taken out before the FFT, and IM2 and IM3 are held to the worse of the whole-band and
-       the 5 to 100 MHz floor (doc/notes/twotone-floor.md). The ceiling is now +54.8 dBm at tt
-       and +51.4 dBm at ss_cold on the nominal schematic, short of the +56 dBm aimed at. Raising
-       the tones lowered it, because the circuit's own fifth-order products sit in the free bins
-       next to DC, so the tones stay at -40 dBm. Listed in ``signoff/pending``.
+       the 5 to 100 MHz floor (doc/notes/twotone-floor.md). Raising the tones lowered the
+       ceiling, because the circuit's own fifth-order products sat in the free bins next to DC,
+       so the tones stay at -40 dBm and the floor next to DC now leaves out every product up to
+       fifth order. On the records of the CI run of commit 4aeb25e that gives a ceiling of
+       +59.4 dBm or more at every corner (schematic, nominal devices).
      - ``twotone`` (``compression`` row, at most 1 dB at 10 dB over the tones); the two-tone
        runs of ``worst``; tests of spectrum.py.
    * - C3
      - At ss_cold the worst bench moved the nearly balanced Q channel from code 0 to +2 and from
        +42.8 to +38.8 dBm, under the +41 dBm design target.
      - high
-     - Two causes were found and fixed (doc/notes/dc-and-beat-null.md). The MIM steps held RL C
-       while the imbalance is mostly the loads' own R mismatch, so the trim missed a load skew
-       by 13 % at the beat, and a single blocker-on run carried about 20 uV of odd-order DC,
-       four codes at ss_cold. The steps are gone and the decisions are paired. A third cause is
-       open: at ss_cold the whole front-end's common-mode IM2 current in calibration mode is
-       about 11 uA against 60 uA at tt, so a code moves the shift by only about 5 uV and terms
-       that the trim does not null set the code. In the CI run of commit 24b2493 the lift of the
-       worse channel was 14.0 dB at tt, 16.4 dB at ff_cold and 3 to 5 dB at the ss corners.
-       Listed in ``signoff/pending``.
+     - Three causes were found and fixed. The MIM steps held RL C while the imbalance is mostly
+       the loads' own R mismatch, so the trim missed a load skew by 13 % at the beat, and a
+       single blocker-on run carried about 20 uV of odd-order DC, four codes at ss_cold
+       (doc/notes/dc-and-beat-null.md). The steps are gone and the decisions are paired. The
+       third cause was the switches' headroom at 1.08 V (doc/notes/trim-dc-step.md). With 0.24 V
+       across a switch that is on, the output's DC level steered the blocker's IM2, and the
+       trim's own DC step outweighed its conversion of the common-mode IM2 current, in
+       receive mode by 1.6 times at ss_cold, so a code moved the receive-mode shift the wrong
+       way. The loads are now 266 ohm instead of 355 ohm, which cuts that ratio to about 0.2.
+       In the CI run of commit 4aeb25e (schematic, draw 21, I imbalance -1.58 %) the worse
+       channel calibrated to +44.3 dBm at tt (lift 16.7 dB), +46.9 at ss_hot, +51.5 at ss_cold
+       and +46.6 at ff_cold.
      - ``trim`` (``trim_beat`` now against a load skew); ``worst`` at every corner.
    * - C4
      - No bench showed the stability of the preamp's auto-zero loops.

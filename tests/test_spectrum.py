@@ -263,6 +263,17 @@ def test_products_are_held_to_the_higher_floor(near, far, floor, margin, bound):
     assert result.iip2.dbm == pytest.approx(-40 + (-40 - used), abs=0.01)
 
 
+def test_fifth_order_products_next_to_dc_are_not_floor():
+    # 15, 55 and 85 MHz are fifth-order products of 25 and 45 MHz, and 30, 40 and 100 MHz fourth-order
+    time = sample_times()
+    products = sum(cosine(time, 1e-6, freq, freq) for freq in (15, 30, 40, 55, 85, 100))
+    signal = (cosine(time, 0.01, 25) + cosine(time, 0.01, 45) + cosine(time, 1e-5, 20)
+              + cosine(time, 1e-3, 5) + products + split_comb(time, 1e-8, 1e-8))
+    result = spectrum.two_tone(record_spectrum(signal), -40, 25e6, 45e6)
+    assert result.floor_db == pytest.approx(-160.0, abs=0.01)
+    assert result.iip2.bound is False
+
+
 def test_intercept_rule():
     exact = spectrum.intercept(-40, -40, -100, -130, 2)
     assert (exact.dbm, exact.bound) == (pytest.approx(20.0), False)

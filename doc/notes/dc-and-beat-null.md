@@ -32,7 +32,7 @@ about -4e-5 was left whatever the code, which capped the lift near 16 dB at tt.
   null by about four codes. The worst bench now takes the mean of two blocker-on runs whose
   blockers start half a period apart, which cancels every odd term.
 
-## Still open at ss_cold
+## What was left at ss_cold
 
 With both fixes, `signoff sim signoff/sapiq.toml worst --corner ss_cold` on the schematic, on the
 working tree that became commit 24b2493 (draw 21, I imbalance -1.39 %), found code -5 for I, and I
@@ -45,3 +45,7 @@ did not change it (-56.8 uV). The mixer alone at the coefficient level gives 125
 144 uA at ss_cold, so the whole front-end loses or cancels most of the mixer's common-mode IM2
 at ss_cold, and the rest of the DC shift comes from terms that the load trim does not null. We
 have not found the term yet.
+
+The term was the trim's own DC step. At 1.08 V the switches ran in triode, so an output's DC level
+steered the blocker's IM2, and a code moved the shift by the DC step as much as by the conversion
+of the common-mode IM2 current. The 266 ohm loads fixed it (doc/notes/trim-dc-step.md).

@@ -62,7 +62,21 @@ bins from 5 to 100 MHz hold the circuit's own fifth-order products (15, 55 and 8
 -130 dB at -40 dBm), which grow faster than the tones. They set the Q floor next to DC, so the
 bench now reads IIP2 up to about +55 dBm at tt, short of +56 dBm. The tones therefore stay at -40 dBm.
 
-Those bins are not numerical noise, and they do not fall on the 20 MHz bin. Leaving the products
-up to fifth order out of the band next to DC would measure the step error alone, but it leaves
-only four free bins under 100 MHz, so it needs a wider band or a longer record. We have not made
-that change.
+Those bins are not numerical noise, and they do not fall on the 20 MHz bin, because the record is
+coherent and every product has a bin of its own. The floor next to DC now leaves out every
+product up to fifth order, which keeps the bins at 10, 35, 60 and 80 MHz (the lowest products
+there are of sixth and seventh order). The whole-band floor still leaves out products up to third
+order only.
+
+On the twotone records of the CI run of commit 4aeb25e (schematic, nominal devices, 266 ohm
+loads), read again by spectrum.py with both rules:
+
+| Corner | Ceiling, third-order rule | Ceiling, fifth-order rule next to DC |
+|---|---|---|
+| tt | +58.6 dBm | +63.4 dBm |
+| ss_hot | +56.0 dBm | +64.8 dBm |
+| ss_cold | +51.6 dBm | +59.4 dBm |
+| ff_cold | +56.0 dBm | +59.9 dBm |
+
+Each ceiling is the worse of I and Q. The Q channel sets it at every corner, and at ss_cold its
+bins at 10 and 35 MHz stand about 8 dB over those of I. We have not found why.
