@@ -62,8 +62,9 @@ First review
      - rppd rises to 447 ohm at ss_hot wcs for a 400 ohm load, and the mixer stack needs
        1.086 V at 1.08 V.
      - medium
-     - Load at most 370 ohm at typical (the trim bench reads 355 ohm at tt and 386 ohm at
-       ss_hot, schematic).
+     - Load at most 370 ohm at typical. C3 later cut it to 266 ohm to keep the switches out of
+       triode, and the trim bench reads 277 ohm at tt and 301 ohm at ss_hot (schematic, CI run
+       of commit 4aeb25e).
      - ``rx`` and ``twotone`` at ss_hot. The crossing runs are planned.
    * - R6
      - Applying the model's frozen code to the transistors leaves the model's IM2 error in the

@@ -36,7 +36,7 @@ depend on the reference.
 
 ## Results
 
-Figures are from the CI run (`.ci/run` on a clean clone) of commit 24b2493, in which
+Figures are from the CI run (`.ci/run` on a clean clone) of commit d3d1e59, in which
 `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN. Corners: tt (1.2 V,
 27 C), ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C,
 bcs). Nominal devices except where mismatch samples or draws are named. "Schematic" is the
@@ -45,36 +45,35 @@ in the whole front-end, with every other block as schematic.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Image rejection, least of 10 mismatch samples | 30 dB min | 38.6 dB | | | | schematic | rx |
-| Image rejection, nominal devices | 30 dB min | 88.6 dB | 74.7 dB | 76.7 dB | 98.9 dB | schematic | rx |
-| Conversion gain, lower of I and Q | 16 dB min | 23.3 dB | 22.1 dB | 24.0 dB | 23.3 dB | schematic | rx |
-| Conversion gain, 10 mismatch samples | 16 dB min | 23.0 to 24.1 dB | | | | schematic | rx |
-| Conversion gain, lower of I and Q | 16 dB min | 22.9 dB | 21.5 dB | 23.5 dB | 23.0 dB | extracted | rx in mixer.toml |
-| Supply current, receive mode | 12 mA max at tt | 7.55 mA | | | | schematic | rx |
-| IIP3, worse of I and Q | -22 dBm min | -12.1 dBm | -13.8 dBm | -14.7 dBm | -11.3 dBm | schematic | twotone |
-| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.08 dB | 0.14 dB | 0.17 dB | 0.04 dB | schematic | twotone |
-| IIP2, nominal devices (floor-limited bound) | none | +54.8 dBm or more | +54.6 dBm or more | +51.4 dBm or more | +57.5 dBm or more | schematic | twotone |
+| Image rejection, least of 10 mismatch samples | 30 dB min | 38.0 dB | | | | schematic | rx |
+| Image rejection, nominal devices | 30 dB min | 96.6 dB | 88.0 dB | 92.9 dB | 106.5 dB | schematic | rx |
+| Conversion gain, lower of I and Q | 16 dB min | 21.4 dB | 20.5 dB | 22.3 dB | 21.4 dB | schematic | rx |
+| Conversion gain, 10 mismatch samples | 16 dB min | 21.0 to 22.2 dB | | | | schematic | rx |
+| Conversion gain, lower of I and Q | 16 dB min | 21.0 dB | 19.9 dB | 21.9 dB | 21.1 dB | extracted | rx in mixer.toml |
+| Supply current, receive mode | 12 mA max at tt | 7.58 mA | | | | schematic | rx |
+| IIP3, worse of I and Q | -22 dBm min | -11.5 dBm | -12.0 dBm | -12.4 dBm | -11.1 dBm | schematic | twotone |
+| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.06 dB | 0.09 dB | 0.09 dB | 0.04 dB | schematic | twotone |
+| IIP2, nominal devices (floor-limited bound) | none | +63.4 dBm or more | +64.8 dBm or more | +59.4 dBm or more | +59.9 dBm or more | schematic | twotone |
 | S11, 2.4 to 2.4835 GHz | -10 dB max | -17.4 dB | -14.6 dB | -15.1 dB | -15.6 dB | schematic | sparam |
 | LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | schematic | noise |
-| Trim range, either load | 3.3 % min | 4.47 % | 4.42 % | 3.37 % | 4.83 % | schematic | trim |
-| Trim step against a load skew at the 20 MHz beat | 10 % max | 1.39 % | 1.50 % | 2.09 % | 1.17 % | schematic | trim |
+| Trim range, either load | 3.3 % min | 4.72 % | 4.72 % | 3.62 % | 5.07 % | schematic | trim |
+| Trim step against a load skew at the 20 MHz beat | 10 % max | 0.91 % | 0.97 % | 1.36 % | 0.77 % | schematic | trim |
 | Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | schematic | sense |
 | Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | schematic | sensepath |
 | Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic | stability |
-| Trim search, worse channel before and after (draw 21) | | +31.8 to +45.9 dBm | +29.5 to +34.1 dBm | +26.0 to +29.3 dBm | +28.2 to +44.6 dBm | schematic | worst |
-| Trim search, lift of the worse channel | | 14.0 dB | 4.7 dB | 3.3 dB | 16.4 dB | schematic | worst |
-| Trim search, codes found, I and Q | | -8, -1 | -4, 0 | -5, 0 | -8, -1 | schematic | worst |
+| Trim search, worse channel before and after (draw 21) | | +27.7 to +44.3 dBm | +33.2 to +46.9 dBm | +30.7 to +51.5 dBm | +26.6 to +46.6 dBm | schematic | worst |
+| Trim search, lift of the worse channel | | 16.7 dB | 13.7 dB | 20.9 dB | 19.9 dB | schematic | worst |
+| Trim search, codes found, I and Q | | -9, 0 | -9, 0 | -12, -1 | -9, 0 | schematic | worst |
 | Mixer core area | | 11,078 um2 | | | | layout | mixer.toml |
 
 The calibrated IIP2 rows are open until the model exists. The worst bench runs the trim search
 on transistors, on the largest-imbalance draw of the draw generator's own first-order estimate
-(draw 21, whose I mixer carries -1.39 % of imbalance), and none of its IIP2 figures is
-floor-limited. Calibration lifts I by 14 to 16 dB at tt and ff_cold but only by 3 to 5 dB at the
-ss corners, where the DC null that the search finds lies far from the 20 MHz null
-(doc/notes/dc-and-beat-null.md). A run of the worst bench at tt on the extracted mixer, outside
-CI, found a systematic IM2 shift from the layout's asymmetry, so `signoff/sapiq.toml` keeps the
-schematic mixer until the layout has another pass. `signoff/pending` lists every row and part
-not met or built yet.
+(draw 21, whose I mixer carries -1.58 % of imbalance), and none of its IIP2 figures is
+floor-limited. The worse channel calibrates to +44.3 dBm or more at every corner. At ss_hot
+the worse channel before calibration is I and after it Q, so its lift is the difference of the
+two. `signoff/sapiq.toml` simulates the schematic mixer, because the extracted one would double
+the CI time (`signoff/pending`, layout). `signoff/pending` lists every row and part not met or
+built yet.
 
 ## Set-up and use
 

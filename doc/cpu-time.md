@@ -36,8 +36,14 @@ the 15-minute target. `signoff run` does not run the coefficient bench, because 
 
 ## CI run
 
-`.ci/run` on a clean clone of commit 24b2493 took 74 minutes 7 seconds. `make test` runs the two
+`.ci/run` on a clean clone of commit 24b2493 took 74 minutes 7 seconds with the two
 configurations one after the other: `signoff/mixer.toml` took 1,391 s for its rx bench on the
 extracted mixer at four corners (ss_cold alone about 23 minutes, while the other cores stood
-idle), and `signoff/sapiq.toml` then took 3,035 s. That is over the 30-minute aim and inside the
-120-minute limit. Running the two configurations at once would save most of the first 23 minutes.
+idle), and `signoff/sapiq.toml` then took 3,035 s.
+
+`make test` now starts both configurations at once and prints their logs when both have ended.
+The CI run of commit 4aeb25e took 57 minutes 8 seconds, with 3,413 s for the spec check of
+`signoff/sapiq.toml`. That is inside the 120-minute limit and still over the 30-minute aim. The
+CI run of commit d3d1e59 took 63 minutes 22 seconds, with the crossing runs at low priority on two
+of the cores. In those two runs the extracted mixer's rx bench at ss_cold took 49 and 54 minutes
+while it shared the cores, so it is allowed 90 minutes a run.
