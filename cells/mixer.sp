@@ -75,7 +75,7 @@ xdn4d dn4 t5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 * Bit k is 2^k rhigh units (48 kOhm, 14.5 um) across the upper part of the load. The shunt moves
 * R alone, as the loads' own mismatch does, so a DC null holds at the 20 MHz beat. Units are short
 * so that their own pole lies far above 20 MHz.
-xsp0 sp0 gp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ switch scaled with the bit, 3 % of its shunt
+xsp0 sp0 gp0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u      $ switch scaled with the bit, about 4 % of its shunt
 xsp1 sp1 gp1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xsp2 sp2 gp2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xsp3 sp3 gp3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
