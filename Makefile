@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout rx crossings pytest test clean
+.PHONY: all setup build layout pex rx crossings pytest test clean
 
 all: build
 
@@ -16,8 +16,15 @@ build: setup
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mixer.py
 
+# Magic's netlist of the drawn mixer, with its resistor-body nodes removed (doc/notes/pex-body-nodes.md).
+# An empty pex makes signoff write Magic's own netlist rather than read ours.
+pex: layout setup
+	signoff extract signoff/mixer.toml mixer -D pex=
+	mkdir -p build/pex
+	python3 layout/pex.py build/extracted/mixer.spice build/pex/mixer.spice
+
 # MAIN JOB
-rx: build
+rx: build pex
 	signoff sim signoff/sapiq.toml rx --corner tt
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
@@ -30,7 +37,7 @@ pytest: setup
 
 # The configurations run side by side, because the drawn mixer's slow corner would otherwise leave
 # most cores idle. Each log is printed whole once both have ended.
-test: build layout pytest
+test: build pex pytest
 	rm -rf build/logs && mkdir -p build/logs
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -22,7 +22,7 @@ xpreamp mux_p mux_n pre_p pre_n az vn vdd vss preamp
 xlatch pre_p pre_n clk cmp vdd vss latch
 
 * ESTIMATED WIRE LOADS
-* Schematic estimates of routing capacitance, about 0.1 fF/um of Metal3 to substrate.
+* The routing between blocks is not drawn. About 0.1 fF/um of Metal3 to substrate.
 cw_lna_p lna_p vss 30f
 cw_lna_n lna_n vss 30f
 cw_lo_ip lo_ip vss 20f

@@ -1,0 +1,33 @@
+# Extracted mixer four times slower than the schematic
+
+Magic's netlist of the drawn mixer made the whole front-end about four times slower than the
+schematic. A 40 ns receive-mode run at tt took 26 s with the schematic mixer and 111 s with
+Magic's netlist (one ngspice thread each, both mixers drawn).
+
+The cause is the resistor bodies. Magic gives the body of every rppd and rhigh (74 of them, most
+in the trim arrays) a node of its own, joined only to its coupling capacitors and to ground
+through 1e15 ohm. Merging the transistor fingers and resistor units into multiplied devices
+changed nothing (118 s), while taking the body nodes and their capacitors out gave 25 s.
+
+## Fix
+
+`make pex` writes build/pex/mixer.spice with layout/pex.py, and both configurations simulate
+that netlist (`extracted` of the mixer cell). The script removes every body node by the Schur
+complement of the capacitance matrix, which is exact for a node that has nothing but capacitors.
+Coupling through a body stays as series capacitance between the nets on either side, and the
+body's own capacitance to the substrate is left to the kit's resistor model, which already holds
+it at both ends. Of Magic's 416.8 fF, 291.4 fF remain. DRC, LVS and the pex check pass on it.
+
+## Check
+
+The worst bench's trim search at tt (draw 21, both mixers drawn, run by hand on commit 6fde1c4's
+layout) gave the same blocker shifts with either netlist to within 1 uV:
+
+| Decision | I, Magic's netlist | I, body nodes removed | Q, Magic's netlist | Q, body nodes removed |
+|---|---|---|---|---|
+| Code zero | +374.5 uV | +374.2 uV | +291.0 uV | +291.6 uV |
+| Bit 4 | +53.0 uV | +52.6 uV | -36.4 uV | -37.3 uV |
+| Bit 3 | -102.1 uV | -101.8 uV | +118.7 uV | +119.2 uV |
+| Bit 2 | -27.8 uV | -27.6 uV | +42.7 uV | +41.8 uV |
+
+The 40 ns run took 29 s with the reduced netlist.
