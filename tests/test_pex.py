@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import pex  # noqa: E402
+
+NETLIST = """* mixer, extracted by Magic
+.subckt mixer a b vss
+X0 a b vss rhigh l=14.5u w=0.5u b=0
+Cw0 a body 2e-15
+Cw1 body b 2e-15
+Cw2 body vss 4e-15
+Cw3 a vss 1e-15
+Rfloat0 body 0 1e15
+.ends mixer
+"""
+
+
+def capacitors(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C"):
+            found[frozenset(words[1:3])] = float(words[3])
+    return found
+
+
+# SERIES COUPLING THROUGH A BODY
+def test_body_node_becomes_series_capacitance(tmp_path):
+    source, target = tmp_path / "magic.spice", tmp_path / "pex.spice"
+    source.write_text(NETLIST)
+    pex.main(source, target)
+    found = capacitors(target)
+    assert not any("body" in pair for pair in found)
+    assert "X0 a b vss rhigh" in target.read_text()
+    assert found[frozenset(("a", "b"))] == pytest.approx(0.5e-15, rel=1e-4)
+    assert found[frozenset(("a", "vss"))] == pytest.approx(2e-15, rel=1e-4)
+    assert found[frozenset(("b", "vss"))] == pytest.approx(1e-15, rel=1e-4)
+
+
+# REFUSED INPUTS
+def test_netlist_without_body_nodes_is_refused(tmp_path):
+    source = tmp_path / "magic.spice"
+    source.write_text(NETLIST.replace("Rfloat0 body 0 1e15\n", ""))
+    with pytest.raises(SystemExit):
+        pex.main(source, tmp_path / "pex.spice")
+
+
+def test_real_resistor_to_ground_is_not_taken_for_a_tie(tmp_path):
+    source = tmp_path / "magic.spice"
+    source.write_text(NETLIST.replace("Rfloat0 body 0 1e15", "Rfloat0 body 0 1e3"))
+    with pytest.raises(SystemExit):
+        pex.main(source, tmp_path / "pex.spice")
