@@ -32,7 +32,7 @@ crossings: setup
 	python3 benches/crossings.py
 
 # TESTS
-pytest: setup
+pytest: setup pex
 	python3 -m pytest -q tests
 
 # The configurations run side by side, because the drawn mixer's slow corner would otherwise leave

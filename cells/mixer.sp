@@ -13,10 +13,10 @@ xclp lo_p lgp cap_cmim w=25u l=25u                    $ 0.95 pF against 50 fF of
 xcln lo_n lgn cap_cmim w=25u l=25u
 xrlp lgp vsw vss rppd w=0.5u l=19u b=0
 xrln lgn vsw vss rppd w=0.5u l=19u b=0
-xm3 out_p lgp cs1 vss sg13_lv_nmos w=32u l=0.13u ng=4 $ Vgs 0.55 V at the full 1.2 mA, small source node
-xm4 out_n lgn cs1 vss sg13_lv_nmos w=32u l=0.13u ng=4
-xm5 out_p lgn cs2 vss sg13_lv_nmos w=32u l=0.13u ng=4
-xm6 out_n lgp cs2 vss sg13_lv_nmos w=32u l=0.13u ng=4
+xm3 out_p lgp cs1 vss sg13_lv_nmos w=32u l=0.13u ng=8 $ Vgs 0.55 V at the full 1.2 mA, small source node
+xm4 out_n lgn cs1 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xm5 out_p lgn cs2 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xm6 out_n lgp cs2 vss sg13_lv_nmos w=32u l=0.13u ng=8
 
 * LOADS
 * 266 ohm in all leaves the switches 0.35 V of drain-source voltage at ss_cold, so that they stay

@@ -207,3 +207,43 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        and the gates) and prints the least phase margin. No block is self-biased, so no start-up
        row applies.
      - ``stability`` bench, own row ``stability`` (at least 60 degrees, every corner).
+
+Review of the drawn mixer
+-------------------------
+
+The drawn mixer was reviewed once ``signoff/sapiq.toml`` was to simulate it in place of the
+schematic. Two faults came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Magic's netlist ran the whole front-end about four times slower than the schematic
+       (111 s against 26 s for 40 ns at tt), which would have taken the sapiq configuration
+       far past two hours of CI. Every rppd and rhigh body was a node of its own, held only by
+       its coupling capacitors and 1e15 ohm to ground (doc/notes/pex-body-nodes.md).
+     - high
+     - ``make pex`` removes the 74 body nodes by the Schur complement of the capacitance matrix
+       (``layout/pex.py``), and both configurations simulate that netlist. It runs in 29 s, and
+       the trim search at tt gave the same blocker shifts as with Magic's netlist to within
+       1 uV.
+     - ``pex``, ``lvs`` and ``drc`` of ``signoff/mixer.toml``; tests/test_pex.py.
+   * - D2
+     - The layout coupled each LO line to one transconductor gate (g1 to lgp 2.64 fF, g2 to
+       lgn 2.71 fF). The blocker then moved the LO's self-mixing DC, which the search took for
+       IM2, so at tt it trimmed the nearly balanced Q channel from +38.6 to +27.2 dBm. Taking
+       those 8 fF out of the netlist brought the shifts back to the schematic's
+       (doc/notes/layout-lo-rf-coupling.md).
+     - high
+     - The core is drawn as its own image under the exchange of the two transconductors and
+       the two outputs, with the RF and LO nets shielded from each other. The largest RF-to-LO
+       capacitance is now 0.017 fF, and the largest mirror difference at the core nets
+       0.054 fF.
+     - tests/test_layout_symmetry.py (both under 0.1 fF); ``worst`` on the extracted mixer at
+       every corner.

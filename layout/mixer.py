@@ -6,7 +6,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
@@ -20,12 +20,15 @@ pcells = {}
 
 
 # FRAMES
-# A frame maps local um to the cell, mirrored in x on the p side (sx = -1) and in y for the
-# lower switch row, so each block is written once.
+# A frame maps local um to the cell, mirrored in x (sx = -1) or in y (sy = -1) about its origin,
+# so each block is written once for every side, half or quadrant it stands for.
 
 class Frame:
     def __init__(self, sx=1, sy=1, x=0.0, y=0.0):
         self.sx, self.sy, self.x, self.y = sx, sy, x, y
+
+    def sub(self, sx=1, sy=1, x=0.0, y=0.0):
+        return Frame(self.sx * sx, self.sy * sy, self.x + self.sx * x, self.y + self.sy * y)
 
     def box(self, x1, y1, x2, y2):
         gx = sorted((self.x + self.sx * x1, self.x + self.sx * x2))
@@ -34,6 +37,14 @@ class Frame:
 
     def rect(self, layer, x1, y1, x2, y2):
         top.shapes(layout.layer(*LAYERS[layer])).insert(self.box(x1, y1, x2, y2))
+
+    def plate(self, layer, boxes, holes, space):
+        region = pya.Region()
+        for box in boxes:
+            region += pya.Region(self.box(*box).to_itype(layout.dbu))
+        for hole in holes:
+            region -= pya.Region(self.box(*hole).enlarged(space, space).to_itype(layout.dbu))
+        top.shapes(layout.layer(*LAYERS[layer])).insert(region.merged())
 
     def label(self, layer, text, x, y):
         number = LAYERS[layer][0]
@@ -62,24 +73,25 @@ class Frame:
                 y = bottom + row * (size + space)
                 self.rect(layer, x, y, x + size, y + size)
 
-    def stack(self, x1, y1, x2, y2, low, high):
-        """Metal pads from Metal<low> to Metal<high> over one box, with vias between them."""
+    def stack(self, x1, y1, x2, y2, low, high, skip=()):
+        """Metal pads from Metal<low> to Metal<high> over one box, with vias between them.
+        Levels in skip already have metal there and get no pad."""
         for level in range(low, high + 1):
-            self.rect(METALS[level - 1], x1, y1, x2, y2)
+            if level not in skip:
+                self.rect(METALS[level - 1], x1, y1, x2, y2)
         for level in range(low, high):
             self.vias(VIAS[level - 1], x1, y1, x2, y2)
 
 
-
 # MOS ROWS
-# Fingers are vertical. Each device gets a poly strap with contacts above its active area
-# and an M1 stub up to its gate line on Metal2; stripes reach the Metal2 buses through Via1.
+# Fingers are vertical. Each device gets a poly strap with contacts beyond its active area
+# and an M1 stub on to its gate line on Metal2; stripes reach the Metal2 buses through Via1.
 
 def finger_pitch(index):
     return 0.15 + 0.51 * index
 
 
-def mos(frame, kind, x, y, width, fingers, stripes, gate, buses, lines, stub=None):
+def mos(frame, kind, x, y, width, fingers, stripes, gate, buses, lines):
     finger = width / fingers
     frame.device(kind, x, y, w=f"{width:g}u", l="0.13u", ng=fingers)
     for index, net in enumerate(stripes):
@@ -89,8 +101,6 @@ def mos(frame, kind, x, y, width, fingers, stripes, gate, buses, lines, stub=Non
         centre = x + finger_pitch(index)
         frame.rect("Metal1", centre - 0.155, max(low, y), centre + 0.155, min(high, y + finger))
         frame.vias("Via1", centre - 0.155, max(low, y), centre + 0.155, min(high, y + finger))
-    if gate is None:
-        return
     gates = [x + 0.405 + 0.51 * index for index in range(fingers)]
     strap = y + finger + 0.10
     frame.rect("GatPoly", gates[0] - 0.15, strap, gates[-1] + 0.15, strap + 0.38)
@@ -98,8 +108,8 @@ def mos(frame, kind, x, y, width, fingers, stripes, gate, buses, lines, stub=Non
         frame.rect("Cont", centre - 0.08, strap + 0.15, centre + 0.08, strap + 0.31)
     frame.rect("Metal1", gates[0] - 0.13, strap + 0.10, gates[-1] + 0.13, strap + 0.36)
     low, high = lines[gate]
-    centre = stub if stub is not None else (gates[0] + gates[-1]) / 2
-    frame.rect("Metal1", centre - 0.155, strap + 0.10, centre + 0.155, high)
+    centre = (gates[0] + gates[-1]) / 2
+    frame.rect("Metal1", centre - 0.155, strap + 0.36, centre + 0.155, high)
     frame.vias("Via1", centre - 0.155, low, centre + 0.155, high)
 
 
@@ -107,136 +117,256 @@ def bus(frame, layer, x1, x2, band):
     frame.rect(layer, x1, band[0], x2, band[1])
 
 
-# CORE
-# Transconductor row between the two switch rows. The lower row is the upper one mirrored,
-# so both face the transconductor with their common-source buses.
+# FLOOR PLAN
+# The core is drawn for its lower half in LOWER, local y growing away from the core centre,
+# and again turned through 180 degrees with cs1, g1 and the outputs swapped. The turn is the
+# double-balanced mixer's own symmetry with the LO held, so the parasitics of cs1 and cs2, g1
+# and g2 and the two outputs match by construction. Left and right are mirror images with
+# the outputs and the LO swapped, except at the two crossings in the middle of each switch row.
 
-ROW_T = 30.0
-PART = 1.6
-HALF = 3.2
-TRACKS = [-5.6, -4.0, -2.4, -0.8, 0.8, 2.4, 4.0, 5.6]
+CORE_Y = 17.4
+LOWER = Frame(sy=-1, y=CORE_Y)
+TURN = {"cs1": "cs2", "g1": "g2", "out_p": "out_n", "out_n": "out_p"}
+
+
+def turned(frame):
+    return Frame(-frame.sx, -frame.sy, -frame.x, 2 * CORE_Y - frame.y)
+
+
+# side channels, distances from the middle of the cell
+TIE_X = 6.9
+SHIELD_X = (6.98, 13.0)
+OUT_X = (8.3, 9.1)
+INNER_GUARD_X = (9.7, 10.2)
+LO_X = (10.8, 11.6)
+OUTER_GUARD_X = (12.2, 12.7)
+WALL_X = (12.2, 13.2)
+GATE_X = (13.6, 14.4)
+PLATE_X = 14.4  # Metal5 edge of the coupling capacitors
+CAP_X = 15.0
+BIAS_X = 41.2
+
+# coupling capacitors, the RF pair centred on the core and the LO pair above it
+CAP_SIDE = 25.0
+CAP_GAP = 4.0  # room for a grounded TopMetal1 strip between the RF and LO plates
+RF_CAP_Y = CORE_Y - CAP_SIDE / 2
+LO_CAP_Y = CORE_Y + CAP_SIDE / 2 + CAP_GAP
+GAP_Y = CORE_Y + CAP_SIDE / 2 + CAP_GAP / 2
+LO_TAP = (LO_CAP_Y - 0.3, LO_CAP_Y + 0.5)
+BIAS_LENGTH = 19.0
+VG_Y = (RF_CAP_Y - 1.5, RF_CAP_Y - 1.0)
+VSW_Y = (LO_CAP_Y + CAP_SIDE + 1.2, LO_CAP_Y + CAP_SIDE + 1.7)
+
+
+# TRANSCONDUCTOR
+# xm1 takes the units at ABBABAAB positions A and xm2 the rest, so each pair has its centroid
+# in the middle and the turn maps xm1 onto xm2. cs1 and g1 lie below the row, cs2 and g2 above.
+
+T_PITCH = 1.6
+T_EDGE = 6.4
+T_UNITS = [-T_EDGE + 0.14 + T_PITCH * index for index in (0, 3, 5, 6)]
+T_DRAIN = (1.7, 3.7)
+T_VSS = (-1.0, 1.0)
+T_GATE = (4.9, 5.3)
+TRACKS = [-6.0, -4.6, -3.2, -1.8, 1.8, 3.2, 4.6, 6.0]  # clear of the Metal3 jumpers in the middle
+
+
+# SWITCH QUAD
+# Each switch row is eight units of 8 um in ABBABAAB order. The left half has the near output
+# and LO tracks on one switch and the right half on the other, so the two halves are mirror
+# images and each switch sees one near and one far track.
+
+QUAD_Y = 6.1
+Q_UNITS = [1.0 + T_PITCH * index for index in range(4)]
+Q_INNER = 0.85
+Q_OUTER = 7.27
+Q_CS = (-0.45, 1.0)
+Q_NEAR = (1.35, 2.35)
+Q_FAR = (2.7, 3.7)
+L_NEAR = (4.9, 5.3)
+L_FAR = (5.7, 6.1)
+CORE_EDGE = QUAD_Y + L_FAR[1]
+
+
+def quadrant(frame, cs, near, far):
+    for index, x in enumerate(Q_UNITS):
+        drain, gate = near if index in (0, 3) else far
+        buses = {cs: Q_CS, near[0]: Q_NEAR, far[0]: Q_FAR}
+        mos(frame, "nmos", x, 0, 8, 2, [cs, drain, cs], gate, buses, {near[1]: L_NEAR, far[1]: L_FAR})
+    for band in (Q_NEAR, Q_FAR, L_NEAR, L_FAR):
+        bus(frame, "Metal2", Q_INNER, Q_OUTER, band)
+
+    # near output track out under its vertical
+    frame.rect("Metal2", Q_OUTER, Q_NEAR[0], OUT_X[1], Q_NEAR[1])
+
+
+def crossing(frame, near, far, first, second, jumper):
+    """Swaps two tracks in the middle of a row: first runs from near on the left to far on the
+    right, second the other way, and jumper climbs to Metal3 over the other one's jog."""
+    stays = second if jumper == first else first
+    left, right = (near, far) if stays == first else (far, near)
+    frame.rect("Metal2", -Q_INNER, left[0], -0.15, left[1])
+    frame.rect("Metal2", -0.15, near[0], 0.15, far[1])
+    frame.rect("Metal2", 0.15, right[0], Q_INNER, right[1])
+    for x1, x2, band in ((-Q_INNER, -0.45, right), (0.45, Q_INNER, left)):
+        frame.rect("Metal2", x1, band[0], x2, band[1])
+        frame.vias("Via2", x1, band[0], x2, band[1])
+    frame.rect("Metal3", -Q_INNER, near[0], Q_INNER, far[1])
+
+
+def core_half(frame, net):
+    # transconductor units
+    for x in T_UNITS:
+        mos(frame, "nmos", x, -4.0, 16, 2, ["vss", net("cs1"), "vss"], net("g1"),
+            {net("cs1"): T_DRAIN, "vss": T_VSS}, {net("g1"): T_GATE})
+    bus(frame, "Metal2", -T_EDGE, T_EDGE, T_DRAIN)
+
+    # gate line out to the RF coupling capacitor
+    frame.rect("Metal2", -GATE_X[0], T_GATE[0], T_EDGE, T_GATE[1])
+    frame.stack(-GATE_X[1], T_GATE[0] - 0.2, -GATE_X[0], T_GATE[1] + 0.2, 2, 5)
+
+    # common-source bus of the switch row and straps up to the transconductor
+    # The bus is thinned under the output crossing, so that both outputs run beside the same
+    # length of it.
+    cs_band = (QUAD_Y + Q_CS[0], QUAD_Y + Q_CS[1])
+    for x1, x2 in ((-Q_OUTER, -Q_INNER), (Q_INNER, Q_OUTER)):
+        frame.rect("Metal2", x1, cs_band[0], x2, cs_band[1])
+    frame.rect("Metal2", -Q_INNER, cs_band[0], Q_INNER, cs_band[1] - 0.5)
+    for track in TRACKS:
+        frame.rect("Metal3", track - 0.4, T_DRAIN[0], track + 0.4, cs_band[1])
+        frame.vias("Via2", track - 0.4, T_DRAIN[0], track + 0.4, T_DRAIN[1])
+        frame.vias("Via2", track - 0.4, cs_band[0], track + 0.4, cs_band[1])
+
+    # switch row
+    quadrant(frame.sub(sx=-1, y=QUAD_Y), net("cs1"), (net("out_p"), "lgp"), (net("out_n"), "lgn"))
+    quadrant(frame.sub(sx=1, y=QUAD_Y), net("cs1"), (net("out_n"), "lgn"), (net("out_p"), "lgp"))
+    crossing(frame.sub(y=QUAD_Y), Q_NEAR, Q_FAR, net("out_p"), net("out_n"), net("out_n"))
+
+    # grounded fence between the gate line and the output track leaving the row
+    for sx in (-1, 1):
+        fence = frame.sub(sx=sx)
+        fence.rect("Metal2", Q_OUTER + 0.35, cs_band[0], SHIELD_X[1], cs_band[1])
+        fence.vias("Via2", Q_OUTER + 0.35, cs_band[0], SHIELD_X[1], cs_band[1])
+
+
+core_half(LOWER, lambda name: name)
+core_half(turned(LOWER), lambda name: TURN.get(name, name))
+
+# LO crossings
+# The upper one is the lower one mirrored rather than turned, so each LO net climbs once.
+crossing(LOWER.sub(y=QUAD_Y), L_NEAR, L_FAR, "lgp", "lgn", "lgp")
+crossing(Frame(y=CORE_Y + QUAD_Y), L_NEAR, L_FAR, "lgn", "lgp", "lgn")
 
 centre = Frame()
-t_buses = {"cs1": (0.3, 2.3), "vss": (3.0, 5.0), "cs2": (5.7, 7.7)}
-t_lines = {"g1": (8.9, 9.3), "g2": (9.8, 10.2)}
-t_frame = Frame(y=ROW_T)
-for index, side in enumerate("ABBAABBA"):
-    x = -6.4 + 0.14 + PART * index
-    drain, gate = ("cs1", "g1") if side == "A" else ("cs2", "g2")
-    mos(t_frame, "nmos", x, 0, 16, 2, ["vss", drain, "vss"], gate, t_buses, t_lines)
-bus(t_frame, "Metal2", -6.4, 6.4, t_buses["cs1"])
-bus(t_frame, "Metal2", -6.4, 6.4, t_buses["cs2"])
-bus(t_frame, "Metal2", -7.9, 7.9, t_buses["vss"])
-bus(t_frame, "Metal2", -12.0, 6.4, t_lines["g1"])
-bus(t_frame, "Metal2", -6.4, 12.0, t_lines["g2"])
-
-q_buses = {"cs": (0.3, 2.3), "out_p": (3.0, 5.0), "out_n": (5.7, 7.7)}
-q_lines = {"lgp": (8.9, 9.3), "lgn": (9.8, 10.2)}
-quads = [(Frame(sy=-1, y=ROW_T - 1.0), ["xm3", "xm4", "xm4", "xm3"]),
-         (Frame(y=ROW_T + 11.0), ["xm5", "xm6", "xm6", "xm5"])]
-switches = {"xm3": ("out_p", "lgp"), "xm4": ("out_n", "lgn"), "xm5": ("out_p", "lgn"), "xm6": ("out_n", "lgp")}
-for frame, order in quads:
-    for index, name in enumerate(order):
-        drain, gate = switches[name]
-        x = -6.4 + 0.94 + HALF * index
-        mos(frame, "nmos", x, 0, 16, 2, ["cs", drain, "cs"], gate, q_buses, q_lines)
-    bus(frame, "Metal2", -6.4, 6.4, q_buses["cs"])
-    bus(frame, "Metal2", -9.2, 6.4, q_buses["out_p"])
-    bus(frame, "Metal2", -6.4, 9.2, q_buses["out_n"])
-    bus(frame, "Metal2", -10.5, 6.4, q_lines["lgp"])
-    bus(frame, "Metal2", -6.4, 10.5, q_lines["lgn"])
-
-# Common-source straps, cs1 down to the lower row and cs2 up to the upper row on the same tracks
-for track in TRACKS:
-    centre.rect("Metal3", track - 0.4, ROW_T - 3.3, track + 0.4, ROW_T + 2.3)
-    centre.vias("Via2", track - 0.4, ROW_T - 3.3, track + 0.4, ROW_T - 1.3)
-    centre.vias("Via2", track - 0.4, ROW_T + 0.3, track + 0.4, ROW_T + 2.3)
-    centre.rect("Metal3", track - 0.4, ROW_T + 5.7, track + 0.4, ROW_T + 13.3)
-    centre.vias("Via2", track - 0.4, ROW_T + 5.7, track + 0.4, ROW_T + 7.7)
-    centre.vias("Via2", track - 0.4, ROW_T + 11.3, track + 0.4, ROW_T + 13.3)
+centre.rect("Metal2", -TIE_X - 1.0, CORE_Y + T_VSS[0], TIE_X + 1.0, CORE_Y + T_VSS[1])
 
 
 # CORE SIDES
-# Each side holds its output and LO verticals, its bias resistors and its two coupling capacitors.
+# Each side holds its output and LO verticals on Metal4 between grounded Metal4 guards, over a
+# grounded Metal3 plate that every line leaving the core passes under.
 
 LOAD_Y = 56.0
 LOWER_LENGTH = 1.575
 UPPER_LENGTH = 2.25
 UPPER_Y = LOAD_Y + LOWER_LENGTH + 1.9
 VDD_Y = UPPER_Y + UPPER_LENGTH
-SIDES = {-1: dict(out="out_p", rf="rf_p", lo_port="lo_p"), 1: dict(out="out_n", rf="rf_n", lo_port="lo_n")}
+SIDES = {-1: dict(out="out_p", rf="rf_p", lo="lo_p"), 1: dict(out="out_n", rf="rf_n", lo="lo_n")}
+
+lower_out = CORE_Y - QUAD_Y - Q_NEAR[1]
+upper_out = CORE_Y + QUAD_Y + Q_NEAR[0]
+lower_lo = (CORE_Y - QUAD_Y - L_NEAR[1] - 0.1, CORE_Y - QUAD_Y - L_NEAR[0] + 0.1)
+upper_lo = (CORE_Y + QUAD_Y + L_FAR[0] - 0.1, CORE_Y + QUAD_Y + L_FAR[1] + 0.1)
+shield_y = (CORE_Y - CORE_EDGE - 0.4, LO_TAP[1] + 0.4)
+strip_y = (GAP_Y - 0.4, GAP_Y + 0.4)
+top_y = (LO_CAP_Y + CAP_SIDE + 1.6, LO_CAP_Y + CAP_SIDE + 2.4)
 
 for sign, nets in SIDES.items():
     side = Frame(sx=sign)
 
-    # output vertical from the lower switch row to the loads
-    lower, upper = ((ROW_T - 6.0, ROW_T - 4.0), (ROW_T + 14.0, ROW_T + 16.0)) if sign < 0 else \
-        ((ROW_T - 8.7, ROW_T - 6.7), (ROW_T + 16.7, ROW_T + 18.7))
-    side.rect("Metal3", 8.4, lower[0], 9.2, LOAD_Y)
-    side.vias("Via2", 8.4, lower[0], 9.2, lower[1])
-    side.vias("Via2", 8.4, upper[0], 9.2, upper[1])
-    side.label("Metal3", nets["out"], 8.8, ROW_T + 5.0)
+    # substrate tie beside the transconductor, joined to the vss bus and the plate
+    side.device("ptap1", TIE_X, CORE_Y - 3.5, w="1u", l="7u")
+    side.vias("Via1", SHIELD_X[0], CORE_Y + T_VSS[0], SHIELD_X[0] + 0.84, CORE_Y + T_VSS[1])
+    side.vias("Via2", SHIELD_X[0], CORE_Y + T_VSS[0], SHIELD_X[0] + 0.84, CORE_Y + T_VSS[1])
 
-    # LO vertical joining both switch rows' gate lines
-    low, high = (19.7, 50.3) if sign < 0 else (18.8, 51.2)
-    side.rect("Metal3", 9.9, low, 10.5, high)
-    side.vias("Via2", 9.9, low, 10.5, low + 0.4)
-    side.vias("Via2", 9.9, high - 0.4, 10.5, high)
+    # grounded plate and guards
+    holes = [(OUT_X[0], lower_out, OUT_X[1], lower_out + 1.0), (OUT_X[0], upper_out, OUT_X[1], upper_out + 1.0),
+             (LO_X[0], lower_lo[0], LO_X[1], lower_lo[1]), (LO_X[0], upper_lo[0], LO_X[1], upper_lo[1])]
+    side.plate("Metal3", [(SHIELD_X[0], shield_y[0], SHIELD_X[1], shield_y[1])], holes, 0.3)
+    side.rect("Metal4", INNER_GUARD_X[0], shield_y[0], INNER_GUARD_X[1], LOAD_Y - 1.0)
+    side.vias("Via3", INNER_GUARD_X[0], shield_y[0], INNER_GUARD_X[1], shield_y[1])
+    side.rect("Metal4", OUTER_GUARD_X[0], shield_y[0], OUTER_GUARD_X[1], strip_y[1])
+    side.vias("Via3", OUTER_GUARD_X[0], shield_y[0], OUTER_GUARD_X[1], strip_y[1])
+    side.vias("Via4", OUTER_GUARD_X[0], shield_y[0], OUTER_GUARD_X[1], strip_y[1])
 
-    # transconductor gate vertical
-    gate_top = ROW_T + (9.3 if sign < 0 else 10.2)
-    side.rect("Metal3", 11.2, 24.3, 12.0, gate_top)
-    side.vias("Via2", 11.2, gate_top - 0.4, 12.0, gate_top)
+    # output vertical from the lower switch row to the load
+    side.rect("Metal4", OUT_X[0], lower_out, OUT_X[1], LOAD_Y - 0.13)
+    side.label("Metal4", nets["out"], sum(OUT_X) / 2, CORE_Y)
+    for y in (lower_out, upper_out):
+        side.stack(OUT_X[0], y, OUT_X[1], y + 1.0, 3, 4, skip=(4,))
+    side.vias("Via2", OUT_X[0], lower_out, OUT_X[1], lower_out + 1.0)
+    side.vias("Via2", OUT_X[0], upper_out, OUT_X[1], upper_out + 1.0)
 
-    # RF coupling capacitor, bottom plate to the gate vertical
-    side.device("cmim", 15.0, 4.0, w="25u", l="25u")
-    side.label("TopMetal1", nets["rf"], 27.5, 16.5)
-    side.rect("Metal5", 11.2, 26.5, 14.4, 27.5)
-    side.stack(11.2, 26.5, 12.0, 27.5, 3, 5)
+    # LO vertical joining both switch rows to the LO capacitor
+    side.rect("Metal2", Q_OUTER, CORE_Y - QUAD_Y - L_NEAR[1], LO_X[0], CORE_Y - QUAD_Y - L_NEAR[0])
+    side.stack(LO_X[0], lower_lo[0], LO_X[1], lower_lo[1], 2, 4, skip=(4,))
+    side.rect("Metal2", Q_OUTER, CORE_Y + QUAD_Y + L_FAR[0], LO_X[0], CORE_Y + QUAD_Y + L_FAR[1])
+    side.stack(LO_X[0], upper_lo[0], LO_X[1], upper_lo[1], 2, 4, skip=(4,))
+    side.rect("Metal4", LO_X[0], lower_lo[0], LO_X[1], LO_TAP[0])
+    side.rect("Metal4", LO_X[0], LO_TAP[0], GATE_X[0], LO_TAP[1])
+    side.stack(GATE_X[0], LO_TAP[0], GATE_X[1], LO_TAP[1], 4, 5)
 
-    # LO coupling capacitor, bottom plate to the LO vertical
-    side.device("cmim", 15.0, 31.2, w="25u", l="25u")
-    side.label("TopMetal1", nets["lo_port"], 27.5, 43.7)
-    side.rect("Metal5", 9.9, 44.0, 14.4, 45.0)
-    side.stack(9.9, 44.0, 10.5, 45.0, 3, 5)
+    # COUPLING CAPACITORS
+    side.device("cmim", CAP_X, RF_CAP_Y, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
+    side.label("TopMetal1", nets["rf"], CAP_X + CAP_SIDE / 2, CORE_Y)
+    side.device("cmim", CAP_X, LO_CAP_Y, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
+    side.label("TopMetal1", nets["lo"], CAP_X + CAP_SIDE / 2, LO_CAP_Y + CAP_SIDE / 2)
 
-    # gate bias resistor, vg below and the gate above
-    side.device("rppd", 12.7, 5.0, w="0.5u", l="19u", b=0)
-    side.rect("Metal1", 12.72, 4.0, 13.18, 4.87)
-    side.stack(12.72, 4.0, 13.18, 4.6, 1, 2)
-    side.rect("Metal1", 12.72, 24.13, 13.18, 24.9)
-    side.stack(12.72, 24.3, 13.18, 24.9, 1, 3)
-    side.rect("Metal3", 11.2, 24.3, 13.18, 24.9)
+    # grounded wall on Metal5 and TopMetal1 along the inner edge of both plates, with strips
+    # between the RF and LO plates and above the LO plate
+    outer = PLATE_X + CAP_SIDE + 1.2
+    side.plate("Metal5", [(WALL_X[0], RF_CAP_Y - 0.6, WALL_X[1], top_y[1]),
+                          (WALL_X[1], strip_y[0], outer, strip_y[1]),
+                          (WALL_X[1], top_y[0], outer, top_y[1])], [], 0)
+    wall = (WALL_X[0] - 0.13, WALL_X[1] + 0.51)
+    bands = [(GAP_Y - 0.82, GAP_Y + 0.82), (LO_CAP_Y + CAP_SIDE + 1.11, LO_CAP_Y + CAP_SIDE + 2.75)]
+    side.plate("TopMetal1", [(wall[0], RF_CAP_Y - 0.9, wall[1], bands[1][1])] +
+               [(wall[1], band[0], CAP_X + CAP_SIDE + 0.4, band[1]) for band in bands], [], 0)
+    side.vias("TopVia1", WALL_X[0] + 0.1, RF_CAP_Y - 0.6, WALL_X[1] - 0.1, top_y[1], size=0.42, space=0.42, margin=0.19)
+    for band in bands:
+        side.vias("TopVia1", CAP_X - 0.4, band[0], CAP_X + CAP_SIDE + 0.4, band[1], size=0.42, space=0.42, margin=0.42)
 
-    # LO bias resistor, the LO vertical below through Metal4 and vsw above
-    side.device("rppd", 12.7, 33.0, w="0.5u", l="19u", b=0)
-    side.rect("Metal1", 12.72, 32.1, 13.18, 32.87)
-    side.stack(12.72, 32.1, 13.18, 32.7, 1, 4)
-    side.rect("Metal4", 9.9, 32.1, 13.18, 32.7)
-    side.stack(9.9, 32.1, 10.5, 32.7, 3, 4)
-    side.rect("Metal1", 12.72, 52.13, 13.18, 53.1)
-    side.stack(12.72, 52.6, 13.18, 53.1, 1, 2)
+    # gate bias resistor outside the RF plate, vg below and the plate above
+    side.device("rppd", BIAS_X, RF_CAP_Y, w="0.5u", l=f"{BIAS_LENGTH:g}u", b=0)
+    head = RF_CAP_Y + BIAS_LENGTH + 0.13
+    side.rect("Metal1", BIAS_X - 1.15, head - 0.1, BIAS_X + 0.48, head + 0.4)
+    side.stack(BIAS_X - 1.15, head - 0.1, BIAS_X - 0.65, head + 0.4, 1, 5, skip=(1, 5))
+    side.rect("Metal1", BIAS_X + 0.02, VG_Y[0], BIAS_X + 0.48, RF_CAP_Y - 0.13)
+    side.vias("Via1", BIAS_X + 0.02, VG_Y[0], BIAS_X + 0.48, VG_Y[1])
 
-    # substrate tie beside the transconductor, and the vss vertical up to the decode rail
-    side.device("ptap1", 6.9, ROW_T + 0.5, w="1u", l="7u")
-    side.stack(6.98, ROW_T + 3.0, 7.82, ROW_T + 5.0, 1, 3)
-    side.rect("Metal3", 6.98, ROW_T + 3.0, 7.82, 78.3)
+    # LO bias resistor outside the LO plate, the plate below and vsw above
+    side.device("rppd", BIAS_X, LO_CAP_Y + 0.5, w="0.5u", l=f"{BIAS_LENGTH:g}u", b=0)
+    head = LO_CAP_Y + 0.5 - 0.43
+    side.rect("Metal1", BIAS_X - 1.15, head - 0.1, BIAS_X + 0.48, head + 0.4)
+    side.stack(BIAS_X - 1.15, head - 0.1, BIAS_X - 0.65, head + 0.4, 1, 5, skip=(1, 5))
+    head = LO_CAP_Y + 0.5 + BIAS_LENGTH + 0.13
+    side.rect("Metal1", BIAS_X + 0.02, head - 0.1, BIAS_X + 0.48, head + 0.4)
+    side.vias("Via1", BIAS_X + 0.02, head - 0.1, BIAS_X + 0.48, head + 0.4)
+    side.rect("Metal2", BIAS_X + 0.02, head - 0.1, BIAS_X + 0.48, VSW_Y[0])
 
     # LOADS
     # Lower part from the output up to the trim tap, upper part from the tap to vdd
     side.device("rppd", 5.5, LOAD_Y, w="4u", l=f"{LOWER_LENGTH:g}u", b=0)
     side.device("rppd", 5.5, UPPER_Y, w="4u", l=f"{UPPER_LENGTH:g}u", b=0)
     side.rect("Metal1", 5.52, LOAD_Y - 0.7, 9.48, LOAD_Y - 0.13)
-    side.stack(8.4, LOAD_Y - 0.7, 9.2, LOAD_Y - 0.13, 1, 3)
+    side.stack(OUT_X[0], LOAD_Y - 0.7, OUT_X[1], LOAD_Y - 0.13, 1, 4, skip=(1, 4))
     side.rect("Metal1", 4.7, LOAD_Y + LOWER_LENGTH + 0.13, 9.48, UPPER_Y - 0.13)
-    side.rect("Metal1", 4.7, LOAD_Y + LOWER_LENGTH + 0.13, 5.2, 64.85)
     side.rect("Metal1", 5.52, VDD_Y + 0.13, 9.48, VDD_Y + 0.9)
-    side.stack(8.4, VDD_Y + 0.3, 9.4, VDD_Y + 0.9, 1, 4)
+    side.stack(8.4, VDD_Y + 0.3, 9.4, VDD_Y + 0.9, 1, 4, skip=(1, 4))
 
-centre.rect("Metal2", -13.18, 4.0, 13.18, 4.6)
-centre.label("Metal2", "vg", 0.0, 4.3)
-centre.rect("Metal2", -13.18, 52.6, 13.18, 53.1)
-centre.label("Metal2", "vsw", 0.0, 52.85)
+centre.rect("Metal2", -BIAS_X - 0.48, VG_Y[0], BIAS_X + 0.48, VG_Y[1])
+centre.label("Metal2", "vg", 0.0, sum(VG_Y) / 2)
+centre.rect("Metal2", -BIAS_X - 0.48, VSW_Y[0], BIAS_X + 0.48, VSW_Y[1])
+centre.label("Metal2", "vsw", 0.0, sum(VSW_Y) / 2)
 centre.rect("Metal4", -13.4, VDD_Y + 0.3, 13.4, VDD_Y + 0.9)
 centre.label("Metal4", "vdd", 0.0, VDD_Y + 0.6)
 
@@ -250,7 +380,7 @@ UNIT_LENGTH = 14.5
 ARRAY_X = 14.0
 ARRAY_Y = 65.0
 SWITCH_Y = ARRAY_Y + UNIT_LENGTH + 2.6
-LINE_Y = [88.0 + 0.8 * bit for bit in range(5)]
+LINE_Y = [SWITCH_Y + 5.9 + 0.8 * bit for bit in range(5)]  # clear of the bit-4 switch's strap
 roles = ["dummy"] + [bit for bit in range(5) for _ in range(2 ** bit)] + ["dummy"]
 
 for sign in SIDES:
@@ -260,7 +390,10 @@ for sign in SIDES:
         side.device("rhigh", left, ARRAY_Y, w="0.5u", l=f"{UNIT_LENGTH:g}u", b=0)
         if role == "dummy":
             side.rect("Metal1", left + 0.02, ARRAY_Y - 0.2, left + 0.48, ARRAY_Y + UNIT_LENGTH + 0.41)
+
+    # tap bar and its drop to the load tap
     side.rect("Metal1", 4.7, ARRAY_Y - 1.0, lefts[-1] + 0.48, ARRAY_Y - 0.15)
+    side.rect("Metal1", 4.7, UPPER_Y - 0.13, 5.2, ARRAY_Y - 1.0)
 
     for bit in range(5):
         units = [left for left, role in zip(lefts, roles) if role == bit]
@@ -281,27 +414,26 @@ for sign in SIDES:
         side.rect("Metal2", 2.0 + 2.0 * bit - 0.3, LINE_Y[bit], x + 0.66 + 0.3 if fingers == 2 else x + 0.405 + 0.3, LINE_Y[bit] + 0.4)
         if bit:
             side.device("ntap1", x + extent + 0.6, SWITCH_Y - 0.2, w="1u", l="1u")
-            side.stack(x + extent + 0.68, SWITCH_Y + 0.05, x + extent + 1.52, SWITCH_Y + 0.55, 1, 2)
+            side.vias("Via1", x + extent + 0.68, SWITCH_Y + 0.05, x + extent + 1.52, SWITCH_Y + 0.55)
 
     side.rect("Metal2", 12.8, SWITCH_Y + 0.05, lefts[-1], SWITCH_Y + 0.55)
     side.rect("NWell", ARRAY_X - 0.6, SWITCH_Y - 0.6, lefts[-1] + 0.8, SWITCH_Y + 5.2)
 
-    # vdd from the loads up to the switch row and the decode rail
-    side.rect("Metal4", 12.8, VDD_Y + 0.3, 13.4, SWITCH_Y + 0.55)
-    side.stack(12.8, SWITCH_Y + 0.05, 13.4, SWITCH_Y + 0.55, 2, 4)
-    side.rect("Metal2", 12.8, SWITCH_Y + 0.05, 13.4, 86.6)
-    side.stack(12.8, 86.0, 13.4, 86.6, 1, 2)
+    # vdd from the loads up to the switch row
+    side.rect("Metal4", 12.8, VDD_Y + 0.9, 13.4, SWITCH_Y + 0.55)
+    side.stack(12.8, SWITCH_Y + 0.05, 13.4, SWITCH_Y + 0.55, 2, 4, skip=(2, 4))
 
 
 # TRIM DECODE
 # Each NAND is one two-finger PMOS over one two-finger NMOS with the polys joined. The inputs
 # cross on Metal2 between them, and the output climbs on Metal3 to its switch's gate line.
+# The rails and inputs hang below the gate lines.
 
-RAIL_VSS = (77.7, 78.3)
-N_Y = 78.9
-P_Y = 85.1
-RAIL_VDD = (86.0, 86.6)
-INPUTS = {name: 79.9 + 0.7 * index for index, name in enumerate(["t0", "t1", "t2", "t3", "t4", "t5", "t5b"])}
+RAIL_VDD = (LINE_Y[0] - 2.0, LINE_Y[0] - 1.4)
+P_Y = RAIL_VDD[0] - 0.9
+INPUTS = {name: P_Y - 5.2 + 0.7 * index for index, name in enumerate(["t0", "t1", "t2", "t3", "t4", "t5", "t5b"])}
+N_Y = INPUTS["t0"] - 1.0
+RAIL_VSS = (N_Y - 1.2, N_Y - 0.6)
 
 
 def poly_input(frame, centre, net):
@@ -315,54 +447,60 @@ def poly_input(frame, centre, net):
 
 def stripe_stack(frame, centre, bottom, height):
     middle = bottom + height / 2
-    frame.stack(centre - 0.155, middle - 0.245, centre + 0.155, middle + 0.245, 1, 3)
+    frame.stack(centre - 0.155, middle - 0.245, centre + 0.155, middle + 0.245, 1, 3, skip=(3,))
 
 
+# t5 inverter in the middle
 decode = Frame()
-for column in range(-5, 6):
-    x = 2.0 * column - 0.66
-    if column == 0:
-        decode.device("pmos", x, P_Y, w="0.6u", l="0.13u", ng=1)
-        decode.device("nmos", x, N_Y, w="0.3u", l="0.13u", ng=1)
-        poly_input(decode, x + 0.405, "t5")
-        decode.rect("Metal1", x + 0.07, P_Y, x + 0.23, RAIL_VDD[1])
-        decode.rect("Metal1", x + 0.07, RAIL_VSS[0], x + 0.23, N_Y + 0.3)
-        stripe_stack(decode, x + 0.66, P_Y, 0.6)
-        stripe_stack(decode, x + 0.66, N_Y, 0.3)
-        decode.rect("Metal3", x + 0.505, N_Y, x + 0.815, P_Y + 0.6)
-        decode.vias("Via2", x + 0.505, INPUTS["t5b"], x + 0.815, INPUTS["t5b"] + 0.3, margin=0.055)
-        continue
-    bit = abs(column) - 1
-    enable = "t5b" if column < 0 else "t5"
-    decode.device("pmos", x, P_Y, w="0.6u", l="0.13u", ng=2)
-    decode.device("nmos", x, N_Y, w="0.6u", l="0.13u", ng=2)
-    poly_input(decode, x + 0.405, f"t{bit}")
-    poly_input(decode, x + 0.915, enable)
-    decode.rect("Metal1", x + 0.07, P_Y, x + 0.23, RAIL_VDD[1])
-    decode.rect("Metal1", x + 1.09, P_Y, x + 1.25, RAIL_VDD[1])
-    decode.rect("Metal1", x + 1.09, RAIL_VSS[0], x + 1.25, N_Y + 0.3)
-    stripe_stack(decode, x + 0.66, P_Y, 0.3)
-    stripe_stack(decode, x + 0.15, N_Y, 0.3)
-    decode.rect("Metal1", x + 0.505, N_Y - 0.05, x + 0.815, N_Y + 0.35)
-    decode.rect("Metal3", x + 0.505, N_Y + 0.15 - 0.245, x + 0.815, LINE_Y[bit] + 0.4)
-    decode.rect("Metal3", x - 0.005, N_Y + 0.15 - 0.245, x + 0.815, N_Y + 0.15 + 0.245)
-    decode.vias("Via2", x + 0.505, LINE_Y[bit], x + 0.815, LINE_Y[bit] + 0.4, margin=0.06)
+x = -0.66
+decode.device("pmos", x, P_Y, w="0.6u", l="0.13u", ng=1)
+decode.device("nmos", x, N_Y, w="0.3u", l="0.13u", ng=1)
+poly_input(decode, x + 0.405, "t5")
+decode.rect("Metal1", x + 0.07, P_Y + 0.6, x + 0.23, RAIL_VDD[0])
+decode.rect("Metal1", x + 0.07, RAIL_VSS[1], x + 0.23, N_Y)
+stripe_stack(decode, x + 0.66, P_Y, 0.6)
+stripe_stack(decode, x + 0.66, N_Y, 0.3)
+decode.rect("Metal3", x + 0.505, N_Y + 0.15 - 0.245, x + 0.815, P_Y + 0.3 + 0.245)
+decode.vias("Via2", x + 0.505, INPUTS["t5b"], x + 0.815, INPUTS["t5b"] + 0.3, margin=0.055)
+
+# NANDs, the p side's mirrored onto the n side's
+for sign in SIDES:
+    nand = Frame(sx=sign)
+    enable = "t5b" if sign < 0 else "t5"
+    for bit in range(5):
+        x = 2.0 * bit + 1.34
+        nand.device("pmos", x, P_Y, w="0.6u", l="0.13u", ng=2)
+        nand.device("nmos", x, N_Y, w="0.6u", l="0.13u", ng=2)
+        poly_input(nand, x + 0.405, f"t{bit}")
+        poly_input(nand, x + 0.915, enable)
+        nand.rect("Metal1", x + 0.07, P_Y + 0.3, x + 0.23, RAIL_VDD[0])
+        nand.rect("Metal1", x + 1.09, P_Y + 0.3, x + 1.25, RAIL_VDD[0])
+        nand.rect("Metal1", x + 1.09, RAIL_VSS[1], x + 1.25, N_Y)
+        stripe_stack(nand, x + 0.66, P_Y, 0.3)
+        stripe_stack(nand, x + 0.15, N_Y, 0.3)
+        nand.rect("Metal1", x + 0.505, N_Y - 0.05, x + 0.815, N_Y + 0.35)
+        nand.rect("Metal3", x + 0.505, N_Y + 0.15 - 0.245, x + 0.815, LINE_Y[bit] + 0.4)
+        nand.rect("Metal3", x - 0.005, N_Y + 0.15 - 0.245, x + 0.505, N_Y + 0.15 + 0.245)
+        nand.vias("Via2", x + 0.505, LINE_Y[bit], x + 0.815, LINE_Y[bit] + 0.4, margin=0.06)
 
 for net, y in INPUTS.items():
     decode.rect("Metal2", -12.0, y, 12.0, y + 0.3)
     if net != "t5b":
         decode.label("Metal2", net, -11.8, y + 0.15)
-decode.rect("Metal1", -12.2, RAIL_VDD[0], 13.4, RAIL_VDD[1])
-decode.rect("Metal1", -13.4, RAIL_VDD[0], -12.2, RAIL_VDD[1])
+decode.rect("Metal1", -13.4, RAIL_VDD[0], 13.4, RAIL_VDD[1])
 decode.rect("Metal1", -12.2, RAIL_VSS[0], 12.2, RAIL_VSS[1])
 decode.label("Metal1", "vss", 0.0, sum(RAIL_VSS) / 2)
 decode.rect("NWell", -12.6, P_Y - 0.5, 12.6, RAIL_VDD[1] + 0.3)
-for sign in (-1, 1):
+# rail ties, vdd from the switch row and vss from the core
+for sign in SIDES:
     tie = Frame(sx=sign)
     tie.device("ntap1", 11.2, P_Y - 0.1, w="1u", l="1u")
-    tie.rect("Metal1", 11.28, P_Y, 12.12, RAIL_VDD[1])
+    tie.rect("Metal1", 11.28, P_Y + 0.87, 12.12, RAIL_VDD[0])
+    tie.rect("Metal2", 12.8, SWITCH_Y + 0.55, 13.4, RAIL_VDD[1])
+    tie.vias("Via1", 12.8, RAIL_VDD[0], 13.4, RAIL_VDD[1])
     tie.device("ptap1", 11.2, RAIL_VSS[0] - 0.2, w="1u", l="1u")
-    tie.stack(6.98, RAIL_VSS[0], 7.82, RAIL_VSS[1], 1, 3)
+    tie.rect("Metal3", SHIELD_X[0], shield_y[1], SHIELD_X[0] + 0.84, RAIL_VSS[1])
+    tie.stack(SHIELD_X[0], RAIL_VSS[0], SHIELD_X[0] + 0.84, RAIL_VSS[1], 1, 3, skip=(1, 3))
 
 
 # OUTPUT

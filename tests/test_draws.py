@@ -94,7 +94,7 @@ def test_extracted_pieces_give_the_same_draw(devices, tmp_path):
     for whole, pieces in zip(devices, split):
         assert pieces.area_um2 == pytest.approx(whole.area_um2, rel=1e-9)
     switch = next(d for d in split if d.name == "switch_0p")
-    assert len(switch.instances) == 4
+    assert len(switch.instances) == 8
     assert len(next(d for d in split if d.name == "unit_n4").instances) == 16
     assert draws.draw(5, ["xmixer_i"], split).deviations == draws.draw(5, ["xmixer_i"], devices).deviations
     lines = draws.alter_lines(draws.draw(5, ["xmixer_i"], split), split, "xdut")

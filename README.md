@@ -8,10 +8,11 @@ search trims the shunts until the blocker no longer moves the DC. This nulls the
 leakage. The target is a calibrated IIP2 of +38 dBm or more over mismatch, from 1.08 to 1.32 V and
 -40 to 105 C.
 
-Every analog block is on transistors, and the I mixer with both trim arrays is drawn and
-extracted (`layout/mixer.py`, checked in `signoff/mixer.toml`). The whole front-end in
-`signoff/sapiq.toml` still simulates the schematic mixer. The model, the controller and most of
-the planted faults are not built yet, and `signoff/pending` lists them.
+Every analog block is on transistors, and the mixer with both trim arrays is drawn and extracted
+(`layout/mixer.py`). Both configurations simulate the extracted mixer in place of the schematic
+one, for I and Q: `signoff/mixer.toml` checks its DRC, LVS and gain alone, and
+`signoff/sapiq.toml` runs the whole front-end with it. The model, the controller and most of the
+planted faults are not built yet, and `signoff/pending` lists them.
 
 No block is self-biased, so no start-up row applies. The bias cell mirrors the bench's 20 uA
 reference into every stage and the switch gates, and the latch is clocked. In a DC run at tt
@@ -96,7 +97,7 @@ CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit per block (bias, lna, mixer, calcap, senselpf, iqmux, preamp, latch) and the top level sapiq |
-| `layout/` | the script that draws the mixer from the PDK's PCells (`make layout`), and its picture |
+| `layout/` | the script that draws the mixer from the PDK's PCells (`make layout`), the reduction of Magic's netlist (`make pex`), the symmetry report and the picture script |
 | `models/coil.sp` | lumped coil model, L with series R for its Q at 2.44 GHz |
 | `benches/` | ngspice testbenches, bench parts (package, LO, sources, loads) and the FFT and intercept code |
 | `model/` | mismatch draws and the trim search of the worst bench |

@@ -169,5 +169,6 @@ Every block works and meets every row at all six crossings, so no fix is propose
 ## Not covered
 
 - twotone, sense, worst and coefficient were not run at the crossings.
-- The runs use the schematic mixer, as signoff/sapiq.toml does. The drawn mixer is checked at the
-  four locked corners in signoff/mixer.toml only.
+- The runs use the schematic mixer, as signoff/sapiq.toml did on commit d3d1e59. Both
+  configurations now simulate the drawn mixer at the four locked corners, and the crossings have
+  not been rerun on it.
