@@ -55,3 +55,29 @@ def test_real_resistor_to_ground_is_not_taken_for_a_tie(tmp_path):
     source.write_text(NETLIST.replace("Rfloat0 body 0 1e15", "Rfloat0 body 0 1e3"))
     with pytest.raises(SystemExit):
         pex.main(source, tmp_path / "pex.spice")
+
+
+# UNITS JOINED
+UNITS = """* mixer, extracted by Magic
+.subckt mixer d s g vss
+X0 d g s vss sg13_lv_nmos ad=1.52p pd=8.38u as=2.72p ps=16.68u w=8u l=0.13u
+X1 s g d vss sg13_lv_nmos ad=2.72p pd=16.68u as=1.52p ps=8.38u w=8u l=0.13u
+X2 d g s vss sg13_lv_nmos ad=2.72p pd=16.68u as=1.52p ps=8.38u w=8u l=0.13u
+X3 d s vss rhigh l=14.5u w=0.5u b=0
+X4 s d vss rhigh l=14.5u w=0.5u b=0
+Cw0 d body 1e-15
+Rfloat0 body 0 1e15
+.ends mixer
+"""
+
+
+def test_alike_units_are_joined_and_others_kept(tmp_path):
+    source, target = tmp_path / "magic.spice", tmp_path / "pex.spice"
+    source.write_text(UNITS)
+    pex.main(source, target)
+    devices = [line for line in target.read_text().splitlines() if line.startswith("X")]
+    assert devices == [
+        "X0 d g s vss sg13_lv_nmos ad=1.52p pd=8.38u as=2.72p ps=16.68u w=8u l=0.13u m=2",
+        "X2 d g s vss sg13_lv_nmos ad=2.72p pd=16.68u as=1.52p ps=8.38u w=8u l=0.13u",
+        "X3 d s vss rhigh l=14.5u w=0.5u b=0 m=2",
+    ]

@@ -1,4 +1,4 @@
-# Extracted mixer four times slower than the schematic
+# Extracted mixer slower than the schematic
 
 Magic's netlist of the drawn mixer made the whole front-end about four times slower than the
 schematic. A 40 ns receive-mode run at tt took 26 s with the schematic mixer and 111 s with
@@ -31,3 +31,18 @@ layout) gave the same blocker shifts with either netlist to within 1 uV:
 | Bit 2 | -27.8 uV | -27.6 uV | +42.7 uV | +41.8 uV |
 
 The 40 ns run took 29 s with the reduced netlist.
+
+## Units at a fixed step
+
+The two-tone records run at a fixed 2 ps step, where every instance costs its evaluation at each
+step. Magic gives each finger of a transistor unit and each rhigh unit an instance, so the
+redrawn mixer (180 instances) made a 30 ns slice of the twotone record at tt take 83 s against
+49 s with the schematic. In the CI run of commit 69964f3 the twotone bench then passed its
+60-minute time-out at every corner, and the worst bench's calibrated records took 1,286 s
+against 769 s.
+
+layout/pex.py therefore also joins units that are exactly alike (the same nets on the same
+diffusion areas and sizes) into one instance with m, which leaves 82 instances. The slice then took
+53 s, and the output levels of a 12 ns run (two averages and one sample) agreed with the unjoined
+netlist to all seven printed digits. The mismatch draws put a device's deviation on every piece of
+it, so the draws of the worst bench are unchanged.
