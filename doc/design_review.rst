@@ -168,7 +168,10 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
      - ``doc/cpu-time.md``; CI wall time, recorded at each landing. The CI run of commit 24b2493
        took 74 minutes, because the extracted mixer's configuration ran first and alone and the
        two-tone records grew (C2). The two configurations now run side by side, and the CI run
-       of commit 4aeb25e took 57 minutes, still over the aim.
+       of commit 4aeb25e took 57 minutes, still over the aim. The CI run of commit d271f31, with
+       the extracted mixer in both configurations, took 63 minutes 43 seconds, and the worst
+       bench took 52 to 55 minutes a corner while it shared the cores, so this repair is still
+       open on time.
    * - C2
      - The two-tone floor capped every IIP2 near +46 dBm, so the lift and the stretch row could
        not be shown. The floor was also read over the whole band, while settling and step
@@ -180,7 +183,9 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        ceiling, because the circuit's own fifth-order products sat in the free bins next to DC,
        so the tones stay at -40 dBm and the floor next to DC now leaves out every product up to
        fifth order. On the records of the CI run of commit 4aeb25e that gives a ceiling of
-       +59.4 dBm or more at every corner (schematic, nominal devices).
+       +59.4 dBm or more at every corner (schematic, nominal devices). With the extracted
+       mixers (CI run of commit d271f31) the bound at ss_cold fell to +54.4 dBm, under the
+       +56 dBm target, and ``signoff/pending`` lists it (iip2_ceiling).
      - ``twotone`` (``compression`` row, at most 1 dB at 10 dB over the tones); the two-tone
        runs of ``worst``; tests of spectrum.py.
    * - C3
@@ -232,7 +237,11 @@ schematic. Two faults came out of it.
      - ``make pex`` removes the 74 body nodes by the Schur complement of the capacitance matrix
        (``layout/pex.py``), and both configurations simulate that netlist. It runs in 29 s, and
        the trim search at tt gave the same blocker shifts as with Magic's netlist to within
-       1 uV.
+       1 uV. The redrawn mixer then made the 2 ps two-tone records 1.7 times slower than the
+       schematic, through one instance per finger and unit, and the twotone bench passed its
+       time-out in the CI run of commit 69964f3. Units that are exactly alike are now joined
+       with m, which brings a 30 ns slice from 83 s to 53 s (schematic 49 s) with the same
+       output to seven digits.
      - ``pex``, ``lvs`` and ``drc`` of ``signoff/mixer.toml``; tests/test_pex.py.
    * - D2
      - The layout coupled each LO line to one transconductor gate (g1 to lgp 2.64 fF, g2 to

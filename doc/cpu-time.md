@@ -50,3 +50,9 @@ CI run of commit d3d1e59 took 63 minutes 22 seconds, with the crossing runs at l
 of the cores. In those two runs the extracted mixer's rx bench at ss_cold took 49 and 54 minutes
 while it shared the cores. With the body nodes removed it costs what the schematic's does, and
 it keeps the default 30 minutes a run.
+
+The CI run of commit d271f31, with both configurations on the extracted mixer, took 63 minutes 43
+seconds. `signoff/mixer.toml` ended after about 10 minutes, and `signoff/sapiq.toml` took the rest,
+led by the worst bench (52 to 55 minutes a corner while it shared the cores) and the twotone bench
+(54 minutes at tt). The CI run of commit 69964f3, before the alike units were joined, took 76
+minutes 44 seconds and its twotone bench passed its 60-minute time-out at every corner.

@@ -45,3 +45,7 @@ difference at the core nets (lgp to tapp, from the trim tap bar 4.5 um above the
 sums of the mirror differences fell from 8.2, 13.0 and 16.7 fF to 0.23, 0.35 and 0.41 fF. The
 shields add about 13 fF to each LO gate and 9 fF to each output. tests/test_layout_symmetry.py
 holds every RF-to-LO capacitance and every mirror difference at the core nets under 0.1 fF.
+
+In the CI run of commit d271f31 (redrawn layout, draw 21) the shifts at code zero at tt were
++205 uV in I and +7 uV in Q, the search ended at I = -10 and Q = 0, and the worse channel went
+from +27.8 to +44.3 dBm. It calibrated to +43.6 dBm or more at every corner.

@@ -46,3 +46,13 @@ diffusion areas and sizes) into one instance with m, which leaves 82 instances. 
 53 s, and the output levels of a 12 ns run (two averages and one sample) agreed with the unjoined
 netlist to all seven printed digits. The mismatch draws put a device's deviation on every piece of
 it, so the draws of the worst bench are unchanged.
+
+## Decision levels with the units joined
+
+The joined netlist is the same circuit, yet the worst bench's decision runs moved a little. At
+tt the blocker-off level of I at code zero was 7.4706 mV in the CI run of commit 69964f3 and
+7.4770 mV in that of d271f31 (0.09 %), the shift at code zero went from +208.7 to +205.2 uV,
+and the trial shifts of I moved by up to 10 uV. The 12 ns check above ran at a 2 ps step, while
+the decision runs take a 10 ps step, so we take the difference for the simulator's own error at
+that step, which the two netlists reach by different step sequences. That is about 0.6 of the
+LSB at tt (about 17 uV a code in I). It has not been confirmed by a run at a finer step.
