@@ -35,8 +35,8 @@ crossings: setup
 pytest: setup pex
 	python3 -m pytest -q tests
 
-# The configurations run side by side, because the drawn mixer's slow corner would otherwise leave
-# most cores idle. Each log is printed whole once both have ended.
+# The configurations run side by side on the shared cores rather than one after the other. Each log
+# is printed whole once both have ended.
 test: build pex pytest
 	rm -rf build/logs && mkdir -p build/logs
 	for config in $(CONFIGS); do \

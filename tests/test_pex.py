@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import pex  # noqa: E402
+from symmetry import read as capacitors  # noqa: E402
 
 NETLIST = """* mixer, extracted by Magic
 .subckt mixer a b vss
@@ -18,15 +19,6 @@ Cw3 a vss 1e-15
 Rfloat0 body 0 1e15
 .ends mixer
 """
-
-
-def capacitors(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("C"):
-            found[frozenset(words[1:3])] = float(words[3])
-    return found
 
 
 # SERIES COUPLING THROUGH A BODY

@@ -16,7 +16,8 @@ that netlist (`extracted` of the mixer cell). The script removes every body node
 complement of the capacitance matrix, which is exact for a node that has nothing but capacitors.
 Coupling through a body stays as series capacitance between the nets on either side, and the
 body's own capacitance to the substrate is left to the kit's resistor model, which already holds
-it at both ends. Of Magic's 416.8 fF, 291.4 fF remain. DRC, LVS and the pex check pass on it.
+it at both ends. Of Magic's 416.8 fF on the layout of commit 6fde1c4, 291.4 fF remain, and of
+493.4 fF on the redrawn layout (commit d271f31), 367.5 fF. DRC, LVS and the pex check pass on it.
 
 ## Check
 
