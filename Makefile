@@ -28,8 +28,25 @@ rx: build pex
 	signoff sim signoff/sapiq.toml rx --corner tt
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
-crossings: setup
-	python3 benches/crossings.py
+# One bench at one crossing a call, two calls at a time. -k runs every call even after one has
+# failed, and -O keeps each call's table together in the output.
+CROSSING_CONFIG := signoff/crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low_bcs ff_hot_low_wcs ss_cold_low_bcs ss_hot_low_bcs ff_cold_high_wcs ss_cold_high_wcs
+CROSSING_BENCHES := sparam noise trim sensepath rx
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench)))
+
+crossings: setup pex
+	signoff validate $(CROSSING_CONFIG)
+	$(MAKE) --no-print-directory -j 2 -k -O $(addprefix crossing/,$(CROSSING_RUNS))
+
+# Each call's printed table and its CPU time are kept in build/crossings/CORNER/BENCH.log, beside
+# the run folder that signoff empties first. --samples 0 keeps the mismatch rows of rx out.
+.PHONY: $(addprefix crossing/,$(CROSSING_RUNS))
+$(addprefix crossing/,$(CROSSING_RUNS)): crossing/%:
+	@mkdir -p build/crossings/$(*D)
+	/usr/bin/time -a -o build/crossings/$*.log -f "cpu: %U s user, %S s system, %e s wall" \
+	    signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/$* \
+	    > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status
 
 # TESTS
 pytest: setup pex

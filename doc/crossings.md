@@ -3,8 +3,8 @@
 The four locked corners move process, passives and supply together: ss with wcs passives at
 1.08 V, ff with bcs passives at 1.32 V. The ranges of 1.08 to 1.32 V and -40 to 105 C also allow
 crossings that none of them covers, where fast transistors meet a low supply and high temperature,
-or where the rppd loads and rhigh trim units sit at the other corner from the transistors. We ran
-the shortest bench of each block once at six of these crossings, outside CI, on the schematic.
+or where the rppd loads and rhigh trim units sit at the other corner from the transistors. The
+shortest bench of each block is run once at six of these crossings, outside CI.
 
 | Crossing | Process | Passives (res, cap, hbt) | vdd | Temperature |
 |---|---|---|---|---|
@@ -24,28 +24,35 @@ the shortest bench of each block once at six of these crossings, outside CI, on 
 
 ## Runs
 
-`make crossings` runs `python3 benches/crossings.py`, which is not part of `make test`. The script
-unpacks the cells, benches and rows of one commit (HEAD unless `--commit` names another) into
-build/crossings/source/, so that edits in the working tree do not reach the runs. For each crossing
-it writes the header that signoff writes for a corner:
+signoff/crossings/crossings.toml includes the project's configuration, signoff/sapiq.toml, and
+through it the locked limits, and adds the six crossings as corners. Cells, benches, rows and the
+extracted mixer are therefore those of the locked corners, and signoff writes each crossing's
+header. The file lies outside signoff/*.toml, so neither CI nor `make test` runs it.
 
-- the cornerMOSlv, cornerMOShv and cornerDIO sections of the process
-- the cornerRES, cornerCAP and cornerHBT sections of the passives, and the bondpad library
-- seed 1, the temperature, vdd and models/coil.sp
+`make crossings` extracts the mixer (`make pex`) and then runs every bench of the block table at
+every crossing, one call of `signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING
+--samples 0 -j 1` each, two calls at a time. A subset can be named, for example
+`make crossings CROSSING_RUNS="ff_hot_low_wcs/trim ss_cold_high_wcs/rx"`.
 
-The library cells go into cells.spice, and every other include of the deck is written in place.
-Each run has its own folder, build/crossings/CROSSING/BENCH, with a .spiceinit that sets one
-ngspice thread, and at most two runs go at a time. A run fails on an ngspice error, a timestep
-too small, a transient operating point or a missing figure. The script judges every figure against
-its row in signoff/sapiq.toml and signoff/sapiq.limits.toml and leaves the table in
-build/crossings/report.txt.
+- Each call has its own run folder, build/crossings/CROSSING/BENCH, where signoff leaves its
+  table in spec/table.md.
+- The lines that signoff prints, with the call's CPU time, are kept in
+  build/crossings/CROSSING/BENCH.log.
+- Every call is run even after one has failed, and `make crossings` then fails.
 
-Every figure below is from one run of `python3 benches/crossings.py --jobs 2` on commit d3d1e59,
-schematic with estimated wire loads, nominal devices and seed 1. It ran at low priority beside a
-CI run, so its time is not given. An earlier run of the same script took 14 minutes on two cores
-(28 CPU minutes). The idd row holds at tt alone, so its figure is given for reference.
+signoff judges each row at the crossing in place of the row's own corners. The idd row, which
+holds at tt alone, is therefore judged at every crossing too. `--samples 0` leaves out the
+mismatch samples of the function_tt row, so every figure is from nominal devices and seed 1.
 
 ## Results
+
+These results are from commit d3d1e59 on the schematic, before the runs went through signoff.
+A script of the project's own wrote the corner header and judged the figures against the rows,
+in one run with two jobs, with estimated wire loads, nominal devices and seed 1. It ran at low
+priority beside a CI run, so its time is not given. An earlier run of the same script took 14
+minutes on two cores (28 CPU minutes). The script did not judge the idd row away from tt, so its
+figure is given for reference. The crossings have not yet been rerun on the extracted mixer
+through `make crossings`.
 
 ### ff_hot_low_bcs
 
