@@ -44,6 +44,20 @@ signoff judges each row at the crossing in place of the row's own corners. The i
 holds at tt alone, is therefore judged at every crossing too. `--samples 0` leaves out the
 mismatch samples of the function_tt row, so every figure is from nominal devices and seed 1.
 
+Three calls on commit e474d30 check the runs, with the extracted mixer and every other block as
+schematic (`make crossings CROSSING_RUNS="ff_hot_low_wcs/sparam ff_hot_low_wcs/trim
+ss_cold_high_wcs/rx"`). signoff met every row. The figures lie near those of the schematic on
+commit d3d1e59 below.
+
+| Call | Figure | Extracted, e474d30 | Schematic, d3d1e59 | CPU |
+|---|---|---|---|---|
+| ff_hot_low_wcs/sparam | s11_max_db | -17.31 dB | -17.1 dB | 3 s |
+| ff_hot_low_wcs/trim | trim_range_pct | 4.80 % | 4.80 % | 3 s |
+| ff_hot_low_wcs/trim | beat_shape_error_pct | 1.16 % | 0.94 % | |
+| ss_cold_high_wcs/rx | irr_db | 100.2 dB | 98.6 dB | 172 s |
+| ss_cold_high_wcs/rx | gain_db | 23.05 dB | 23.7 dB | |
+| ss_cold_high_wcs/rx | idd_ma | 7.50 mA | 7.59 mA | |
+
 ## Results
 
 These results are from commit d3d1e59 on the schematic, before the runs went through signoff.
@@ -178,4 +192,4 @@ Every block works and meets every row at all six crossings, so no fix is propose
 - twotone, sense, worst and coefficient were not run at the crossings.
 - The runs use the schematic mixer, as signoff/sapiq.toml did on commit d3d1e59. Both
   configurations now simulate the drawn mixer at the four locked corners, and the crossings have
-  not been rerun on it.
+  not been rerun on it, apart from the three calls of the check under Runs.
