@@ -21,10 +21,12 @@ xm6 out_n lgp cs2 vss sg13_lv_nmos w=32u l=0.13u ng=8
 * LOADS
 * 266 ohm in all leaves the switches 0.35 V of drain-source voltage at ss_cold, so that they stay
 * out of triode and the output's DC level does not steer the blocker's IM2 (doc/notes/trim-dc-step.md).
-xrup vdd tapp vss rppd w=4u l=2.25u b=0               $ upper part, 159 ohm, spanned by the trim
-xrlp2 tapp out_p vss rppd w=4u l=1.575u b=0           $ lower part, 266 ohm in all at typical
-xrun vdd tapn vss rppd w=4u l=2.25u b=0
-xrln2 tapn out_n vss rppd w=4u l=1.575u b=0
+* Each part is four 1 um units, so that the p and n parts can be drawn common-centroid; their
+* lengths give what the single 4 um strips gave, within 0.05 %.
+xrup vdd tapp vss rppd w=1u l=2.27u b=0 m=4           $ upper part, 159 ohm, spanned by the trim
+xrlp2 tapp out_p vss rppd w=1u l=1.59u b=0 m=4        $ lower part, 266 ohm in all at typical
+xrun vdd tapn vss rppd w=1u l=2.27u b=0 m=4
+xrln2 tapn out_n vss rppd w=1u l=1.59u b=0 m=4
 
 * TRIM DECODE
 * A low gate turns a shunt on; t5 = 0 trims the p load, t5 = 1 the n load.

@@ -3,7 +3,7 @@ import os
 import pya
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -134,7 +134,7 @@ def turned(frame):
 
 
 # side channels, distances from the middle of the cell
-TIE_X = 6.9
+RING_X = (7.55, 8.55)  # substrate ring beside the switch rows and the transconductor
 SHIELD_X = (6.98, 13.0)
 OUT_X = (8.3, 9.1)
 INNER_GUARD_X = (9.7, 10.2)
@@ -156,6 +156,8 @@ LO_TAP = (LO_CAP_Y - 0.3, LO_CAP_Y + 0.5)
 BIAS_LENGTH = 19.0
 VG_Y = (RF_CAP_Y - 1.5, RF_CAP_Y - 1.0)
 VSW_Y = (LO_CAP_Y + CAP_SIDE + 1.2, LO_CAP_Y + CAP_SIDE + 1.7)
+VSS_X = (11.7, 12.1)  # vss from the plate up to the decode, between two trim units
+VDD_X = (13.3, 13.7)  # vdd from the loads up to the trim switches, between two trim units
 
 
 # TRANSCONDUCTOR
@@ -165,22 +167,26 @@ VSW_Y = (LO_CAP_Y + CAP_SIDE + 1.2, LO_CAP_Y + CAP_SIDE + 1.7)
 T_PITCH = 1.6
 T_EDGE = 6.4
 T_UNITS = [-T_EDGE + 0.14 + T_PITCH * index for index in (0, 3, 5, 6)]
-T_DRAIN = (1.7, 3.7)
+T_DRAIN = (1.8, 2.6)
 T_VSS = (-1.0, 1.0)
-T_GATE = (4.9, 5.3)
-TRACKS = [-6.0, -4.6, -3.2, -1.8, 1.8, 3.2, 4.6, 6.0]  # clear of the Metal3 jumpers in the middle
+T_GATE = (4.6, 5.0)
+GATE_END = 4.5  # the gate line stops short of the right-hand strap
+STRAP_X = (5.3, 6.1)  # cs straps at both ends of the row, clear of the Metal3 plate
 
 
 # SWITCH QUAD
-# Each switch row is eight units of 8 um in ABBABAAB order. The left half has the near output
-# and LO tracks on one switch and the right half on the other, so the two halves are mirror
-# images and each switch sees one near and one far track.
+# Each switch row is eight units of 8 um in ABBABAAB order, with cs on the shared middle stripe
+# of each unit. The left half has the near output and LO tracks on one switch and the right
+# half on the other, so the two halves are mirror images and each switch sees one near and one
+# far track.
 
 QUAD_Y = 6.1
 Q_UNITS = [1.0 + T_PITCH * index for index in range(4)]
 Q_INNER = 0.85
 Q_OUTER = 7.27
-Q_CS = (-0.45, 1.0)
+Q_CS = (0.1, 0.7)
+CS_X = (1.5, 6.75)
+FENCE = (5.5, 6.8)
 Q_NEAR = (1.35, 2.35)
 Q_FAR = (2.7, 3.7)
 L_NEAR = (4.9, 5.3)
@@ -192,7 +198,8 @@ def quadrant(frame, cs, near, far):
     for index, x in enumerate(Q_UNITS):
         drain, gate = near if index in (0, 3) else far
         buses = {cs: Q_CS, near[0]: Q_NEAR, far[0]: Q_FAR}
-        mos(frame, "nmos", x, 0, 8, 2, [cs, drain, cs], gate, buses, {near[1]: L_NEAR, far[1]: L_FAR})
+        mos(frame, "nmos", x, 0, 8, 2, [drain, cs, drain], gate, buses, {near[1]: L_NEAR, far[1]: L_FAR})
+    bus(frame, "Metal2", CS_X[0], CS_X[1], Q_CS)
     for band in (Q_NEAR, Q_FAR, L_NEAR, L_FAR):
         bus(frame, "Metal2", Q_INNER, Q_OUTER, band)
 
@@ -202,7 +209,8 @@ def quadrant(frame, cs, near, far):
 
 def crossing(frame, near, far, first, second, jumper):
     """Swaps two tracks in the middle of a row: first runs from near on the left to far on the
-    right, second the other way, and jumper climbs to Metal3 over the other one's jog."""
+    right, second the other way, and jumper climbs to Metal3 over the other one's jog. near is
+    the lower band in the frame."""
     stays = second if jumper == first else first
     left, right = (near, far) if stays == first else (far, near)
     frame.rect("Metal2", -Q_INNER, left[0], -0.15, left[1])
@@ -219,34 +227,32 @@ def core_half(frame, net):
     for x in T_UNITS:
         mos(frame, "nmos", x, -4.0, 16, 2, ["vss", net("cs1"), "vss"], net("g1"),
             {net("cs1"): T_DRAIN, "vss": T_VSS}, {net("g1"): T_GATE})
-    bus(frame, "Metal2", -T_EDGE, T_EDGE, T_DRAIN)
+    bus(frame, "Metal2", -STRAP_X[1], STRAP_X[1], T_DRAIN)
 
     # gate line out to the RF coupling capacitor
-    frame.rect("Metal2", -GATE_X[0], T_GATE[0], T_EDGE, T_GATE[1])
+    frame.rect("Metal2", -GATE_X[0], T_GATE[0], GATE_END, T_GATE[1])
     frame.stack(-GATE_X[1], T_GATE[0] - 0.2, -GATE_X[0], T_GATE[1] + 0.2, 2, 5)
 
-    # common-source bus of the switch row and straps up to the transconductor
-    # The bus is thinned under the output crossing, so that both outputs run beside the same
-    # length of it.
+    # straps from the drain bus to the switch row's cs bands, one at each end of the row
+    # One strap crosses the gate line, once, where the line leaves for its capacitor.
     cs_band = (QUAD_Y + Q_CS[0], QUAD_Y + Q_CS[1])
-    for x1, x2 in ((-Q_OUTER, -Q_INNER), (Q_INNER, Q_OUTER)):
-        frame.rect("Metal2", x1, cs_band[0], x2, cs_band[1])
-    frame.rect("Metal2", -Q_INNER, cs_band[0], Q_INNER, cs_band[1] - 0.5)
-    for track in TRACKS:
-        frame.rect("Metal3", track - 0.4, T_DRAIN[0], track + 0.4, cs_band[1])
-        frame.vias("Via2", track - 0.4, T_DRAIN[0], track + 0.4, T_DRAIN[1])
-        frame.vias("Via2", track - 0.4, cs_band[0], track + 0.4, cs_band[1])
+    for sx in (-1, 1):
+        end = frame.sub(sx=sx)
+        end.rect("Metal3", STRAP_X[0], T_DRAIN[0], STRAP_X[1], cs_band[1])
+        end.vias("Via2", STRAP_X[0], T_DRAIN[0], STRAP_X[1], T_DRAIN[1])
+        end.vias("Via2", STRAP_X[0], cs_band[0], STRAP_X[1], cs_band[1])
 
     # switch row
     quadrant(frame.sub(sx=-1, y=QUAD_Y), net("cs1"), (net("out_p"), "lgp"), (net("out_n"), "lgn"))
     quadrant(frame.sub(sx=1, y=QUAD_Y), net("cs1"), (net("out_n"), "lgn"), (net("out_p"), "lgp"))
     crossing(frame.sub(y=QUAD_Y), Q_NEAR, Q_FAR, net("out_p"), net("out_n"), net("out_n"))
 
-    # grounded fence between the gate line and the output track leaving the row
+    # grounded fence between the gate line and the output track leaving the row, tied to the ring
     for sx in (-1, 1):
         fence = frame.sub(sx=sx)
-        fence.rect("Metal2", Q_OUTER + 0.35, cs_band[0], SHIELD_X[1], cs_band[1])
-        fence.vias("Via2", Q_OUTER + 0.35, cs_band[0], SHIELD_X[1], cs_band[1])
+        fence.rect("Metal2", Q_OUTER + 0.35, FENCE[0], SHIELD_X[1], FENCE[1])
+        fence.vias("Via1", RING_X[0] + 0.08, FENCE[0], RING_X[1] - 0.08, FENCE[1])
+        fence.vias("Via2", Q_OUTER + 0.35, FENCE[0], SHIELD_X[1], FENCE[1])
 
 
 core_half(LOWER, lambda name: name)
@@ -258,18 +264,81 @@ crossing(LOWER.sub(y=QUAD_Y), L_NEAR, L_FAR, "lgp", "lgn", "lgp")
 crossing(Frame(y=CORE_Y + QUAD_Y), L_NEAR, L_FAR, "lgn", "lgp", "lgn")
 
 centre = Frame()
-centre.rect("Metal2", -TIE_X - 1.0, CORE_Y + T_VSS[0], TIE_X + 1.0, CORE_Y + T_VSS[1])
+centre.rect("Metal2", -RING_X[1], CORE_Y + T_VSS[0], RING_X[1], CORE_Y + T_VSS[1])
+
+# SUBSTRATE RING
+# Ties on all four sides of the transconductor and both switch rows, their Metal1 joined at the
+# corners, held at vss through the centre band and the fences.
+RING_Y = 12.6  # from the core centre to the ring's inner edge
+for sign in (-1, 1):
+    side = Frame(sx=sign)
+    side.device("ptap1", RING_X[0], CORE_Y - RING_Y - 1.0, w="1u", l=f"{2 * RING_Y + 2.0:g}u")
+    side.vias("Via1", RING_X[0] + 0.08, CORE_Y + T_VSS[0], RING_X[1] - 0.08, CORE_Y + T_VSS[1])
+    end = Frame(sy=sign, y=CORE_Y)
+    end.device("ptap1", -RING_X[0] + 0.3, RING_Y, w=f"{2 * RING_X[0] - 0.6:g}u", l="1u")
+    end.rect("Metal1", -RING_X[1] + 0.08, RING_Y + 0.14, RING_X[1] - 0.08, RING_Y + 0.86)
+    end.rect("pSD", -RING_X[1], RING_Y - 0.03, RING_X[1], RING_Y + 1.03)
+
+
+# TRIM ROW
+# Both arrays share one row of rhigh units. Pair j is the two units j + 1/2 pitches either side
+# of the middle, and every bit above 0 takes whole pairs, so p and n have one centroid at each of
+# those bits. Bit 0 is one unit a side, p and n next to each other in the middle. Within a bit
+# the pairs alternate between p and n in Thue-Morse order, which also matches their spread.
+
+UNIT = 1.5
+UNIT_LENGTH = 14.5
+ARRAY_Y = 65.0
+TRIM_TAPS = {"tapp": (ARRAY_Y - 2.2, ARRAY_Y - 1.8), "tapn": (ARRAY_Y - 1.4, ARRAY_Y - 1.0)}
+TRIM_SHIELD = (ARRAY_Y - 3.2, ARRAY_Y - 2.8)  # grounded, between vsw and the tap tracks
+BIT_Y = ARRAY_Y + UNIT_LENGTH + 1.0
+SWITCH_Y = BIT_Y + 14.0  # the decode hangs below the gate lines, clear of the bit tracks
+SWITCH_X = 14.5
+LINE_Y = [SWITCH_Y + 5.9 + 0.8 * bit for bit in range(5)]  # clear of the bit-4 switch's strap
+
+
+def bit_track(load_side, bit):
+    """p's tracks climb from bit 0 and n's come back down to it, so that each track's
+    neighbours are its own side's except at bit 4."""
+    y = BIT_Y + 0.8 * (bit if load_side == "p" else 9 - bit)
+    return (y, y + 0.4)
+
+
+def thue_morse(count):
+    return ["pn"[bin(index).count("1") % 2] for index in range(count)]
+
+
+pairs = [(load_side, bit) for bit in range(1, 5) for load_side in thue_morse(2 ** bit)]
+trim_units = [(-UNIT / 2, "p", 0), (UNIT / 2, "n", 0)]
+for index, (load_side, bit) in enumerate(pairs):
+    offset = UNIT * (index + 1.5)
+    trim_units += [(-offset, load_side, bit), (offset, load_side, bit)]
+EDGE = UNIT * (len(pairs) + 1.5)  # the dummies
+
+
+# LOAD ROWS
+# Two rows of units across the channel between the LO plates, the lower part next to the
+# outputs and the upper part next to vdd.
+
+LOAD_COLUMNS = [-7.5, -5.5, -3.5, -1.5, 1.5, 3.5, 5.5, 7.5]
+LOAD_SIDES = "pnnpnppn"  # ABBABAAB, which the mirror maps onto its complement
+DUMMY_X = 9.5
+LOWER_LENGTH = 1.59
+UPPER_LENGTH = 2.27
+OUT_FAR = (40.0, 40.8)
+OUT_NEAR = (41.2, 42.0)
+LOWER_Y = OUT_NEAR[1] + 0.6
+TAP_LOW = (LOWER_Y + LOWER_LENGTH + 0.8, LOWER_Y + LOWER_LENGTH + 1.6)
+TAP_HIGH = (TAP_LOW[1] + 0.4, TAP_LOW[1] + 1.2)
+UPPER_Y = TAP_HIGH[1] + 0.6
+VDD_BAR = (UPPER_Y + UPPER_LENGTH + 0.13, UPPER_Y + UPPER_LENGTH + 1.43)
+TAP_X = (10.9, 11.3)
 
 
 # CORE SIDES
 # Each side holds its output and LO verticals on Metal4 between grounded Metal4 guards, over a
 # grounded Metal3 plate that every line leaving the core passes under.
 
-LOAD_Y = 56.0
-LOWER_LENGTH = 1.575
-UPPER_LENGTH = 2.25
-UPPER_Y = LOAD_Y + LOWER_LENGTH + 1.9
-VDD_Y = UPPER_Y + UPPER_LENGTH
 SIDES = {-1: dict(out="out_p", rf="rf_p", lo="lo_p"), 1: dict(out="out_n", rf="rf_n", lo="lo_n")}
 
 lower_out = CORE_Y - QUAD_Y - Q_NEAR[1]
@@ -283,23 +352,21 @@ top_y = (LO_CAP_Y + CAP_SIDE + 1.6, LO_CAP_Y + CAP_SIDE + 2.4)
 for sign, nets in SIDES.items():
     side = Frame(sx=sign)
 
-    # substrate tie beside the transconductor, joined to the vss bus and the plate
-    side.device("ptap1", TIE_X, CORE_Y - 3.5, w="1u", l="7u")
-    side.vias("Via1", SHIELD_X[0], CORE_Y + T_VSS[0], SHIELD_X[0] + 0.84, CORE_Y + T_VSS[1])
+    # vss band down to the plate
     side.vias("Via2", SHIELD_X[0], CORE_Y + T_VSS[0], SHIELD_X[0] + 0.84, CORE_Y + T_VSS[1])
 
     # grounded plate and guards
     holes = [(OUT_X[0], lower_out, OUT_X[1], lower_out + 1.0), (OUT_X[0], upper_out, OUT_X[1], upper_out + 1.0),
              (LO_X[0], lower_lo[0], LO_X[1], lower_lo[1]), (LO_X[0], upper_lo[0], LO_X[1], upper_lo[1])]
     side.plate("Metal3", [(SHIELD_X[0], shield_y[0], SHIELD_X[1], shield_y[1])], holes, 0.3)
-    side.rect("Metal4", INNER_GUARD_X[0], shield_y[0], INNER_GUARD_X[1], LOAD_Y - 1.0)
+    side.rect("Metal4", INNER_GUARD_X[0], shield_y[0], INNER_GUARD_X[1], OUT_FAR[0])
     side.vias("Via3", INNER_GUARD_X[0], shield_y[0], INNER_GUARD_X[1], shield_y[1])
     side.rect("Metal4", OUTER_GUARD_X[0], shield_y[0], OUTER_GUARD_X[1], strip_y[1])
     side.vias("Via3", OUTER_GUARD_X[0], shield_y[0], OUTER_GUARD_X[1], strip_y[1])
     side.vias("Via4", OUTER_GUARD_X[0], shield_y[0], OUTER_GUARD_X[1], strip_y[1])
 
     # output vertical from the lower switch row to the load
-    side.rect("Metal4", OUT_X[0], lower_out, OUT_X[1], LOAD_Y - 0.13)
+    side.rect("Metal4", OUT_X[0], lower_out, OUT_X[1], OUT_NEAR[1])
     side.label("Metal4", nets["out"], sum(OUT_X) / 2, CORE_Y)
     for y in (lower_out, upper_out):
         side.stack(OUT_X[0], y, OUT_X[1], y + 1.0, 3, 4, skip=(4,))
@@ -353,75 +420,120 @@ for sign, nets in SIDES.items():
     side.vias("Via1", BIAS_X + 0.02, head - 0.1, BIAS_X + 0.48, head + 0.4)
     side.rect("Metal2", BIAS_X + 0.02, head - 0.1, BIAS_X + 0.48, VSW_Y[0])
 
-    # LOADS
-    # Lower part from the output up to the trim tap, upper part from the tap to vdd
-    side.device("rppd", 5.5, LOAD_Y, w="4u", l=f"{LOWER_LENGTH:g}u", b=0)
-    side.device("rppd", 5.5, UPPER_Y, w="4u", l=f"{UPPER_LENGTH:g}u", b=0)
-    side.rect("Metal1", 5.52, LOAD_Y - 0.7, 9.48, LOAD_Y - 0.13)
-    side.stack(OUT_X[0], LOAD_Y - 0.7, OUT_X[1], LOAD_Y - 0.13, 1, 4, skip=(1, 4))
-    side.rect("Metal1", 4.7, LOAD_Y + LOWER_LENGTH + 0.13, 9.48, UPPER_Y - 0.13)
-    side.rect("Metal1", 5.52, VDD_Y + 0.13, 9.48, VDD_Y + 0.9)
-    side.stack(8.4, VDD_Y + 0.3, 9.4, VDD_Y + 0.9, 1, 4, skip=(1, 4))
-
 centre.rect("Metal2", -BIAS_X - 0.48, VG_Y[0], BIAS_X + 0.48, VG_Y[1])
 centre.label("Metal2", "vg", 0.0, sum(VG_Y) / 2)
 centre.rect("Metal2", -BIAS_X - 0.48, VSW_Y[0], BIAS_X + 0.48, VSW_Y[1])
 centre.label("Metal2", "vsw", 0.0, sum(VSW_Y) / 2)
-centre.rect("Metal4", -13.4, VDD_Y + 0.3, 13.4, VDD_Y + 0.9)
-centre.label("Metal4", "vdd", 0.0, VDD_Y + 0.6)
+centre.label("Metal3", "vss", -sum(SHIELD_X) / 2, CORE_Y)
 
 
-# TRIM ARRAYS
-# One rhigh unit a strip, with a shorted dummy at each end. The tap bar runs under the
-# array and each bit's units share a bar on top that its switch reaches.
+# LOADS
+# Each part is four units a side in ABBABAAB order, p on the A columns. A column is p or n in
+# both rows, so its two units meet on a short Metal1 link. The output and tap tracks swap halves
+# in the middle, as the switch rows' do, and every Metal1 link stays off the bodies.
 
-UNIT = 1.5
-UNIT_LENGTH = 14.5
-ARRAY_X = 14.0
-ARRAY_Y = 65.0
-SWITCH_Y = ARRAY_Y + UNIT_LENGTH + 2.6
-LINE_Y = [SWITCH_Y + 5.9 + 0.8 * bit for bit in range(5)]  # clear of the bit-4 switch's strap
-roles = ["dummy"] + [bit for bit in range(5) for _ in range(2 ** bit)] + ["dummy"]
+for x, load_side in zip(LOAD_COLUMNS, LOAD_SIDES):
+    column = Frame()
+    column.device("rppd", x - 0.5, LOWER_Y, w="1u", l=f"{LOWER_LENGTH:g}u", b=0)
+    column.device("rppd", x - 0.5, UPPER_Y, w="1u", l=f"{UPPER_LENGTH:g}u", b=0)
+    near = (load_side == "p") == (x < 0)
+    out_band = OUT_NEAR if near else OUT_FAR
+    tap_band = TAP_LOW if near else TAP_HIGH
+    column.rect("Metal1", x - 0.25, out_band[0], x + 0.25, LOWER_Y - 0.13)
+    column.vias("Via1", x - 0.25, out_band[0], x + 0.25, out_band[1])
+    column.rect("Metal1", x - 0.25, LOWER_Y + LOWER_LENGTH + 0.13, x + 0.25, UPPER_Y - 0.13)
+    column.vias("Via1", x - 0.25, tap_band[0], x + 0.25, tap_band[1])
+
+crossing(Frame(), OUT_FAR, OUT_NEAR, "out_n", "out_p", "out_p")
+crossing(Frame(), TAP_LOW, TAP_HIGH, "tapp", "tapn", "tapn")
+
+centre.rect("Metal1", -DUMMY_X - 1.0, VDD_BAR[0], DUMMY_X + 1.0, VDD_BAR[1])
+centre.stack(-DUMMY_X, VDD_BAR[0] + 0.05, DUMMY_X, VDD_BAR[1], 1, 3, skip=(1,))
+centre.rect("Metal4", -VDD_X[1], VDD_BAR[0] + 0.05, VDD_X[1], VDD_BAR[1])
+centre.vias("Via3", -DUMMY_X, VDD_BAR[0] + 0.05, DUMMY_X, VDD_BAR[1])
+centre.label("Metal4", "vdd", 0.0, sum(VDD_BAR) / 2)
 
 for sign in SIDES:
     side = Frame(sx=sign)
-    lefts = [ARRAY_X + UNIT * index for index in range(len(roles))]
-    for left, role in zip(lefts, roles):
-        side.device("rhigh", left, ARRAY_Y, w="0.5u", l=f"{UNIT_LENGTH:g}u", b=0)
-        if role == "dummy":
-            side.rect("Metal1", left + 0.02, ARRAY_Y - 0.2, left + 0.48, ARRAY_Y + UNIT_LENGTH + 0.41)
+    for band, reach in ((OUT_NEAR, OUT_X[1]), (OUT_FAR, 7.75), (TAP_LOW, TAP_X[1]), (TAP_HIGH, 7.75)):
+        side.rect("Metal2", Q_INNER, band[0], reach, band[1])
+    side.stack(OUT_X[0], OUT_NEAR[0], OUT_X[1], OUT_NEAR[1], 2, 4, skip=(2, 4))
 
-    # tap bar and its drop to the load tap
-    side.rect("Metal1", 4.7, ARRAY_Y - 1.0, lefts[-1] + 0.48, ARRAY_Y - 0.15)
-    side.rect("Metal1", 4.7, UPPER_Y - 0.13, 5.2, ARRAY_Y - 1.0)
+    # dummies at vdd, joined beside the rows
+    side.device("rppd", DUMMY_X - 0.5, LOWER_Y, w="1u", l=f"{LOWER_LENGTH:g}u", b=0)
+    side.device("rppd", DUMMY_X - 0.5, UPPER_Y, w="1u", l=f"{UPPER_LENGTH:g}u", b=0)
+    side.rect("Metal1", DUMMY_X + 0.7, LOWER_Y - 0.43, DUMMY_X + 1.0, VDD_BAR[1])
+    for y in (LOWER_Y - 0.43, LOWER_Y + LOWER_LENGTH + 0.13, UPPER_Y - 0.43):
+        side.rect("Metal1", DUMMY_X - 0.48, y, DUMMY_X + 1.0, y + 0.3)
+
+    # tap up to the trim arrays, tapp on the left and tapn on the right
+    trim_tap = TRIM_TAPS["tapp" if sign < 0 else "tapn"]
+    side.rect("Metal3", TAP_X[0], TAP_LOW[0], TAP_X[1], trim_tap[1])
+    side.vias("Via2", TAP_X[0], TAP_LOW[0], TAP_X[1], TAP_LOW[1])
+    side.vias("Via2", TAP_X[0], trim_tap[0], TAP_X[1], trim_tap[1])
+
+
+# TRIM ARRAYS
+# Each unit reaches its side's tap track below the row and its bit's track above it on Metal1.
+
+row = Frame()
+for x, load_side, bit in trim_units:
+    row.device("rhigh", x - 0.25, ARRAY_Y, w="0.5u", l=f"{UNIT_LENGTH:g}u", b=0)
+    tap = TRIM_TAPS["tapp" if load_side == "p" else "tapn"]
+    row.rect("Metal1", x - 0.15, tap[0], x + 0.15, ARRAY_Y - 0.15)
+    row.vias("Via1", x - 0.15, tap[0], x + 0.15, tap[1])
+    line = bit_track(load_side, bit)
+    row.rect("Metal1", x - 0.15, ARRAY_Y + UNIT_LENGTH + 0.15, x + 0.15, line[1])
+    row.vias("Via1", x - 0.15, line[0], x + 0.15, line[1])
+for band in list(TRIM_TAPS.values()) + [TRIM_SHIELD]:
+    row.rect("Metal2", -EDGE - 0.3, band[0], EDGE + 0.3, band[1])
+
+for sign in SIDES:
+    side = Frame(sx=sign)
+    load_side = "p" if sign < 0 else "n"
+
+    # dummy shorted to its side's tap beside the row
+    tap = TRIM_TAPS["tapp" if sign < 0 else "tapn"]
+    side.device("rhigh", EDGE - 0.25, ARRAY_Y, w="0.5u", l=f"{UNIT_LENGTH:g}u", b=0)
+    side.rect("Metal1", EDGE - 0.15, tap[0], EDGE + 0.15, ARRAY_Y - 0.15)
+    side.vias("Via1", EDGE - 0.15, tap[0], EDGE + 0.15, tap[1])
+    for y in (ARRAY_Y - 0.41, ARRAY_Y + UNIT_LENGTH + 0.15):
+        side.rect("Metal1", EDGE - 0.23, y, EDGE + 1.0, y + 0.26)
+    side.rect("Metal1", EDGE + 0.7, ARRAY_Y - 0.41, EDGE + 1.0, ARRAY_Y + UNIT_LENGTH + 0.41)
 
     for bit in range(5):
-        units = [left for left, role in zip(lefts, roles) if role == bit]
-        group = (units[0] - 0.28, units[-1] + 0.78)
-        middle = (units[0] + units[-1] + 0.5) / 2
-        side.rect("Metal1", group[0], ARRAY_Y + UNIT_LENGTH + 0.15, group[1], ARRAY_Y + UNIT_LENGTH + 1.1)
-
-        # switch over the middle of its units
+        # switch, its drain down to the bit track on Metal3
         width = 0.6 * 2 ** bit
         fingers = 2 if bit == 4 else 1
         extent = 0.3 + 0.51 * fingers
-        x = middle - extent / 2
+        x = SWITCH_X + 3.0 * bit
         stripes = ["vdd", "drain", "vdd"][: fingers + 1]
         lines = {"drive": (LINE_Y[bit], LINE_Y[bit] + 0.4)}
         mos(side, "pmos", x, SWITCH_Y, width, fingers, stripes, "drive", {"vdd": (SWITCH_Y + 0.05, SWITCH_Y + 0.55)}, lines)
         drain = x + finger_pitch(1)
-        side.rect("Metal1", drain - 0.08, ARRAY_Y + UNIT_LENGTH + 1.0, drain + 0.08, SWITCH_Y + 0.1)
+        pad = (SWITCH_Y - 1.0, SWITCH_Y - 0.5)
+        track = bit_track(load_side, bit)
+        side.rect("Metal1", drain - 0.155, pad[0], drain + 0.155, SWITCH_Y + 0.1)
+        side.stack(drain - 0.155, pad[0], drain + 0.155, pad[1], 1, 3, skip=(1, 3))
+        side.rect("Metal3", drain - 0.155, track[0], drain + 0.155, pad[1])
+        side.vias("Via2", drain - 0.155, track[0], drain + 0.155, track[1])
         side.rect("Metal2", 2.0 + 2.0 * bit - 0.3, LINE_Y[bit], x + 0.66 + 0.3 if fingers == 2 else x + 0.405 + 0.3, LINE_Y[bit] + 0.4)
         if bit:
             side.device("ntap1", x + extent + 0.6, SWITCH_Y - 0.2, w="1u", l="1u")
             side.vias("Via1", x + extent + 0.68, SWITCH_Y + 0.05, x + extent + 1.52, SWITCH_Y + 0.55)
 
-    side.rect("Metal2", 12.8, SWITCH_Y + 0.05, lefts[-1], SWITCH_Y + 0.55)
-    side.rect("NWell", ARRAY_X - 0.6, SWITCH_Y - 0.6, lefts[-1] + 0.8, SWITCH_Y + 5.2)
+        # bit track from its farthest unit to the switch
+        reach = [sign * unit_x for unit_x, unit_side, unit_bit in trim_units if (unit_side, unit_bit) == (load_side, bit)]
+        side.rect("Metal2", min(reach) - 0.15, track[0], max(reach + [drain]) + 0.155, track[1])
 
-    # vdd from the loads up to the switch row
-    side.rect("Metal4", 12.8, VDD_Y + 0.9, 13.4, SWITCH_Y + 0.55)
-    side.stack(12.8, SWITCH_Y + 0.05, 13.4, SWITCH_Y + 0.55, 2, 4, skip=(2, 4))
+    last = SWITCH_X + 3.0 * 4 + 1.32 + 1.6
+    side.rect("Metal2", VDD_X[0], SWITCH_Y + 0.05, last, SWITCH_Y + 0.55)
+    side.rect("NWell", SWITCH_X - 0.6, SWITCH_Y - 0.6, last + 1.0, SWITCH_Y + 5.2)
+    side.vias("Via2", VSS_X[0], TRIM_SHIELD[0], VSS_X[1], TRIM_SHIELD[1])
+
+    # vdd from the loads up to the switch row, between two trim units
+    side.rect("Metal4", VDD_X[0], VDD_BAR[0] + 0.05, VDD_X[1], SWITCH_Y + 0.55)
+    side.stack(VDD_X[0], SWITCH_Y + 0.05, VDD_X[1], SWITCH_Y + 0.55, 2, 4, skip=(2, 4))
 
 
 # TRIM DECODE
@@ -487,20 +599,19 @@ for net, y in INPUTS.items():
     decode.rect("Metal2", -12.0, y, 12.0, y + 0.3)
     if net != "t5b":
         decode.label("Metal2", net, -11.8, y + 0.15)
-decode.rect("Metal1", -13.4, RAIL_VDD[0], 13.4, RAIL_VDD[1])
+decode.rect("Metal1", -VDD_X[1], RAIL_VDD[0], VDD_X[1], RAIL_VDD[1])
 decode.rect("Metal1", -12.2, RAIL_VSS[0], 12.2, RAIL_VSS[1])
-decode.label("Metal1", "vss", 0.0, sum(RAIL_VSS) / 2)
 decode.rect("NWell", -12.6, P_Y - 0.5, 12.6, RAIL_VDD[1] + 0.3)
 # rail ties, vdd from the switch row and vss from the core
 for sign in SIDES:
     tie = Frame(sx=sign)
     tie.device("ntap1", 11.2, P_Y - 0.1, w="1u", l="1u")
     tie.rect("Metal1", 11.28, P_Y + 0.87, 12.12, RAIL_VDD[0])
-    tie.rect("Metal2", 12.8, SWITCH_Y + 0.55, 13.4, RAIL_VDD[1])
-    tie.vias("Via1", 12.8, RAIL_VDD[0], 13.4, RAIL_VDD[1])
+    tie.rect("Metal2", VDD_X[0], SWITCH_Y + 0.55, VDD_X[1], RAIL_VDD[1])
+    tie.vias("Via1", VDD_X[0], RAIL_VDD[0], VDD_X[1], RAIL_VDD[1])
     tie.device("ptap1", 11.2, RAIL_VSS[0] - 0.2, w="1u", l="1u")
-    tie.rect("Metal3", SHIELD_X[0], shield_y[1], SHIELD_X[0] + 0.84, RAIL_VSS[1])
-    tie.stack(SHIELD_X[0], RAIL_VSS[0], SHIELD_X[0] + 0.84, RAIL_VSS[1], 1, 3, skip=(1, 3))
+    tie.rect("Metal3", VSS_X[0], shield_y[1] - 0.5, VSS_X[1], RAIL_VSS[1])
+    tie.stack(VSS_X[0], RAIL_VSS[0], VSS_X[1], RAIL_VSS[1], 1, 3, skip=(1, 3))
 
 
 # OUTPUT

@@ -98,7 +98,7 @@ def test_extracted_pieces_give_the_same_draw(devices, tmp_path):
     assert len(next(d for d in split if d.name == "unit_n4").instances) == 16
     assert draws.draw(5, ["xmixer_i"], split).deviations == draws.draw(5, ["xmixer_i"], devices).deviations
     lines = draws.alter_lines(draws.draw(5, ["xmixer_i"], split), split, "xdut")
-    assert sum("nr1[m]" in line for line in lines) == 2 * 31 + 4
+    assert sum("nr1[m]" in line for line in lines) == 2 * 31 + 4 * 4
     assert not any("tapp tapp" in line for line in lines)
 
 
