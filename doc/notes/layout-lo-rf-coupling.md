@@ -1,7 +1,7 @@
 # LO coupling onto the transconductor gates of the drawn mixer
 
 On the drawn mixer the worst bench's trim search lowered the IIP2 of Q instead of raising it. At
-tt, draw 21, both mixers drawn (body nodes removed as in pex-body-nodes.md, run by hand on the
+tt, draw 21, both mixers drawn (body nodes removed as in pex-body-nodes.md, run outside CI on the
 layout of commit 6fde1c4), the search ended at I = -18 and Q = -14, against -9 and 0 on the
 schematic, and the two-tone records gave:
 
@@ -39,12 +39,19 @@ The layout was redrawn for symmetry (layout/mixer.py):
   edge of every plate and between the RF and LO plates, and the output and LO verticals run
   between grounded Metal4 guards over a grounded Metal3 plate.
 
-`python3 layout/symmetry.py build/pex/mixer.spice` now gives 0.017 fF for the largest
-RF-to-LO capacitance (g1 to lgp), against 2.71 fF before, and 0.054 fF for the largest mirror
-difference at the core nets (lgp to tapp, from the trim tap bar 4.5 um above the LO plate). The
-sums of the mirror differences fell from 8.2, 13.0 and 16.7 fF to 0.23, 0.35 and 0.41 fF. The
-shields add about 13 fF to each LO gate and 9 fF to each output. tests/test_layout_symmetry.py
-holds every RF-to-LO capacitance and every mirror difference at the core nets under 0.1 fF.
+On the layout of commit d271f31, `python3 layout/symmetry.py build/pex/mixer.spice` gave
+0.017 fF for the largest RF-to-LO capacitance (g1 to lgp), against 2.71 fF before, and 0.054 fF
+for the largest mirror difference at the core nets (lgp to tapp, from the trim tap bar 4.5 um
+above the LO plate). The sums of the mirror differences fell from 8.2, 13.0 and 16.7 fF to 0.23,
+0.35 and 0.41 fF. The shields add about 13 fF to each LO gate and 9 fF to each output.
+tests/test_layout_symmetry.py holds every RF-to-LO capacitance and every mirror difference at the
+core nets under 0.1 fF.
+
+The layout of commit ec27de4 (doc/notes/mixer-layout.md) gives 0.019 fF for the largest RF-to-LO
+capacitance (g1 to lgp) and 0.042 fF for the largest mirror difference at the core nets (g1 to
+out_n against g1 to out_p). The sum for rf is 0.17 fF. Those for out and both are 12.6 and
+12.5 fF, of which 0.20 and 0.11 fF are at the core nets, because the shared trim row keeps each
+pair of units on its own side under the mirror. The trim taps now couple to either LO gate by 0.016 fF or less, behind a grounded track.
 
 In the CI run of commit d271f31 (redrawn layout, draw 21) the shifts at code zero at tt were
 +205 uV in I and +7 uV in Q, the search ended at I = -10 and Q = 0, and the worse channel went

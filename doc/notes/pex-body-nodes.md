@@ -4,8 +4,8 @@ Magic's netlist of the drawn mixer made the whole front-end about four times slo
 schematic. A 40 ns receive-mode run at tt took 26 s with the schematic mixer and 111 s with
 Magic's netlist (one ngspice thread each, both mixers drawn).
 
-The cause is the resistor bodies. Magic gives the body of every rppd and rhigh (74 of them, most
-in the trim arrays) a node of its own, joined only to its coupling capacitors and to ground
+The cause is the resistor bodies. Magic gives the body of every rppd and rhigh (74 of them on the
+layout of commit 6fde1c4, most in the trim arrays) a node of its own, joined only to its coupling capacitors and to ground
 through 1e15 ohm. Merging the transistor fingers and resistor units into multiplied devices
 changed nothing (118 s), while taking the body nodes and their capacitors out gave 25 s.
 
@@ -16,12 +16,14 @@ that netlist (`extracted` of the mixer cell). The script removes every body node
 complement of the capacitance matrix, which is exact for a node that has nothing but capacitors.
 Coupling through a body stays as series capacitance between the nets on either side, and the
 body's own capacitance to the substrate is left to the kit's resistor model, which already holds
-it at both ends. Of Magic's 416.8 fF on the layout of commit 6fde1c4, 291.4 fF remain, and of
-493.4 fF on the redrawn layout (commit d271f31), 367.5 fF. DRC, LVS and the pex check pass on it.
+it at both ends. Of Magic's 416.8 fF on the layout of commit 6fde1c4, 291.4 fF remain, of
+493.4 fF on the redrawn layout (commit d271f31), 367.5 fF, and of 586.0 fF on the layout of commit
+ec27de4, with its 88 body nodes (load units and dummies included), 460.7 fF. DRC, LVS and the pex
+check pass on it.
 
 ## Check
 
-The worst bench's trim search at tt (draw 21, both mixers drawn, run by hand on commit 6fde1c4's
+The worst bench's trim search at tt (draw 21, both mixers drawn, run outside CI on commit 6fde1c4's
 layout) gave the same blocker shifts with either netlist to within 1 uV:
 
 | Decision | I, Magic's netlist | I, body nodes removed | Q, Magic's netlist | Q, body nodes removed |
@@ -43,7 +45,8 @@ redrawn mixer (180 instances) made a 30 ns slice of the twotone record at tt tak
 against 769 s.
 
 layout/pex.py therefore also joins units that are exactly alike (the same nets on the same
-diffusion areas and sizes) into one instance with m, which leaves 82 instances. The slice then took
+diffusion areas and sizes) into one instance with m, which leaves 82 instances (84 on the layout of commit ec27de4, whose load units and dummies
+join in the same way). The slice then took
 53 s, and the output levels of a 12 ns run (two averages and one sample) agreed with the unjoined
 netlist to all seven printed digits. The mismatch draws put a device's deviation on every piece of
 it, so the draws of the worst bench are unchanged.
