@@ -24,14 +24,15 @@ xload_ip bb_ip 0 bbload
 xload_in bb_in 0 bbload
 xload_qp bb_qp 0 bbload
 xload_qn bb_qn 0 bbload
+.include benches/start.sp
 
 .option method=gear
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) i(vdd)
 
 .control
-* 100 ns of settling, then one coherent 200 ns record
-tran 10p 300n 100n
-meas tran idd_avg avg i(vdd) from=100n to=300n
+* 50 ns of settling, then one coherent 200 ns record
+tran 10p 250n 50n
+meas tran idd_avg avg i(vdd) from=50n to=250n
 let idd_ma = -idd_avg*1000
 print idd_ma
 echo "pin_dbm = -40" > rx.set
