@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout pex rx crossings pytest test clean
+.PHONY: all setup build layout pex rx crossings startup pytest test clean
 
 all: build
 
@@ -68,3 +68,8 @@ test: build pex pytest
 
 clean:
 	rm -rf build .pytest_cache
+
+# START-UP STUDY, OUTSIDE CI
+startup: setup pex
+	signoff sim signoff/study/startup.toml startup --corner tt -j 1 --out build/startup
+	python3 benches/startup_plot.py build/startup/spec/startup/tt doc/notes/startup.png
