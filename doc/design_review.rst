@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements
-and the plan. They worked concrete cases through it and reported the faults they could show.
+The plan was reviewed before any circuit was drawn, from the requirements and the plan alone.
+The review worked concrete cases through it and kept only the faults that a case could show.
 A second review of the plan and the specification added four cases (S1 to S4), which were then
-checked against this first circuit with the shortest simulation that shows each one.
+checked against the first circuit with the shortest simulation that shows each one.
 
 The table keeps each finding with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A run that is not built yet is marked planned, and
@@ -65,7 +65,9 @@ First review
      - Load at most 370 ohm at typical. C3 later cut it to 266 ohm to keep the switches out of
        triode, and the trim bench reads 277 ohm at tt and 301 ohm at ss_hot (schematic, CI run
        of commit 4aeb25e).
-     - ``rx`` and ``twotone`` at ss_hot. The crossing runs are planned.
+     - ``rx`` and ``twotone`` at ss_hot; the crossing runs (``make crossings`` through
+       ``signoff/crossings/crossings.toml``, outside CI), whose results are in
+       ``doc/crossings.md``.
    * - R6
      - Applying the model's frozen code to the transistors leaves the model's IM2 error in the
        lift (14.5 dB at 1.5 dB of model error).
@@ -92,7 +94,8 @@ First review
      - medium
      - ``signoff/mixer.toml`` of kind analog with its own locked limits, added with the
        layout.
-     - Planned with the layout.
+     - ``signoff run signoff/mixer.toml`` in CI: DRC, LVS, pex, the gain row at every corner
+       and the planted missing_output_via.
 
 Second review
 -------------

@@ -80,9 +80,20 @@ labels the rows "met on the schematic", although the mixers in those runs are th
 
 ## Set-up and use
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 PDK in `$PDK_ROOT`, GNU
-make and Python 3.11 with the packages in `requirements.txt`. Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The two commands below need these tools on the machine, and `.ci/run` stops with a message if one
+is missing:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | every simulation run and the sign-off itself |
+| ngspice 45 | the testbenches |
+| IHP SG13G2 PDK in `$PDK_ROOT` | models, PCells and the DRC and LVS decks |
+| KLayout | drawing the mixer from the PDK's PCells (`make layout`) |
+| Magic and Netgen | extraction and LVS of the drawn mixer, run by `signoff` |
+| GNU make, Python 3.11 | the Makefile, and the packages in `requirements.txt`, which `make` installs |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine, one command runs the main job (the rx testbench at the typical corner):
 
@@ -92,7 +103,11 @@ and one passes the tests (pytest, then `signoff run` on each configuration in `s
 
     make test
 
-CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which checks the tools, runs `make test`, prints `signoff/pending` and gives
+the wall time and the CPU time of its children. `make crossings` runs the shortest bench of each
+block at the six crossings of the ranges (`signoff/crossings/crossings.toml`, doc/crossings.md),
+and `make startup` the start-up study of doc/notes/startup.md (`signoff/study/startup.toml`).
+Neither is part of CI.
 
 ## Contents
 
@@ -101,10 +116,10 @@ CI runs `.ci/run`, which checks the tools, runs `make test` and prints `signoff/
 | `cells/` | one subcircuit per block (bias, lna, mixer, calcap, senselpf, iqmux, preamp, latch) and the top level sapiq |
 | `layout/` | the script that draws the mixer from the PDK's PCells (`make layout`), the reduction of Magic's netlist (`make pex`), the symmetry report and the picture script |
 | `models/coil.sp` | lumped coil model, L with series R for its Q at 2.44 GHz |
-| `benches/` | ngspice testbenches, bench parts (package, LO, sources, loads) and the FFT and intercept code |
+| `benches/` | ngspice testbenches, bench parts (package, LO, sources, loads, the start at the switching average) and the FFT and intercept code |
 | `model/` | mismatch draws and the trim search of the worst bench |
 | `tests/` | pytest tests of the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, their locked limits and the pending list; `crossings/` and `study/` hold the configurations run outside CI |
 | `doc/` | design review table, CPU times, crossing runs, the layout picture and design notes |
 
 ## Polarities

@@ -53,11 +53,11 @@ afford.
 ## Result
 
 The worst bench on the schematic with this fix, draw 21 (I imbalance -1.58 %, larger than
-before because the shorter loads match less well), before commit:
+before because the shorter loads match less well), on the tree of commit 4aeb25e:
 
 | Corner | Run | I, code per 16 codes | Codes found (I, Q) | Worse channel, uncalibrated to calibrated |
 |---|---|---|---|---|
-| tt | worst.py by hand with the corner's header | 25.7 uV a code | -9, 0 | +27.7 to +44.3 dBm |
+| tt | worst.py outside CI with the corner's header | 25.7 uV a code | -9, 0 | +27.7 to +44.3 dBm |
 | ss_cold | `signoff sim signoff/sapiq.toml worst --corner ss_cold` | 13.6 uV a code | -12, -1 | +30.7 to +51.5 dBm |
 
 At ss_cold a code now moves the shift by 13.6 uV against 4.8 uV before, and the null falls
