@@ -32,7 +32,7 @@ def setting(name):
     return value
 
 
-def front_end(code, calibrate, tones, blocker=False, phase=0):
+def front_end(code, calibrate, tones, blocker=False, phase=0, start=False):
     """The deck body: the front-end with its package, sources and loads."""
     (sign_i, magnitude_i), (sign_q, magnitude_q) = code
     tone = "a1=1 a2=1" if tones else "a1=0 a2=0"
@@ -58,6 +58,7 @@ xload_ip bb_ip 0 bbload
 xload_in bb_in 0 bbload
 xload_qp bb_qp 0 bbload
 xload_qn bb_qn 0 bbload
+{f".include {ROOT}/benches/start.sp" if start else ""}
 
 .option method=gear reltol=1e-4
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
@@ -80,16 +81,20 @@ class Runner:
             deck = self.folder / f"{self.count:02d}_{name}.sp"
             deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{body}\n"
                             f".control\n{self.alters}\n{control}\n.endc\n.end\n")
-            started.append((deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, text=True,
-                                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
+            # The log goes to a file, because a pipe that nobody reads until the end stalls a
+            # long run once its output fills the pipe.
+            with open(deck.with_suffix(".log"), "w") as log:
+                started.append((deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder,
+                                                       stdout=log, stderr=subprocess.STDOUT)))
         return started
 
     def finish(self, started):
         """Wait for started decks and return their logs; any ngspice error stops the bench."""
         # every run finishes before any is judged, so a failure leaves no ngspice behind
-        logs = [process.communicate()[0] for _, process in started]
+        for _, process in started:
+            process.wait()
+        logs = [deck.with_suffix(".log").read_text() for deck, _ in started]
         for (deck, process), log in zip(started, logs):
-            deck.with_suffix(".log").write_text(log)
             trouble = [line for line in log.splitlines()
                        if re.search(r"^\s*(error|fatal)\b|timestep too small|no matching instance|interrupted", line, re.I)]
             if process.returncode or trouble:
@@ -124,12 +129,12 @@ class Runner:
 
     def start_two_tone(self, name, code):
         """Start the two-tone record of one code."""
-        control = f"""tran 10p 400n 200n 2p
+        control = f"""tran 10p 300n 100n 2p
 linearize v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)"""
-        return self.start([(name, front_end(code, calibrate=False, tones=True), control)])
+        return self.start([(name, front_end(code, calibrate=False, tones=True, start=True), control)])
 
     def two_tone(self, name, started):
         """IIP2 of the worse channel in a started two-tone record."""
