@@ -10,8 +10,8 @@ xlo lo_ip lo_in lo_qp lo_qn 0 quadlo
 
 * RF INPUT
 * a2 = 1 gives the second tone; the compression run takes it out and lifts the first by 10 dB.
-* The tones stay at -40 dBm. At -37 dBm the free bins next to DC rose by 8 dB in Q, because
-* part of that floor is the circuit's own higher-order products, and the IIP2 ceiling fell.
+* The tones stay at -40 dBm. At -37 dBm the Q floor next to DC rose by 9 dB at ss_cold, and the
+* IIP2 ceiling there moved only from +52.3 to +53.5 dBm.
 .param tone_dbm=-40 second=1
 xsource src_p src_n blk_en 0 rfsource ptone={tone_dbm} f1=2.465g a1=1 f2=2.485g a2={second} vlogic={vdd}
 xpackage src_p src_n rf_p rf_n package

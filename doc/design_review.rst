@@ -174,21 +174,21 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        of commit 4aeb25e took 57 minutes, still over the aim. The CI run of commit d271f31, with
        the extracted mixer in both configurations, took 63 minutes 43 seconds, and the worst
        bench took 52 to 55 minutes a corner while it shared the cores, so this repair is still
-       open on time.
+       open on time (E5).
    * - C2
      - The two-tone floor capped every IIP2 near +46 dBm, so the lift and the stretch row could
        not be shown. The floor was also read over the whole band, while settling and step
        errors pile up next to DC, where IM2 lies, so the true ceiling there was near +32 dBm.
      - high
-     - The record runs from 200 to 400 ns with a 2 ps maximum step, the drift left by settling
-       is taken out before the FFT, and IM2 and IM3 are held to the worse of the whole-band and
-       the 5 to 100 MHz floor (doc/notes/twotone-floor.md). Raising the tones lowered the
-       ceiling, because the circuit's own fifth-order products sat in the free bins next to DC,
-       so the tones stay at -40 dBm and the floor next to DC now leaves out every product up to
-       fifth order. On the records of the CI run of commit 4aeb25e that gives a ceiling of
-       +59.4 dBm or more at every corner (schematic, nominal devices). With the extracted
-       mixers (CI run of commit d271f31) the bound at ss_cold fell to +54.4 dBm, under the
-       +56 dBm target, and ``signoff/pending`` lists it (iip2_ceiling).
+     - The record runs with a 2 ps maximum step, the drift left by settling is taken out before
+       the FFT, and IM2 and IM3 are held to the worse of the whole-band and the 5 to 100 MHz
+       floor (doc/notes/twotone-floor.md). The floor next to DC leaves out every product of the
+       circuit's own up to fifth order, which filled a third of those bins. The record first
+       ran from 200 to 400 ns, and since the decks start at the switching average (E5) it runs
+       from 100 to 300 ns. In the CI run of commit 26417c4 (extracted mixers) that gives a
+       ceiling of +58.4 dBm or more at tt, ss_hot and ff_cold and +52.3 dBm at ss_cold, under
+       the +56 dBm target, and ``signoff/pending`` lists it (iip2_ceiling). Tones at -37 dBm
+       lifted the ss_cold ceiling only to +53.5 dBm (outside CI), so they stay at -40 dBm.
      - ``twotone`` (``compression`` row, at most 1 dB at 10 dB over the tones); the two-tone
        runs of ``worst``; tests of spectrum.py.
    * - C3
@@ -237,7 +237,7 @@ schematic. Two faults came out of it.
        far past two hours of CI. Every rppd and rhigh body was a node of its own, held only by
        its coupling capacitors and 1e15 ohm to ground (doc/notes/pex-body-nodes.md).
      - high
-     - ``make pex`` removes the 74 body nodes by the Schur complement of the capacitance matrix
+     - ``make pex`` removes the body nodes (74 on that layout, 88 on the layout of commit ec27de4) by the Schur complement of the capacitance matrix
        (``layout/pex.py``), and both configurations simulate that netlist. It runs in 29 s, and
        the trim search at tt gave the same blocker shifts as with Magic's netlist to within
        1 uV. The redrawn mixer then made the 2 ps two-tone records 1.7 times slower than the
@@ -255,7 +255,79 @@ schematic. Two faults came out of it.
      - high
      - The core is drawn as its own image under the exchange of the two transconductors and
        the two outputs, with the RF and LO nets shielded from each other. The largest RF-to-LO
-       capacitance is now 0.017 fF, and the largest mirror difference at the core nets
-       0.054 fF.
+       capacitance became 0.017 fF and the largest mirror difference at the core nets 0.054 fF
+       (layout of commit d271f31), and 0.019 and 0.042 fF on the redrawn layout of commit
+       ec27de4.
      - tests/test_layout_symmetry.py (both under 0.1 fF); ``worst`` on the extracted mixer at
        every corner.
+
+Review of the drawn mixer's CI run
+----------------------------------
+
+The CI run of commit 8ec1a8a (``signoff/mixer.toml`` SIGNOFF PASS, every transistor row of
+``signoff/sapiq.toml`` met at every corner) was reviewed against the layout, the CI time and the
+runs outside CI. Capacitances are from ``make pex`` on each layout, outside CI
+(doc/notes/mixer-layout.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The switches had cs on their two outer, unshared stripes, which put 21.8 um2 of
+       diffusion and about 80 um2 of metal on each common-source node (29.6 fF of wiring), and
+       the gate line ran 0.35 um from the cs band (3.6 fF to g1 or g2).
+     - medium
+     - cs on the shared middle stripe, one strap at each end of a row, the gate line 1.2 um
+       away. Each node now carries 12.2 um2 of diffusion and 21.9 fF of wiring, 1.31 fF of it
+       to the gate (layout of commit ec27de4).
+     - ``pex`` and ``lvs`` of ``signoff/mixer.toml``; tests/test_layout_symmetry.py.
+   * - E2
+     - Each load part was one rppd strip, the p and n loads 15 um apart with no dummies, and the
+       vsw bus crossed a body, while the loads' own mismatch is what the trim corrects most
+       (C3).
+     - high
+     - Each part is four 1 um units, common-centroid between p and n in two rows with end
+       dummies and no metal over a body. Both trim arrays share one row, in which bits 1 to 4
+       of p and n share a centroid. Bit 0 is one unit a side and cannot.
+     - ``lvs`` of ``signoff/mixer.toml``; ``trim`` (``trim_range``, ``trim_beat``) and
+       ``worst`` at every corner; tests/test_draws.py.
+   * - E3
+     - The two switches on lgp (xm3, xm6) sit 16.2 um apart in y, as do xm4 and xm5.
+     - low
+     - Kept. The offset-setting duty term pairs the two switches of one row, which share a
+       centroid, so a linear gradient adds nothing to it. The y gradient differs between the
+       rows, which is the rf exchange of the symmetry report and leaves the outputs in place.
+     - tests/test_layout_symmetry.py (core nets under 0.1 fF under the out and both
+       exchanges); doc/notes/mixer-layout.md.
+   * - E4
+     - No substrate ties around the switch rows and the transconductor, and no check of the
+       supply and output paths against the kit's current densities.
+     - medium
+     - A ptap ring around both switch rows and the transconductor, and a table of every path
+       against the Process Specification's limits.
+     - ``drc`` of ``signoff/mixer.toml``; doc/notes/mixer-layout.md.
+   * - E5
+     - CI needed about 405 CPU minutes (user and system time, 52 minutes 42 seconds on 8
+       cores) against 240. Every transient spent 100 to 200 ns settling from its start.
+     - medium
+     - Each deck starts its mixer gates at the switching average (``benches/start.sp``,
+       doc/notes/startup.md), so the two-tone records start at 100 ns instead of 200 ns and
+       rx at 50 ns instead of 100 ns. The decision runs of the worst bench, which cost most,
+       are held by the blocker's onset, and no cut of them kept their shifts
+       (doc/cpu-time.md).
+     - ``.ci/run`` prints its CPU time; doc/cpu-time.md. The CI run of commit 26417c4 took
+       350.4 CPU minutes (46 minutes 59 seconds), still over the budget, and
+       ``signoff/pending`` lists it (cpu_budget).
+   * - E6
+     - benches/crossings.py wrote signoff's corner header and judged figures against the rows
+       itself.
+     - medium
+     - The crossings are corners of ``signoff/crossings/crossings.toml``, run by ``make
+       crossings`` through ``signoff sim``. On commit 1440f65 every row was met at all six.
+     - doc/crossings.md.

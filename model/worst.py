@@ -15,8 +15,8 @@ import spectrum   # noqa: E402
 # period apart. The blocker's 40 MHz tone starts at zero time and leaves a tail through the
 # calibration-mode pole (16 ns), and an odd-order DC term of about 20 uV stays after it. Both are
 # odd in the blocker, so they cancel in the mean of the two blocker-on runs, while the IM2 shift,
-# which is even, stays. The shift is 95 % settled 75 ns in (it settles with about 35 ns). The
-# window spans one 40 MHz period, which is also 61 LO periods.
+# which is even, stays. The shift settles with about 18 ns and reads about 99 % of its final
+# value in the window, which spans one 40 MHz period, also 61 LO periods.
 WINDOW_START_NS = 75
 WINDOW_NS = 25
 STOP_NS = WINDOW_START_NS + WINDOW_NS

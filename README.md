@@ -37,46 +37,48 @@ depend on the reference.
 
 ## Results
 
-Figures are from the CI run (`.ci/run` on a clean clone) of commit d271f31, in which
+Figures are from the CI run (`.ci/run` on a clean clone) of commit 26417c4, in which
 `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN. Corners: tt (1.2 V,
 27 C), ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C,
 bcs). Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
-front-end with both mixers drawn and extracted (Magic's netlist, capacitance only, reduced by
-`make pex`) and every other block as schematic, with estimated loads on the routing between
-blocks, which is not drawn.
+front-end with both mixers drawn (layout of commit ec27de4) and extracted (Magic's netlist,
+capacitance only, reduced by `make pex`) and every other block as schematic, with estimated loads
+on the routing between blocks, which is not drawn. No figure here is from the model, which is not
+built yet.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Image rejection, least of 10 mismatch samples | 30 dB min | 39.5 dB | | | | extracted | rx |
-| Image rejection, nominal devices | 30 dB min | 91.8 dB | 87.9 dB | 90.5 dB | 99.8 dB | extracted | rx |
-| Conversion gain, lower of I and Q | 16 dB min | 20.8 dB | 19.7 dB | 21.7 dB | 20.9 dB | extracted | rx |
-| Conversion gain, 10 mismatch samples | 16 dB min | 20.3 to 21.6 dB | | | | extracted | rx |
-| Conversion gain, lower of I and Q, mixer's own configuration | 16 dB min | 20.8 dB | 19.7 dB | 21.7 dB | 20.9 dB | extracted | rx in mixer.toml |
+| Image rejection, least of 10 mismatch samples | 30 dB min | 38.7 dB | | | | extracted | rx |
+| Image rejection, nominal devices | 30 dB min | 88.6 dB | 108.5 dB | 96.6 dB | 92.1 dB | extracted | rx |
+| Conversion gain, lower of I and Q | 16 dB min | 20.9 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx |
+| Conversion gain, 10 mismatch samples | 16 dB min | 20.6 to 21.7 dB | | | | extracted | rx |
+| Conversion gain, lower of I and Q, mixer's own configuration | 16 dB min | 20.9 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx in mixer.toml |
 | Supply current, receive mode | 12 mA max at tt | 7.48 mA | | | | extracted | rx |
-| IIP3, worse of I and Q | -22 dBm min | -11.3 dBm | -11.5 dBm | -11.9 dBm | -11.0 dBm | extracted | twotone |
+| IIP3, worse of I and Q | -22 dBm min | -11.2 dBm | -11.5 dBm | -11.9 dBm | -10.9 dBm | extracted | twotone |
 | Gain compression of one tone 10 dB above the test level | 1 dB max | 0.06 dB | 0.08 dB | 0.08 dB | 0.04 dB | extracted | twotone |
-| IIP2, nominal devices (floor-limited bound) | none | +64.7 dBm or more | +66.4 dBm or more | +54.4 dBm or more | +56.2 dBm or more | extracted | twotone |
-| S11, 2.4 to 2.4835 GHz | -10 dB max | -17.5 dB | -14.6 dB | -15.2 dB | -15.8 dB | extracted | sparam |
+| IIP2, nominal devices (floor-limited bound) | none | +58.8 dBm or more | +58.7 dBm or more | +52.3 dBm or more | +58.4 dBm or more | extracted | twotone |
+| S11, 2.4 to 2.4835 GHz | -10 dB max | -17.5 dB | -14.6 dB | -15.2 dB | -15.7 dB | extracted | sparam |
 | LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | extracted | noise |
-| Trim range, either load | 3.3 % min | 4.72 % | 4.73 % | 3.62 % | 5.08 % | extracted | trim |
-| Trim step against a load skew at the 20 MHz beat | 10 % max | 1.11 % | 1.19 % | 1.65 % | 0.94 % | extracted | trim |
+| Trim range, either load | 3.3 % min | 4.72 % | 4.73 % | 3.62 % | 5.07 % | extracted | trim |
+| Trim step against a load skew at the 20 MHz beat | 10 % max | 1.38 % | 1.48 % | 2.03 % | 1.17 % | extracted | trim |
 | Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | extracted | sense |
 | Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | sensepath |
 | Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic (no mixer) | stability |
-| Trim search, worse channel before and after (draw 21) | | +27.8 to +44.3 dBm | +32.5 to +44.3 dBm | +30.1 to +47.3 dBm | +26.7 to +43.6 dBm | extracted | worst |
-| Trim search, lift of the worse channel | 15 dB min at tt | 16.4 dB | 11.8 dB | 17.1 dB | 16.9 dB | extracted | worst |
-| Trim search, codes found, I and Q | | -10, 0 | -9, 0 | -13, 0 | -9, -1 | extracted | worst |
-| Mixer core area | | 11,078 um2 | | | | layout | mixer.toml |
+| Trim search, worse channel before and after (draw 21) | | +27.6 to +43.8 dBm | +32.1 to +42.5 dBm | +29.6 to +48.1 dBm | +26.5 to +42.9 dBm | extracted | worst |
+| Trim search, lift of the worse channel | 15 dB min at tt | 16.1 dB | 10.4 dB | 18.5 dB | 16.3 dB | extracted | worst |
+| Trim search, codes found, I and Q | | -10, 0 | -8, -1 | -13, -1 | -9, -1 | extracted | worst |
+| Mixer core area | | 9,708 um2 | | | | layout | mixer.toml |
 
 The calibrated IIP2 rows are open until the model exists. The worst bench runs the trim search on
 transistors, on the largest-imbalance draw of the draw generator's own first-order estimate (draw
 21, whose I mixer carries -1.58 % of imbalance), and none of its IIP2 figures is floor-limited. The
-worse channel calibrates to +43.6 dBm or more at every corner. At tt, ss_hot and ss_cold the worse
-channel before calibration is I and after it Q, which keeps code 0, so the lift is the difference
-of the two channels. The two-tone floor next to DC bounds the nominal IIP2 at +54.4 dBm at ss_cold,
-under the +56 dBm design target for the ceiling (`signoff/pending`, iip2_ceiling). `signoff run`
-labels the rows "met on the schematic", although the mixers in those runs are the extracted ones.
-`signoff/pending` lists every row and part not met or built yet.
+worse channel calibrates to +42.5 dBm or more at every corner. At tt and ss_cold the worse channel
+before calibration is I and after it Q, so the lift is the difference of the two channels. At ss_hot the I channel stops at +42.5 dBm, which gives the least lift. The two-tone
+floor next to DC bounds the nominal IIP2 at +52.3 dBm at ss_cold, under the +56 dBm design target
+for the ceiling (`signoff/pending`, iip2_ceiling). signoff's label "met on the schematic" lists the
+cells of the run that have no layout, which are every block but the mixer. `signoff/pending` lists
+every row and part not met or built yet. The CI run took 350.4 CPU minutes against a budget of 240
+(doc/cpu-time.md), which `signoff/pending` lists too.
 
 ## Set-up and use
 

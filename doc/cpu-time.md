@@ -1,58 +1,88 @@
 # CPU time
 
-These are the runs that the CI budget is built from, all at tt, one ngspice thread each. Times
-under load were taken with other runs on the same eight cores and are marked so.
-
-| Run | Simulated | CPU |
-|---|---|---|
-| Whole front-end, rx deck (receive mode, one tone, 100 ns settling and a 200 ns record), schematic | 300 ns | 213 s |
-| Whole front-end, worst decision deck (calibration mode), schematic, under load | 400 ns | 368 s |
-| Whole front-end, twotone record (200 to 400 ns, 2 ps maximum step), schematic | 400 ns | 639 s |
-| Same decision deck, 60 ns, schematic against the extracted mixer in both mixers, side by side under load | 60 ns | 180 s against about 2.1 times that |
-| Whole front-end, rx deck cut to 40 ns: schematic mixer, Magic's netlist, Magic's netlist with merged fingers, Magic's netlist with the body nodes removed (`make pex`) | 40 ns | 26 s, 111 s, 118 s, 29 s |
-| Reduced decision deck (LNA, one mixer with its sense path and latch, the other mixer as load) against the whole front-end, side by side under load | 125 ns | 273 s against 264 s |
-
-The LO edges set the step, so the cost grows with simulated time rather than with the signal or
-the number of blocks, and the reduced deck saved nothing. Magic's netlist of the mixer was slow
-because of its 74 nearly floating resistor-body nodes, not its device count
-(doc/notes/pex-body-nodes.md). With those removed the drawn mixer costs what the schematic does,
-so both configurations now simulate it.
-
-## Budget
-
-| Bench | Runs in CI | CPU each | CPU |
-|---|---|---|---|
-| rx | 10 mismatch samples at tt and 4 corners | 3.6 min | 50 min |
-| twotone | 4 corners, two records each | 10.7 min | 86 min |
-| worst | 4 corners: 18 decision runs of 100 ns and two records | 48 min | 194 min |
-| rx in signoff/mixer.toml, extracted mixer | 4 corners | about 3.6 min | about 15 min |
-| sensepath, sense, trim, sparam, noise, stability | 4 corners each | 0.1 to 1.4 min | 12 min |
-| pytest | 1 | under 1 min | 1 min |
-
-That is about 355 CPU minutes. The twotone records grew to resolve IIP2 next to DC while the worst
-bench shrank from 264 to about 194 minutes, and the extracted mixer's rx bench now costs what the
-schematic's does. The worst bench runs its three decision decks side by side and its uncalibrated
-record beside the search, so one corner takes six decision runs and one record of wall time, about
-20 to 25 minutes, over the 15-minute target. `signoff run` does not run the coefficient bench,
-because no row reads it.
+CI's budget is 240 CPU minutes, counted as the user and system time of `.ci/run`'s children,
+because wall time varies with the machine. `.ci/run` prints both at its end.
 
 ## CI run
 
-`.ci/run` on a clean clone of commit 24b2493 took 74 minutes 7 seconds with the two
-configurations one after the other: `signoff/mixer.toml` took 1,391 s for its rx bench on the
-extracted mixer at four corners (ss_cold alone about 23 minutes, while the other cores stood
-idle), and `signoff/sapiq.toml` then took 3,035 s.
+`.ci/run` on a clean clone of commit 26417c4, with an empty HOME on this machine's eight cores,
+took 46 minutes 59 seconds of wall time and 350.4 CPU minutes (349.5 user, 0.9 system). The CI run
+of commit 8ec1a8a had taken about 405 CPU minutes (52 minutes 42 seconds). `signoff/mixer.toml`
+ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN, with its spec check taking 2,801 s of
+wall time. The run is over the budget of 240 CPU minutes, and `signoff/pending` lists it
+(cpu_budget).
 
-`make test` now starts both configurations at once and prints their logs when both have ended.
-The CI run of commit 4aeb25e took 57 minutes 8 seconds, with 3,413 s for the spec check of
-`signoff/sapiq.toml`. That is inside the 120-minute limit and still over the 30-minute aim. The
-CI run of commit d3d1e59 took 63 minutes 22 seconds, with the crossing runs at low priority on two
-of the cores. In those two runs the extracted mixer's rx bench at ss_cold took 49 and 54 minutes
-while it shared the cores. With the body nodes removed it costs what the schematic's does, and
-it keeps the default 30 minutes a run.
+signoff gives wall time for each check but no CPU time for each bench, so the split below is
+estimated from the runs timed at tt (next section) and the count of runs in CI.
 
-The CI run of commit d271f31, with both configurations on the extracted mixer, took 63 minutes 43
-seconds. `signoff/mixer.toml` ended after about 10 minutes, and `signoff/sapiq.toml` took the rest,
-led by the worst bench (52 to 55 minutes a corner while it shared the cores) and the twotone bench
-(54 minutes at tt). The CI run of commit 69964f3, before the alike units were joined, took 76
-minutes 44 seconds and its twotone bench passed its 60-minute time-out at every corner.
+| Bench | Runs in CI | CPU each, timed at tt | CPU, estimate |
+|---|---|---|---|
+| worst | 4 corners: 18 decision runs of 100 ns and two 300 ns records at 2 ps each | 3,458 s | about 230 min |
+| twotone | 4 corners, a 300 ns and a 250 ns record at 2 ps | 975 s | about 65 min |
+| rx | 4 corners and 10 mismatch samples at tt | 161 s | about 38 min |
+| rx in `signoff/mixer.toml` | 4 corners | 161 s | about 11 min |
+| sense, sensepath, trim, sparam, noise, stability | 4 corners each | | about 12 min (CI run of commit d271f31) |
+| layout, extraction, DRC, LVS, pytest | 1 each | | about 2 min |
+
+The estimate adds to about 358 CPU minutes against the 350.4 measured. The worst bench takes about
+two thirds of it, and its decision runs alone about 140 minutes.
+
+## Runs timed
+
+Each run below is one ngspice thread at tt, with the extracted mixer, outside CI and beside two
+to five other runs on the eight cores, which makes every CPU time a little longer than a run
+alone. The step is the deck's maximum step.
+
+| Run | Simulated | Step | CPU | Tree |
+|---|---|---|---|---|
+| rx deck, plain start, 100 ns of settling and a 200 ns record (schematic mixer, alone) | 300 ns | 10 ps | 213 s | commit 2b4b9fc |
+| rx deck, started at the switching average, 50 ns of settling and a 200 ns record | 250 ns | 10 ps | 161 s | decks of commit 1440f65, layout of f9340bc |
+| twotone, two-tone record, plain start, from 200 ns (schematic mixer, alone) | 400 ns | 2 ps | 639 s | study of doc/notes/twotone-floor.md, mixer with MIM steps, before commit 24b2493 |
+| twotone, two-tone record started at the switching average, from 100 ns | 300 ns | 2 ps | 526 s | commit 26417c4 |
+| twotone, compression record started at the switching average, from 50 ns | 250 ns | 2 ps | 432 s | commit 26417c4 |
+| twotone bench, both records and the post script | | | 975 s | commit 26417c4 |
+| worst bench, decision run (blocker off or on, calibration mode), three side by side | 100 ns | 10 ps | 98 to 104 s | commit 5d63cac, layout of f9340bc |
+| worst bench at tt, 18 decision runs and two two-tone records | | | 3,458 s | commit 26417c4 |
+
+A decision run takes about 31,000 timepoints for 100 ns, about 126 an LO period. The steps are
+set by the truncation error at reltol 1e-4 around the LO edges, not by the maximum step.
+
+## Where the time goes
+
+The start at the switching average (doc/notes/startup.md) took 100 ns off each two-tone record
+and 50 ns off each rx run, and the compression record no longer waits 200 ns. The worst bench's
+decision runs are held by the blocker's onset through the calibration-mode pole, not by the
+start: the blocker-on and blocker-off runs of a decision share their start, and the paired shift
+at code zero settles with about 18 ns (166.9, 182.9, 192.8, 198.3, 201.3 and 203.1 uV over the
+windows from 25 to 75 ns, and 205.3 uV from 105 ns; study run on the layout of commit f9340bc).
+Its 95 % point stays near 75 ns, so the window stays at 75 to 100 ns.
+
+## Attempts on the decision runs
+
+Each was run on the code-zero decision of draw 21 at tt and compared with the same decision as
+the worst bench runs it (window 75 to 100 ns, gear, reltol 1e-4, 10 ps). One code moves the I
+shift by 18.8 uV at tt (worst bench at tt on commit 26417c4), so a tenth of an LSB is 1.9 uV.
+
+| # | Change | CPU of a run | I shift at code zero | Q shift at code zero | Kept |
+|---|---|---|---|---|---|
+| 1 | start at the switching average | unchanged | 206.5 against 205.2 uV | 7.2 against 7 uV | no, the window is held by the onset |
+| 2 | reltol 1e-3 | 59 against 100 s | 176.0 against 206.5 uV | 15.1 against 7.2 uV | no |
+| 3 | maximum step 20 ps | unchanged | 209.4 against 206.5 uV | -6.3 against 7.2 uV | no |
+| 4 | trapezoidal integration | 25,100 against 30,900 timepoints | 213.5 against 215.9 uV | 29.4 against 14.8 uV | no |
+| 5 | windows at 35 to 80 ns, extrapolated to the settled shift | 80 against 100 ns | 205.6, 209.3 and 261.9 uV on three runs | | no, unstable |
+
+Attempts 1 to 3 and 5 ran on the layout of commit f9340bc, whose worst bench read 205.2 and
+about 7 uV at code zero (CI run of commit d271f31). Attempt 4 ran on the layout of commit
+ec27de4. Note that attempt 3 also shows the simulator's own reproducibility: the same decision at
+two maximum steps differs by 2.9 uV in I and by 13.5 uV in Q, where the shift is small. A tenth
+of an LSB is therefore at or under what the decision runs can resolve, and every change above
+moved a shift by more than that.
+
+The compression record was also run at the default 10 ps step (commit 1440f65's circuit, tt and
+ss_cold, outside CI). Its gain came out 0.05 dB low against the 2 ps two-tone record, so the
+compression read 0.11 dB at tt against 0.06 dB with both records at 2 ps, and the record keeps the
+2 ps step.
+
+The tones were also tried at -37 dBm, to lift the IIP2 ceiling of the twotone bench. At ss_cold
+the ceiling came to +53.5 dBm against +52.3 dBm at -40 dBm, with the Q floor 9 dB higher, so the
+tones stay at -40 dBm (`signoff/pending`, iip2_ceiling).

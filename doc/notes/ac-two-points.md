@@ -1,5 +1,5 @@
 # Two-point AC sweep
 
-The trim bench first used `ac lin 2 100 20meg` to get DC and 20 MHz in one sweep. ngspice 45
-returned a single point, and every index into the result failed. The bench now uses `lin 3`,
-whose last point is 20 MHz.
+The trim bench reads each load's trim at DC and at 20 MHz from `ac lin 3 100 20meg`, whose last
+point is 20 MHz. A sweep of `ac lin 2 100 20meg` would give both points in one sweep, but ngspice 45
+returned a single point for it, and every index into the result failed.

@@ -1,7 +1,24 @@
 # Well tap beside the bit-0 trim switch
 
-The first DRC run of the drawn mixer failed pSD.c, Cnt.g1, NBL.b, V1.b and several ContBar rules, all near x = 17.6 um in both trim arrays. LVS found two pnpMPA devices and two PMOS switches too few.
+Each trim switch of bits 1 to 4 has an ntap1 0.6 um beside its active area, and the
+bit-0 switch has none. In the layout of commit ec27de4 the five switches of each side stand in a
+row of their own above the bit tracks, at a 3 um pitch, in one NWell that those four taps hold at
+vdd (layout/mixer.py).
 
-Every switch had an ntap1 placed 0.6 um to the right of its active area. The bit-0 and bit-1 switches sit over the middle of their own rhigh units, which are only 2.25 um apart, so the tap of bit 0 landed on the active area of the bit-1 switch. Magic extracted the overlap as one pnpMPA on each side, and the PMOS count fell by two.
+## What was seen
 
-We dropped the tap beside bit 0. The tap beside bit 1 lies within 3 um of both switches, so the well is still held at vdd there, and the taps of bits 2 to 4 are well apart (NBL.b asks 1.5 um between nBuLay shapes).
+The first DRC run of the drawn mixer, on the working tree that became commit 24b2493, failed pSD.c, Cnt.g1,
+NBL.b, V1.b and several ContBar rules, all near x = 17.6 um in both trim arrays. LVS found two
+pnpMPA devices and two PMOS switches too few.
+
+## Cause
+
+In that layout every switch sat over the middle of its own rhigh units, and the bit-0 and bit-1
+switches were only 2.25 um apart, so the tap beside bit 0 landed on the active area of the bit-1
+switch. Magic extracted the overlap as one pnpMPA on each side, and the PMOS count fell by two.
+
+## Fix
+
+The tap beside bit 0 was dropped. The taps of bits 2 to 4 stand well apart, as NBL.b asks 1.5 um
+between nBuLay shapes. `signoff run signoff/mixer.toml` passed DRC and LVS on the layout of commit
+ec27de4, outside CI (doc/notes/mixer-layout.md).

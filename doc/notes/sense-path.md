@@ -10,7 +10,7 @@ latch with an SR output (latch) gives cmp. cmp is 1 when in_p - in_n rose after 
 | Cell | Ports | Contents |
 |---|---|---|
 | senselpf | in_p in_n out_p out_n vss | 7.4 kOhm rppd per side, 103 pF cap_cmim across the outputs in 14 units of alternating orientation |
-| iqmux | i_p i_n q_p q_n out_p out_n sel_q vdd vss | NMOS and PMOS pass gates (8 um and 16 um), select inverter; sel_q = 1 selects Q |
+| iqmux | i_p i_n q_p q_n out_p out_n sel_q vdd vss | NMOS and PMOS pass gates (8 um and 16 um), select inverter, sel_q = 1 selects Q |
 | preamp | in_p in_n out_p out_n az vn vdd vss | 59 pF series capacitors per side, five resistively loaded NMOS stages with coupling capacitors, az inverters |
 | latch | in_p in_n clk cmp vdd vss | StrongARM, two inverters per side, NAND SR latch |
 
@@ -62,8 +62,9 @@ each stage. A loop gain that does not cross unity fails the bench. The loop gain
 | ff_cold | 1.23 to 17.2 MHz | 97.1 degrees | 3 |
 
 These are from `signoff sim signoff/sapiq.toml stability --corner C`, schematic, working tree of
-commit 6a78871. Only stage 1 moves with the common mode. At ss_cold it has 121, 88 and 82 degrees at
-0.6, 0.7 and 0.876 V. The row stability holds the least margin to 60 degrees.
+commit 6a78871, and the CI run of commit d271f31 gave the same least margins. Only stage 1 moves
+with the common mode. At ss_cold it has 121, 88 and 82 degrees at 0.6, 0.7 and 0.876 V. The row
+stability holds the least margin to 60 degrees.
 
 ## Timing
 
@@ -76,12 +77,13 @@ stay high until it has.
 |---|---|
 | trim code or sel_q change | rises with the change and stays high for at least 25 us |
 | blocker switched off | rises with the blocker-off edge and stays high through the blocker-off settle |
-| blocker switched on | low; the latch decision is taken at least 10 us later |
+| blocker switched on | low, and the latch decision is taken at least 10 us later |
 
 A 50 mV step between I and Q leaves 2.3 mV at the preamp input if az falls 2 us after sel_q, and
 0.8 uV at ss_hot if it falls 26 us after. At one code, the part of the previous blocker-on shift
 that is left when az falls is carried into the next comparison. It scales that comparison but keeps
-its sign. Separate runs with a previous shift of 150 uV gave these residuals at the release of az:
+its sign. Separate runs of the sensepath deck with a previous shift of 150 uV (schematic, commit
+2b4b9fc) gave these residuals at the release of az:
 
 | az high after blocker off | tt | ss_hot |
 |---|---|---|
@@ -94,10 +96,13 @@ cmp holds through the low phase of clk.
 
 ## Results
 
-sensepath bench, schematic with wire estimates, nominal devices. The bench makes 24 decisions over
-channel, DC of +25, 0 and -25 mV, and shifts of +-60 and +-150 uV (the 150 uV shifts with the
-26 mV common-mode step, four of them with the 40 MHz tone), plus one I-to-Q switch-over decision.
-The latch starts opposite to the expected level and must give it on three clocks in a row.
+The sensepath bench makes 24 decisions over channel, DC of +25, 0 and -25 mV, and shifts of +-60
+and +-150 uV (the 150 uV shifts with the 26 mV common-mode step, four of them with the 40 MHz
+tone), plus one I-to-Q switch-over decision. The latch starts opposite to the expected level and
+must give it on three clocks in a row. The figures below are from the bench on commit 2b4b9fc,
+schematic with wire estimates, nominal devices unless mismatch samples are named. The cells and
+the bench are unchanged since, and the CI run of commit d271f31 again made no wrong decision at
+any corner.
 
 | Corner | errors | offset_uv | preamp_gain_db | sense_current_ua | off_current_ua |
 |---|---|---|---|---|---|
@@ -124,27 +129,29 @@ reference, which its 1 MOhm raises from 10 to 10.8 uA at tt, so the preamp draws
 an exact 10 uA. The latch adds about 3 uA when clocked at 20 MHz (3.1 uA at tt, 3.5 uA at ff_cold,
 from the latch alone).
 
-Runs of the same deck at the crossings, outside CI, also made no wrong decision:
+The bench made no wrong decision at the six crossings of the ranges either (`make crossings` on
+commit 1440f65, outside CI, doc/crossings.md):
 
-| Process | Passives | vdd | Temperature | preamp_gain_db |
-|---|---|---|---|---|
-| ff | bcs | 1.08 V | 105 C | 72.0 |
-| ff | bcs | 1.08 V | -40 C | 90.0 |
-| ff | wcs | 1.32 V | -40 C | 96.4 |
-| ss | bcs | 1.08 V | -40 C | 90.0 |
-| ss | wcs | 1.32 V | 105 C | 78.7 |
-| tt | typ | 1.08 V | 27 C | 83.8 |
+| Crossing | Process | Passives | vdd | Temperature | preamp_gain_db |
+|---|---|---|---|---|---|
+| ff_hot_low_bcs | ff | bcs | 1.08 V | 105 C | 72.0 |
+| ff_hot_low_wcs | ff | wcs | 1.08 V | 105 C | 76.5 |
+| ss_cold_low_bcs | ss | bcs | 1.08 V | -40 C | 90.0 |
+| ss_hot_low_bcs | ss | bcs | 1.08 V | 105 C | 72.4 |
+| ff_cold_high_wcs | ff | wcs | 1.32 V | -40 C | 96.4 |
+| ss_cold_high_wcs | ss | wcs | 1.32 V | -40 C | 97.0 |
 
-We also ran the deck with a mixer common mode of 0.6 V (ss_cold, ff_cold) and 0.85 V (ss_cold,
-ss_hot), and with a differential DC of +-100 mV (tt, ss_hot). All decisions were right. The input
-DC is limited only by the mixer's own range, since each side of the input capacitors follows its
-own mixer output.
+Separate runs of the deck on commit 2b4b9fc with a mixer common mode of 0.6 V (ss_cold, ff_cold)
+and 0.85 V (ss_cold, ss_hot), and with a differential DC of +-100 mV (tt, ss_hot), made no wrong
+decision either. The input DC is limited only by the mixer's own range, since each side of the
+input capacitors follows its own mixer output.
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so these figures are
-estimates from .noise. The sampled part is the noise across the input and first two coupling
-capacitors with the preamp closed as in az, referred to the input. The latch-instant part is the
+ngspice has no periodic noise analysis and its devices are silent in transient, so these figures
+are estimates from separate .noise runs on the cells of commit 2b4b9fc. The sampled part is the
+noise across the input and first two coupling capacitors with the preamp closed as in az, referred
+to the input. The latch-instant part is the
 open-loop output noise with its low-frequency part removed by the 10 us az-to-latch interval. The LPF
 resistors were made noiseless, so the figures are the path's own, on top of the front end and the
 LPF's kT/C.

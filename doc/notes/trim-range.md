@@ -1,17 +1,40 @@
-# Trim range and beat error of the first trim array
+# Trim range
 
-The first trim array used rhigh units of 78 kOhm (0.5 um by 24 um) and MIM steps sized for 3.3 pF
-at the load node. The trim bench gave a full-scale range of 3.72 % of the load at tt and 2.80 % at
-ss_cold, under the 3.3 % held there against a worst draw near 2.7 %, and left 4.6 % of the step at the 20 MHz
-beat (6.3 % at ss_cold).
+Each trim array puts bit k as 2^k rhigh units of 48 kOhm (0.5 by 14.5 um) across the upper part of
+its load, which is 159 ohm of the 266 ohm in all (cells/mixer.sp). The range follows from the unit
+length, and it is least at ss_cold, where rhigh and rppd move apart. The trim_range row holds it
+to 3.3 % of the load at every corner, against a worst draw near 2.7 %.
 
-- The range was short because the units were longer than the 65 kOhm planned, so the 31-unit
-  shunt was 2.5 kOhm instead of 2.1 kOhm across the 212 ohm upper segment.
-- The steps were sized for the 3 pF load and about 0.3 pF of the mixer's own nodes. The sense
-  low-pass and the off calibration switches were not counted.
+## What was seen
 
-We shortened the units to 19.5 um (65 kOhm) and made each MIM step 1.6 times the area. The trim
-bench now gives 4.47 % at tt and 3.38 % at ss_cold, and 2.6 % of the step at 20 MHz at tt. A
-sweep of the step area from 0.8 to 2 times found the least error at 1.6 times, with a floor
-near 2.6 % that no step size removes. At ss_cold the error rises to 5.9 %, where the rhigh
-step is smaller and the MIM step is not.
+The first array (rhigh units of 78 kOhm, 0.5 by 24 um, across the 212 ohm upper part of the
+load, trim array of commit 82ebce7) gave a full-scale range of 3.72 % at tt and 2.80 % at ss_cold
+(trim bench, schematic, before commit 5aface0).
+
+## Cause
+
+The units were longer than the 65 kOhm planned, so the 31-unit shunt was 2.5 kOhm instead of
+2.1 kOhm across the upper part.
+
+## Fix
+
+The unit length is set from the range. With 19.5 um units (65 kOhm) on the same load the trim bench
+gave 4.47 % at tt and 3.38 % at ss_cold (schematic, commit 5aface0). The 266 ohm loads
+(doc/notes/trim-dc-step.md) came with 14.5 um units, and the CI run of commit d271f31 (extracted
+mixer) gives:
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Trim range, either load | 4.72 % | 4.73 % | 3.62 % | 5.08 % |
+
+The layout of commit ec27de4 gives the same 4.72 % at tt (doc/notes/mixer-layout.md).
+
+The first array also switched a MIM step with each shunt to hold RL C, and it left 4.6 % of the
+step at the 20 MHz beat at tt (6.3 % at ss_cold), because the sense low-pass and the off
+calibration switches were not counted at the load node. The steps have since been removed, and
+the shunt moves R alone (doc/notes/dc-and-beat-null.md).
+
+## What is left
+
+The margin is least at ss_cold, 0.32 % in the CI run of commit d271f31. Among the crossings the
+range is least at ss_cold_high_wcs, 3.73 % (`make crossings` on commit 1440f65, doc/crossings.md).
