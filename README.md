@@ -37,8 +37,9 @@ depend on the reference.
 
 ## Results
 
-Figures are from the CI run (`.ci/run` on a clean clone) of commit 26417c4, in which
-`signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN. Corners: tt (1.2 V,
+Figures are from the CI run (`.ci/run` on a clean clone) of commit 26417c4, and the CI run of
+commit 43d64e3 printed the same figures. In both, `signoff/mixer.toml` ended SIGNOFF PASS and
+`signoff/sapiq.toml` SIGNOFF OPEN. Corners: tt (1.2 V,
 27 C), ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C,
 bcs). Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
 front-end with both mixers drawn (layout of commit ec27de4) and extracted (Magic's netlist,
@@ -77,7 +78,7 @@ before calibration is I and after it Q, so the lift is the difference of the two
 floor next to DC bounds the nominal IIP2 at +52.3 dBm at ss_cold, under the +56 dBm design target
 for the ceiling (`signoff/pending`, iip2_ceiling). signoff's label "met on the schematic" lists the
 cells of the run that have no layout, which are every block but the mixer. `signoff/pending` lists
-every row and part not met or built yet. The CI run took 350.4 CPU minutes against a budget of 240
+every row and part not met or built yet. The CI runs took 350.4 and 399.6 CPU minutes against a budget of 240
 (doc/cpu-time.md), which `signoff/pending` lists too.
 
 ## Set-up and use

@@ -3,14 +3,20 @@
 CI's budget is 240 CPU minutes, counted as the user and system time of `.ci/run`'s children,
 because wall time varies with the machine. `.ci/run` prints both at its end.
 
-## CI run
+## CI runs
 
-`.ci/run` on a clean clone of commit 26417c4, with an empty HOME on this machine's eight cores,
-took 46 minutes 59 seconds of wall time and 350.4 CPU minutes (349.5 user, 0.9 system). The CI run
-of commit 8ec1a8a had taken about 405 CPU minutes (52 minutes 42 seconds). `signoff/mixer.toml`
-ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN, with its spec check taking 2,801 s of
-wall time. The run is over the budget of 240 CPU minutes, and `signoff/pending` lists it
-(cpu_budget).
+| Commit | Wall time | CPU minutes (user, system) | spec check of `signoff/sapiq.toml` |
+|---|---|---|---|
+| 43d64e3 | 53 min 29 s | 399.6 (398.6, 1.0) | 3,184 s |
+| 26417c4 | 46 min 59 s | 350.4 (349.5, 0.9) | 2,801 s |
+| 8ec1a8a | 52 min 42 s | about 405 | |
+
+Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores. In each of the
+two newest, `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN with the
+same open rows. Commit 43d64e3 differs from 26417c4 only in docs, comments and the text of pending
+rows, and its run printed the same figures; its 14 % more CPU time is the machine's, not the
+decks'. Both are over the budget of 240 CPU minutes (360 once the model is in), and
+`signoff/pending` lists it (cpu_budget).
 
 signoff gives wall time for each check but no CPU time for each bench, so the split below is
 estimated from the runs timed at tt (next section) and the count of runs in CI.
@@ -24,7 +30,7 @@ estimated from the runs timed at tt (next section) and the count of runs in CI.
 | sense, sensepath, trim, sparam, noise, stability | 4 corners each | | about 12 min (CI run of commit d271f31) |
 | layout, extraction, DRC, LVS, pytest | 1 each | | about 2 min |
 
-The estimate adds to about 358 CPU minutes against the 350.4 measured. The worst bench takes about
+The estimate adds to about 358 CPU minutes against the 350.4 measured on commit 26417c4. The worst bench takes about
 two thirds of it, and its decision runs alone about 140 minutes.
 
 ## Runs timed
