@@ -48,13 +48,41 @@ $(addprefix crossing/,$(CROSSING_RUNS)): crossing/%:
 	    signoff sim $(CROSSING_CONFIG) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/$* \
 	    > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status
 
+# LOGIC
+# read_slang turns an incomplete always_comb into a loop rather than a latch, and check -assert
+# fails on both. vlnggen names its library after the first source ending in .v, so the wrapper is
+# linked under that name, and it exits 0 on a failed build, so the library is removed first.
+RTL := rtl/calctrl.sv rtl/calctrl_cosim.sv
+
+.PHONY: rtl cosim
+rtl:
+	yosys -q -p 'read_slang rtl/calctrl.sv; synth -top calctrl; check -assert; select -assert-none t:$$_DLATCH* t:$$_SR_*'
+	verilator --lint-only -Wall --top-module calctrl_cosim $(RTL)
+
+cosim: build/rtl/calctrl_cosim.so
+
+build/rtl/calctrl_cosim.so: $(RTL)
+	mkdir -p build/rtl
+	rm -f $@
+	ln -sf ../../rtl/calctrl_cosim.sv build/rtl/calctrl_cosim.v
+	cd build/rtl && ngspice vlnggen -- --top-module calctrl_cosim ../../rtl/calctrl.sv calctrl_cosim.v > vlnggen.log 2>&1
+	test -s $@ || { cat build/rtl/vlnggen.log; exit 1; }
+
+# MODEL
+.PHONY: model
+model: build/model/sapiq.osdi
+
+build/model/sapiq.osdi: model/sapiq.va
+	mkdir -p build/model
+	openvaf model/sapiq.va -o $@
+
 # TESTS
-pytest: setup pex
+pytest: setup pex model cosim
 	python3 -m pytest -q tests
 
 # The configurations run side by side on the shared cores rather than one after the other. Each log
 # is printed whole once both have ended.
-test: build pex pytest
+test: build pex model cosim rtl pytest
 	rm -rf build/logs && mkdir -p build/logs
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

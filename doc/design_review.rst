@@ -7,8 +7,7 @@ A second review of the plan and the specification added four cases (S1 to S4), w
 checked against the first circuit with the shortest simulation that shows each one.
 
 The table keeps each finding with its failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. A run that is not built yet is marked planned, and
-its item stands in ``signoff/pending``.
+none, and the test or run that covers it.
 
 First review
 ------------
@@ -32,8 +31,9 @@ First review
        that the imbalance is mostly the loads' own resistance mismatch, which moves R alone, so
        the steps were removed and the shunt now moves R alone too.
      - ``trim`` bench, own row ``trim_beat`` (the trim step against a load-resistance skew at
-       20 MHz, at most 10 %, every corner); ``worst`` two-tone runs at the found code. Model
-       coefficients at 20 MHz planned.
+       20 MHz, at most 10 %, every corner); ``worst`` two-tone runs at the found code. The
+       model takes the trim step and a load skew at 20 MHz from ``.ac`` runs of the extracted
+       mixer at each corner (``model/coefficients.py``).
    * - R2
      - At 22 dB of gain the +38 dBm shift is 11 uV, under the sum of quantisation, vote and
        front-end noise, so calibration would end near +34 to +37 dBm.
@@ -42,22 +42,26 @@ First review
        43 pF per output in at the mixers (pole near 10 MHz) to keep the 40 MHz blocker tone
        inside the swing.
      - ``sparam`` prints the gain in both modes; ``sense`` runs the mixers in calibration
-       mode. The model at every corner, the .noise run of the front end in calibration mode
-       and the swing check at 1.08 V are planned.
+       mode. The ``model`` bench at every corner, with its sense noise from .noise runs in
+       calibration mode and the swing of the blocker tone at the mixer outputs
+       (``model/sensechain.py``, doc/notes/sense-noise.md).
    * - R3
      - Fewer votes on early bits, no settling after a code change or before az, and
        12 x 16 x 240 = 46,080 cycles.
      - high
      - Equal N for every bit, waits of 12 sense time constants after a code change, settling
        before az and before the latch, counts for the slowest corner.
-     - Planned: calctrl, its logic bench and the ``cal_cycles`` row.
+     - ``logic`` bench (every wait, every kept bit against the majority of its votes, I then
+       Q, frozen codes, row ``logic_bench``); ``model`` (row ``cal_cycles``, every corner);
+       doc/notes/calctrl-timing.md.
    * - R4
      - rhigh and rppd don't track, so the trim range shrinks to 0.75 of typical at ss_cold
        wcs, under the worst draw's imbalance.
      - high
      - Range of about 4.4 % of RL at typical.
      - ``trim`` bench, own row ``trim_range`` (at least 3.3 % at every corner). ``worst`` at
-       ss_cold runs in CI; the model's step compression is planned.
+       ss_cold runs in CI. The model carries the compression of the steps by the shunt law
+       dR = upper^2 / (upper + unit / n), fitted at each corner (``model/sapiq.va``).
    * - R5
      - rppd rises to 447 ohm at ss_hot wcs for a 400 ohm load, and the mixer stack needs
        1.086 V at 1.08 V.
@@ -80,8 +84,8 @@ First review
      - high
      - Two draws: the largest-imbalance draw and the least-calibrated draw. A floor-limited
        uncalibrated term gives no lift and fails the run.
-     - ``worst``. Until the model exists it runs the largest-imbalance draw by the draw
-       generator's first-order estimate; the least-calibrated draw is planned.
+     - ``worst``: at every corner the model's lowest uncalibrated draw on transistors, and at
+       tt the model's least-calibrated draw as well.
    * - R8
      - The CPU budget left out the coefficient runs (430 to 840 CPU minutes).
      - medium
@@ -126,15 +130,17 @@ Second review
      - Series capacitors at the preamp input hold the mixer's DC and are reset by az to the
        stage's own level, so no gain stage stores it.
      - ``sensepath`` bench (26 mV common-mode step with the shift), own row
-       ``sense_decisions``. Its entry in the sense model is planned with the model.
+       ``sense_decisions``. The model carries the residual per volt of common mode and the
+       mixers' common-mode step, both from transistor runs at each corner
+       (doc/notes/sense-noise.md).
    * - S3
      - .noise with the LO stopped leaves out the LNA noise that the mixer converts, so the
        sense noise and N come out too low.
      - medium
-     - Not built yet. The model's noise must take the LNA output noise near 2.44 GHz from
-       .noise in calibration mode, apply the conversion gain, count both sidebands, add the
-       mixer's and preamp's baseband noise, and be labelled an estimate.
-     - Planned with the model.
+     - The model's sense noise takes the LNA output noise near 2.44 GHz from .noise in
+       calibration mode, applies the conversion gain, counts both sidebands, adds the mixer's
+       and the preamp's baseband noise, and is printed as an estimate.
+     - ``model`` and ``worst`` (``model/sensechain.py``); doc/notes/sense-noise.md.
    * - S4
      - Output offset storage after 60 dB saturates on the mixer's own DC (12 mV times 1000),
        so the last bits are decided by latch offset.
@@ -331,3 +337,59 @@ runs outside CI. Capacitances are from ``make pex`` on each layout, outside CI
      - The crossings are corners of ``signoff/crossings/crossings.toml``, run by ``make
        crossings`` through ``signoff sim``. On commit 1440f65 every row was met at all six.
      - doc/crossings.md.
+
+Review of the revised model, worst-draw and CPU plan
+----------------------------------------------------
+
+The plan's sections on the sequence, the model, the worst draws and the CPU budget were revised
+and reviewed again, by reading and arithmetic, before the model was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The lift was to come from another draw than the calibrated figure. A draw of little
+       imbalance can be the least calibrated and lift only about 6 dB.
+     - high
+     - The worst draw is the model's lowest uncalibrated draw, for iip2_cal_dbm, lift_db and
+       model_error_db at every corner. At tt the model's least-calibrated draw runs as well,
+       iip2_cal_dbm is the lower of the two, and its lift is printed as
+       lift_least_calibrated_db.
+     - ``worst`` (``model/worst.py``).
+   * - M2
+     - With the measured waits, twelve decisions of seven votes take about 43,000 cycles, and
+       both levels of a comparison carry noise.
+     - high
+     - A decision ends as soon as one side holds four votes. The sense noise is counted in
+       both levels (one noise sample at az falling, one at the latch).
+     - ``model`` (row ``cal_cycles``); ``logic`` (a decision that goes on after its majority
+       fails); doc/notes/calctrl-timing.md.
+   * - M3
+     - The worst bench's CPU line was out of reach: the decision window is held by the
+       blocker's onset.
+     - high
+     - The decision runs were timed and five cuts were tried, none of which kept the shifts
+       within a tenth of a code (doc/cpu-time.md).
+     - doc/cpu-time.md; CI's CPU time, with ``cpu_budget`` in ``signoff/pending``.
+   * - M4
+     - The model's CPU lines did not add up.
+     - high
+     - A coefficient set and a deck of draws were timed before the benches were fixed. The
+       transconductors' share of the shift was measured once and left out by symmetry, which
+       took two of six mixers out of each coefficient run.
+     - doc/cpu-time.md; CI's CPU time.
+   * - M5
+     - With the model's noise off every vote agrees, so a controller that counts a vote against
+       the wrong side passes.
+     - high
+     - Each draw's noise is a seeded record (``model/noise.py``). The logic bench takes its
+       coefficients and draws from tests/cases/logic.toml, where each mixer has decisions
+       that go to a seventh vote, and checks every kept bit against the votes it saw. The
+       planted ``vote_wrong_sign`` fault is caught by it.
+     - ``logic`` (row ``logic_bench``, fault ``vote_wrong_sign``); tests/test_logic.py.

@@ -13,13 +13,6 @@ NMOS_FACTUO = 0.005
 RPPD_RELATIVE = 0.015
 RHIGH_RELATIVE = 0.05
 
-# FIRST-ORDER IMBALANCE ESTIMATE
-# The bench LO crosses its 0.6 V swing at the switch gates in about 40 ps, and a switch at
-# its crossing has about 0.12 V of overdrive; both set how a threshold offset moves the duty.
-LO_PERIOD_S = 1 / 2.44e9
-LO_SLOPE_V_PER_S = 0.6 / 40e-12
-SWITCH_OVERDRIVE_V = 0.12
-
 # SENSE CHAIN
 # Residual input-referred offset after auto-zero, 4 uV at three sigma.
 SENSE_OFFSET_V = 4e-6 / 3
@@ -196,31 +189,3 @@ def alter_lines(sample, devices, prefix):
                 # the multiplier scales the whole resistance, contacts included
                 lines.append(f"alter @n.{path}.nr1[m] = {multiplier / (1 + deviation[0]):.8f}")
     return lines
-
-
-def imbalance(sample, devices, mixer):
-    """First-order equivalent load imbalance at code zero: (Rp - Rn)/R plus twice the duty error.
-
-    A positive value lowers bb_p against bb_n when the blocker comes on, so the search will
-    trim the p load.
-    """
-    def deviation(role, side):
-        return [sample.deviations[(mixer, d.name)] for d in devices if d.role == role and d.side == side]
-
-    # both segments are taken as equal shares of the load
-    resistance = {side: np.mean([d[0] for d in deviation("load", side)]) for side in "pn"}
-    load_term = resistance["p"] - resistance["n"]
-
-    def threshold(pair, side):
-        delvto, factuo = deviation("switch", f"{pair}{side}")[0]
-        return delvto - SWITCH_OVERDRIVE_V / 2 * factuo
-
-    # pair 0 sends its current to p through its p switch, pair 1 likewise
-    duty = ((threshold(0, "n") - threshold(0, "p")) + (threshold(1, "n") - threshold(1, "p"))) / (LO_SLOPE_V_PER_S * LO_PERIOD_S)
-    return load_term + 2 * duty
-
-
-def largest_imbalance(seeds, mixers, devices):
-    """The draw whose worse mixer has the largest first-order imbalance."""
-    return max((draw(seed, mixers, devices) for seed in seeds),
-               key=lambda sample: max(abs(imbalance(sample, devices, m)) for m in mixers))

@@ -7,8 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
-import draws      # noqa: E402
-import spectrum   # noqa: E402
+import calibration  # noqa: E402
+import draws        # noqa: E402
+import spectrum     # noqa: E402
 
 # DECISION RUN TIMING
 # Each decision takes a blocker-off run and two blocker-on runs whose blockers start half a
@@ -66,10 +67,11 @@ xload_qn bb_qn 0 bbload
 
 
 class Runner:
-    def __init__(self, sample, devices):
+    def __init__(self, sample, devices, folder):
         self.header = setting("SIGNOFF_HEADER")
         self.netlist = setting("SIGNOFF_NETLIST")
-        self.folder = Path(setting("SIGNOFF_DIR"))
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.alters = "\n".join(draws.alter_lines(sample, devices, "xdut"))
         self.count = 0
 
@@ -136,16 +138,16 @@ set wr_vecnames
 wrdata {name}.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)"""
         return self.start([(name, front_end(code, calibrate=False, tones=True, start=True), control)])
 
-    def two_tone(self, name, started):
+    def two_tone(self, name, started, label):
         """IIP2 of the worse channel in a started two-tone record."""
         self.finish(started)
         channel_i, channel_q = spectrum.read_two_tone(self.folder / f"{name}.dat", TONE_DBM)
         for channel, result in (("i", channel_i), ("q", channel_q)):
-            print(f"iip2_{channel}_{name}_dbm = {result.iip2.dbm:.3f}")
+            print(f"iip2_{channel}_{name}_{label}_dbm = {result.iip2.dbm:.3f}")
         return spectrum.worse_intercept(channel_i.iip2, channel_q.iip2)
 
 
-def search(runner, threshold_v):
+def search(runner, threshold_v, label):
     """Sign at code zero, then magnitude bits 4 to 0, each kept while the shift keeps its sign.
 
     cmp = 1 when the shift exceeds the sense offset. The sign bit takes cmp at code zero
@@ -155,53 +157,87 @@ def search(runner, threshold_v):
     shift = runner.shifts(((0, 0), (0, 0)))
     sign = {channel: int(shift[channel] > threshold_v) for channel in "iq"}
     for channel in "iq":
-        print(f"shift_{channel}_zero_uv = {shift[channel] * 1e6:.3f}")
+        print(f"shift_{channel}_zero_{label}_uv = {shift[channel] * 1e6:.3f}")
     magnitude = {"i": 0, "q": 0}
     for bit in range(4, -1, -1):
         trial = {channel: magnitude[channel] | (1 << bit) for channel in "iq"}
         shift = runner.shifts(((sign["i"], trial["i"]), (sign["q"], trial["q"])))
         for channel in "iq":
-            print(f"shift_{channel}_bit{bit}_uv = {shift[channel] * 1e6:.3f}")
+            print(f"shift_{channel}_bit{bit}_{label}_uv = {shift[channel] * 1e6:.3f}")
             if int(shift[channel] > threshold_v) == sign[channel]:
                 magnitude[channel] = trial[channel]
     return (sign["i"], magnitude["i"]), (sign["q"], magnitude["q"])
 
 
-def main():
-    netlist = draws.read_netlist(setting("SIGNOFF_NETLIST"))
-    devices = draws.mixer_devices(netlist)
-    mixers = draws.instances_of(draws.read_netlist(ROOT / "cells/sapiq.sp"), "sapiq", "mixer")
-    # Until the model exists, the draw is the largest-imbalance draw by the draw generator's own
-    # first-order estimate, not the model's worst draws.
-    sample = draws.largest_imbalance(DRAW_SEEDS, mixers, devices)
-    print(f"draw = {sample.seed}")
-    for mixer in mixers:
-        print(f"imbalance_{mixer[-1]}_pct = {100 * draws.imbalance(sample, devices, mixer):.4f}")
-
-    runner = Runner(sample, devices)
+def transistors(label, sample, devices, folder):
+    """The draw on transistors: its own trim search, and its records at code zero and at the found code."""
+    runner = Runner(sample, devices, folder)
     # the uncalibrated record needs no decision, so it runs beside the search
     uncalibrated = runner.start_two_tone("uncal", ((0, 0), (0, 0)))
     try:
-        code_i, code_q = search(runner, sample.sense_offset_v)
+        code_i, code_q = search(runner, sample.sense_offset_v, label)
     except BaseException:
         for _, process in uncalibrated:
             process.kill()
         raise
-    for channel, (sign, magnitude) in (("i", code_i), ("q", code_q)):
-        print(f"code_{channel} = {-magnitude if sign else magnitude}")
-
     calibrated = runner.start_two_tone("cal", (code_i, code_q))
-    before = runner.two_tone("uncal", uncalibrated)
-    after = runner.two_tone("cal", calibrated)
-    # The rows' own figures (iip2_cal_dbm, lift_db) belong to the model's worst draws, so this
-    # draw's figures are printed under names of their own.
-    print(f"iip2_uncal_dbm = {before.dbm:.3f}")
-    print(f"iip2_uncal_bound = {int(before.bound)}")
-    print(f"iip2_cal_first_order_dbm = {after.dbm:.3f}")
-    print(f"iip2_cal_bound = {int(after.bound)}")
-    if before.bound:
-        raise SystemExit("worst: the uncalibrated IIP2 is floor-limited, so the lift is no figure")
-    print(f"lift_first_order_db = {after.dbm - before.dbm:.3f}")
+    before = runner.two_tone("uncal", uncalibrated, label)
+    after = runner.two_tone("cal", calibrated, label)
+    codes = {channel: -magnitude if sign else magnitude for channel, (sign, magnitude) in (("i", code_i), ("q", code_q))}
+    return codes, before, after
+
+
+def main():
+    corner = setting("SIGNOFF_CORNER")
+    folder = Path(setting("SIGNOFF_DIR"))
+    netlist = setting("SIGNOFF_NETLIST")
+    devices = draws.mixer_devices(draws.read_netlist(netlist))
+    mixers = draws.instances_of(draws.read_netlist(ROOT / "cells/sapiq.sp"), "sapiq", "mixer")
+
+    # MODEL
+    _, _, _, results = calibration.corner_model(folder / "model", setting("SIGNOFF_HEADER"), netlist, corner, DRAW_SEEDS)
+    calibration.write_table(folder / "draws.csv", results)
+    worst = min(results.values(), key=lambda result: result.uncalibrated_dbm)
+    chosen = {"worst": worst}
+    # At tt the least-calibrated draw runs too, because noise and offset, not imbalance, pick it.
+    if corner == "tt":
+        least = min(results.values(), key=lambda result: result.calibrated_dbm)
+        if least.seed != worst.seed:
+            chosen["least"] = least
+    for label, result in chosen.items():
+        print(f"draw_{label} = {result.seed}")
+        print(f"model_iip2_uncal_{label}_dbm = {result.uncalibrated_dbm:.3f}")
+        print(f"model_iip2_cal_{label}_dbm = {result.calibrated_dbm:.3f}")
+        for channel in "iq":
+            print(f"model_code_{channel}_{label} = {result.code[channel]}")
+
+    # TRANSISTORS
+    # The draws run side by side, each with its own run folder.
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(len(chosen)) as pool:
+        futures = {label: pool.submit(transistors, label, draws.draw(result.seed, mixers, devices), devices,
+                                      folder / f"draw_{label}")
+                   for label, result in chosen.items()}
+        measured = {label: future.result() for label, future in futures.items()}
+
+    for label, (codes, before, after) in measured.items():
+        for channel in "iq":
+            print(f"code_{channel}_{label} = {codes[channel]}")
+        print(f"iip2_uncal_{label}_dbm = {before.dbm:.3f}")
+        print(f"iip2_uncal_{label}_bound = {int(before.bound)}")
+        print(f"iip2_cal_{label}_dbm = {after.dbm:.3f}")
+        print(f"iip2_cal_{label}_bound = {int(after.bound)}")
+    for label, (_, before, _) in measured.items():
+        if before.bound:
+            raise SystemExit(f"worst: the uncalibrated IIP2 of the {label} draw is floor-limited, so its lift is no figure")
+
+    _, before, after = measured["worst"]
+    print(f"iip2_cal_dbm = {min(cal.dbm for _, _, cal in measured.values()):.3f}")
+    print(f"lift_db = {after.dbm - before.dbm:.3f}")
+    print(f"model_error_db = {abs(worst.uncalibrated_dbm - before.dbm):.3f}")
+    if "least" in measured:
+        _, before_least, after_least = measured["least"]
+        print(f"lift_least_calibrated_db = {after_least.dbm - before_least.dbm:.3f}")
 
 
 if __name__ == "__main__":

@@ -132,33 +132,3 @@ def test_alter_lines(devices):
     assert "alter @n.xdut.xmixer_i.xm3.nsg13_lv_nmos[factuo] = 1.00200000" in lines
     # a resistor 2 % up is a multiplier 2 % down
     assert f"alter @n.xdut.xmixer_i.xhp4.nr1[m] = {16 / 1.02:.8f}" in lines
-
-
-# FIRST-ORDER IMBALANCE
-def _one_load_up(devices, side, amount):
-    deviations = {("xmixer_i", d.name): (0.0, 0.0) if d.kind == "nmos" else (0.0,) for d in devices}
-    for d in devices:
-        if d.role == "load" and d.side == side:
-            deviations[("xmixer_i", d.name)] = (amount,)
-    return draws.Draw(1, deviations, 0.0)
-
-
-def test_imbalance_sign_follows_the_loads(devices):
-    assert draws.imbalance(_one_load_up(devices, "p", 0.01), devices, "xmixer_i") == pytest.approx(0.01)
-    assert draws.imbalance(_one_load_up(devices, "n", 0.01), devices, "xmixer_i") == pytest.approx(-0.01)
-
-
-def test_imbalance_sign_follows_the_switches(devices):
-    deviations = {("xmixer_i", d.name): (0.0, 0.0) if d.kind == "nmos" else (0.0,) for d in devices}
-    deviations[("xmixer_i", "switch_0p")] = (1e-3, 0.0)  # p switch of pair 0 conducts less
-    sample = draws.Draw(1, deviations, 0.0)
-    expected = -2 * 1e-3 / (draws.LO_SLOPE_V_PER_S * draws.LO_PERIOD_S)
-    assert draws.imbalance(sample, devices, "xmixer_i") == pytest.approx(expected)
-
-
-def test_largest_imbalance_in_both_orders(devices):
-    small = _one_load_up(devices, "p", 0.001)
-    large = _one_load_up(devices, "n", 0.02)
-    key = lambda sample: abs(draws.imbalance(sample, devices, "xmixer_i"))
-    assert max([small, large], key=key) is large
-    assert max([large, small], key=key) is large

@@ -1,0 +1,267 @@
+"""Calibration of many draws on the model, each draw its own model instance with its own calctrl, in one deck."""
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import noise
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build/model/sapiq.osdi"
+COSIM = ROOT / "build/rtl/calctrl_cosim.so"
+
+CLOCK_S = 50e-9
+RESET_S = 0.1e-6
+START_S = 0.5e-6
+# Past the 40,000 cycles of the specification, so that a slow calibration shows as a count.
+STOP_CYCLES = 50000
+STOP_S = START_S + STOP_CYCLES * CLOCK_S
+OUTPUT_STEP_S = 1e-6
+# d_cosim runs the logic only on accepted time points, and with longer steps its own time ran
+# ahead of ngspice's ("XSPICE time is behind vtime"), so that calctrl saw too many clock edges
+# and cut its waits short (doc/notes/cosim-step.md).
+MAX_STEP_S = 25e-9
+UNCALIBRATED_AT_S = 0.3e-6
+
+# calctrl_cosim's pins, most significant first
+OUTPUTS = ["ti5", "ti4", "ti3", "ti2", "ti1", "ti0", "tq5", "tq4", "tq3", "tq2", "tq1", "tq0",
+           "cal", "sel", "az", "blk", "done"]
+MODEL_INPUTS = ["ti0", "ti1", "ti2", "ti3", "ti4", "ti5", "tq0", "tq1", "tq2", "tq3", "tq4", "tq5",
+                "cal", "sel", "az", "blk"]
+MODEL_OUTPUTS = ["sense", "code_i", "code_q", "cycles", "iip2_i", "iip2_q", "peak_i", "peak_q",
+                 "shift_i", "shift_q", "gain", "iip3"]
+READ_AT_START = ["iip2_i", "iip2_q", "peak_i", "peak_q", "gain", "iip3"]
+READ_AT_END = ["iip2_i", "iip2_q", "code_i", "code_q", "cycles", "done"]
+
+
+def model_parameters(coefficients, sense):
+    """The corner's coefficients as the model's parameters."""
+    take = {
+        "a_rx": "a_rx_v", "gain_low": "gain_low_vv", "gain_high": "gain_high_vv",
+        "input_low": "input_low_v", "input_high": "input_high_v", "blocker": "blocker_v",
+        "shift_base": "shift_base_v", "shift_switch_delvto": "shift_switch_delvto_v_per_v",
+        "shift_switch_factuo": "shift_switch_factuo_v", "shift_load": "shift_load_v", "cm_step": "cm_step_v",
+        "load": "load_ohm", "upper_p": "upper_ohm", "unit_p": "unit_ohm", "upper_n": "upper_n_ohm",
+        "unit_n": "unit_n_ohm", "trim_beat_re": "trim_beat_re", "trim_beat_im": "trim_beat_im",
+        "load_beat_re": "load_beat_re", "load_beat_im": "load_beat_im", "load_current": "load_current_a",
+    }
+    parameters = {name: coefficients[key] for name, key in take.items()}
+    parameters["cm_residual"] = sense["cm_residual"]
+    parameters["tau_lpf"] = sense["lpf_tau_s"]
+    parameters["preamp_gain"] = sense["preamp_gain"]
+    return parameters
+
+
+def draw_parameters(sample):
+    """A draw's deviations as the model instance's parameters."""
+    parameters = {"sense_offset": sample.sense_offset_v}
+    for (mixer, name), deviation in sample.deviations.items():
+        channel = {"xmixer_i": "i", "xmixer_q": "q"}[mixer]
+        if name.startswith("transconductor"):
+            continue  # left out of the model by the cell's symmetry (model/sapiq.va)
+        if name.startswith("switch"):
+            parameters[f"{channel}_{name}_delvto"] = deviation[0]
+            parameters[f"{channel}_{name}_factuo"] = deviation[1]
+        else:
+            parameters[f"{channel}_{name}"] = deviation[0]
+    return parameters
+
+
+def assignments(parameters):
+    return " ".join(f"{name}={value:.9e}" for name, value in parameters.items())
+
+
+@dataclass
+class Calibrated:
+    seed: int
+    iip2_uncal_dbm: dict   # channel -> dBm at code zero
+    iip2_cal_dbm: dict     # channel -> dBm at the frozen code
+    code: dict             # channel -> frozen signed code
+    peak: dict             # channel -> signed code of the model's IIP2 peak
+    cycles: float
+    done: bool
+    gain_db: float
+    iip3_dbm: float
+
+    @property
+    def uncalibrated_dbm(self):
+        return min(self.iip2_uncal_dbm.values())
+
+    @property
+    def calibrated_dbm(self):
+        return min(self.iip2_cal_dbm.values())
+
+    @property
+    def near_peak(self):
+        return all(abs(self.code[c] - self.peak[c]) <= 1 for c in "iq")
+
+
+def write_deck(folder, corner, coefficients, sense, samples, sigma_v, events=False):
+    """The deck, the noise records and a copy of calctrl for each draw.
+
+    With events, every digital node of the logic is written to events.vcd after the run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not COSIM.exists() or not OSDI.exists():
+        raise SystemExit(f"calibration: {COSIM.name} or {OSDI.name} is not built (make model)")
+
+    lines = [f"model calibration of {len(samples)} draws at {corner}",
+             f".model sapiq_corner sapiq_model {assignments(model_parameters(coefficients, sense))}",
+             "",
+             "* CLOCK, RESET AND START",
+             "* A NAND ring, because d_osc makes its edges only at analog time points and drops cycles",
+             "* when the analog steps are long.",
+             "vrun run 0 pwl(0 0 10e-9 0 11e-9 1)",
+             f"vreset reset 0 pwl(0 0 {RESET_S:.3e} 0 {RESET_S + 1e-9:.3e} 1)",
+             f"vstart go 0 pwl(0 0 {START_S:.3e} 0 {START_S + 1e-9:.3e} 1)",
+             "acommon [run reset go] [running rst_n start] logic_in",
+             "aclock [running clk] clk ring",
+             f".model ring d_nand rise_delay={CLOCK_S / 2:.6e} fall_delay={CLOCK_S / 2:.6e}",
+             ".model logic_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12",
+             ".model logic_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-9 t_fall=1e-9",
+             "* The preamp output is compared with zero, as the latch does.",
+             ".model latch adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12",
+             ""]
+    saves = []
+    for index, sample in enumerate(samples, start=1):
+        copy = folder / f"calctrl_{index}.so"
+        shutil.copyfile(COSIM, copy)
+        noise.write(folder / f"noise_{index}.txt", sample.seed, corner, sigma_v, STOP_S)
+
+        def node(name):
+            return f"{name}_{index}"
+
+        # Each instance needs its own copy of the library and its own irreversible rank, because
+        # instances of one copy share its state and equal ranks crash ngspice.
+        lines += [f"* DRAW {sample.seed}",
+                  f".model control_{index} d_cosim simulation=\"./{copy.name}\" irreversible={index}",
+                  f"acontrol_{index} [clk rst_n start {node('cmp')}] [{' '.join(node(n) for n in OUTPUTS)}] control_{index}",
+                  f"abridge_{index} [{' '.join(node(n) for n in OUTPUTS)}] [{' '.join(node('a' + n) for n in OUTPUTS)}] logic_out",
+                  f"alatch_{index} [{node('sense')}] [{node('cmp')}] latch",
+                  f".model noise_{index} filesource (file=\"noise_{index}.txt\" amploffset=[0] amplscale=[1]"
+                  " timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+                  f"anoise_{index} %vd([{node('noise')} 0]) noise_{index}",
+                  f"nmodel_{index} {' '.join(node('a' + n) for n in MODEL_INPUTS)} {node('noise')}",
+                  f"+ {' '.join(node(n) for n in MODEL_OUTPUTS)} sapiq_corner",
+                  f"+ {assignments(draw_parameters(sample))}",
+                  ""]
+        saves += [node(n) for n in READ_AT_START + READ_AT_END if n != "done"] + [node("adone")]
+
+    event_nodes = ["clk", "rst_n", "start"] + [f"{name}_{index}" for index in range(1, len(samples) + 1)
+                                                for name in ["cmp"] + OUTPUTS]
+    measures = []
+    for index in range(1, len(samples) + 1):
+        for name in READ_AT_START:
+            measures.append(f"meas tran start_{name}_{index} find v({name}_{index}) at={UNCALIBRATED_AT_S:.3e}")
+        for name in READ_AT_END:
+            vector = f"adone_{index}" if name == "done" else f"{name}_{index}"
+            measures.append(f"meas tran end_{name}_{index} find v({vector}) at={STOP_S - OUTPUT_STEP_S:.6e}")
+    lines += [".save " + " ".join(f"v({n})" for n in sorted(set(saves))),
+              ".options interp",
+              ".control",
+              f"pre_osdi {OSDI}",
+              "set num_threads=1",
+              f"tran {OUTPUT_STEP_S:.3e} {STOP_S:.6e} 0 {MAX_STEP_S:.3e}",
+              "rusage time",
+              *measures,
+              *([f"eprvcd {' '.join(event_nodes)} > events.vcd"] if events else []),
+              ".endc",
+              ".end"]
+    deck = folder / "calibration.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def read_log(log, samples):
+    values = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        values[name.lower()] = float(value)
+    results = {}
+    for index, sample in enumerate(samples, start=1):
+        def take(key):
+            key = f"{key}_{index}"
+            if key not in values:
+                raise SystemExit(f"calibration: {key} missing from the model run")
+            return values[key]
+        results[sample.seed] = Calibrated(
+            seed=sample.seed,
+            iip2_uncal_dbm={c: take(f"start_iip2_{c}") for c in "iq"},
+            iip2_cal_dbm={c: take(f"end_iip2_{c}") for c in "iq"},
+            code={c: round(take(f"end_code_{c}")) for c in "iq"},
+            peak={c: round(take(f"start_peak_{c}")) for c in "iq"},
+            cycles=take("end_cycles"),
+            done=take("end_done") > 0.5,
+            gain_db=take("start_gain"),
+            iip3_dbm=take("start_iip3"))
+    return results
+
+
+def run(folder, corner, coefficients, sense, samples, sigma_v, events=False):
+    """Calibrate the draws in one deck and return their figures, by seed."""
+    deck = write_deck(folder, corner, coefficients, sense, samples, sigma_v, events)
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    log = log_path.read_text()
+    trouble = [line for line in log.splitlines()
+               if re.search(r"^\s*(error|fatal)\b|timestep too small|interrupted|failed", line, re.I)]
+    if status or trouble:
+        raise SystemExit(f"calibration: {deck.name} failed: {(trouble or ['exit code %d' % status])[0]}")
+    return read_log(log, samples)
+
+
+# With the step held at 25 ns a deck costs about 1.1 s a draw at tt up to 50 draws and 1.3 s a
+# draw at 100, so the draws run fifty a deck.
+DRAWS_PER_DECK = 50
+DECKS_AT_ONCE = 4
+
+
+def run_all(folder, corner, coefficients, sense, samples, sigma_v):
+    """Calibrate every draw on the model, in decks side by side, and return their figures, by seed."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    groups = [samples[start:start + DRAWS_PER_DECK] for start in range(0, len(samples), DRAWS_PER_DECK)]
+    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
+        parts = list(pool.map(lambda item: run(Path(folder) / f"deck_{item[0]:02d}", corner, coefficients,
+                                               sense, item[1], sigma_v), enumerate(groups, start=1)))
+    results = {}
+    for part in parts:
+        results.update(part)
+    return results
+
+
+def write_table(path, results):
+    """Every draw's model figures, a line each."""
+    with open(path, "w") as out:
+        out.write("draw,iip2_uncal_i_dbm,iip2_uncal_q_dbm,iip2_cal_i_dbm,iip2_cal_q_dbm,code_i,code_q,peak_i,peak_q,cycles,done\n")
+        for seed, result in sorted(results.items()):
+            out.write(f"{seed},{result.iip2_uncal_dbm['i']:.3f},{result.iip2_uncal_dbm['q']:.3f},"
+                      f"{result.iip2_cal_dbm['i']:.3f},{result.iip2_cal_dbm['q']:.3f},{result.code['i']},"
+                      f"{result.code['q']},{result.peak['i']},{result.peak['q']},{result.cycles:.0f},{int(result.done)}\n")
+
+
+def corner_model(folder, header, netlist, corner, seeds, swing=False):
+    """Coefficients and sense figures from transistor runs at this corner, then every draw calibrated on the model.
+
+    Returns the coefficients, the sense figures, the sense noise of one sample and the results by seed.
+    """
+    import coefficients
+    import draws
+    import sensechain
+
+    folder = Path(folder)
+    figures = coefficients.measure(folder / "coefficients", header, netlist)
+    decks = [name for name in sensechain.FIGURES if swing or name != "calswing"]
+    sense = sensechain.run_decks(folder / "sense", header, netlist, names=decks)
+    # The sense band lies far under the calibration-mode pole, so the conversion gain at the
+    # 25 MHz tone stands for the gain there as well.
+    sigma = sensechain.sample_sigma_v(sense, figures["gain_low_vv"])
+    devices = draws.mixer_devices(draws.read_netlist(netlist))
+    mixers = draws.instances_of(draws.read_netlist(ROOT / "cells/sapiq.sp"), "sapiq", "mixer")
+    samples = [draws.draw(seed, mixers, devices) for seed in seeds]
+    results = run_all(folder / "calibration", corner, figures, sense, samples, sigma)
+    return figures, sense, sigma, results

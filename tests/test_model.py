@@ -1,0 +1,105 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "model")]
+
+import calibration  # noqa: E402
+import draws        # noqa: E402
+import noise        # noqa: E402
+
+VA_PARAMETERS = set(re.findall(r"(\w+)\s*=\s*[-0-9.e]+", "\n".join(
+    line for line in (ROOT / "model/sapiq.va").read_text().splitlines() if "parameter real" in line)))
+
+
+@pytest.fixture(scope="module")
+def sample():
+    devices = draws.mixer_devices(draws.read_netlist(ROOT / "cells/mixer.sp"))
+    return draws.draw(7, ["xmixer_i", "xmixer_q"], devices)
+
+
+# NOISE
+def test_noise_repeats_for_a_draw_and_corner():
+    _, first = noise.record(5, "tt", 1e-6, 1e-3)
+    _, again = noise.record(5, "tt", 1e-6, 1e-3)
+    _, other_corner = noise.record(5, "ss_hot", 1e-6, 1e-3)
+    _, other_draw = noise.record(6, "tt", 1e-6, 1e-3)
+    assert np.array_equal(first, again)
+    assert not np.allclose(first, other_corner) and not np.allclose(first, other_draw)
+
+
+def test_noise_size_and_grid():
+    times, values = noise.record(1, "tt", 2e-6, 2e-3)
+    assert times[1] - times[0] == pytest.approx(noise.GRID_S)
+    assert times[-1] >= 2e-3
+    assert np.std(values) == pytest.approx(2e-6, rel=0.1)
+
+
+@pytest.mark.parametrize("draw, sigma, stop", [(0, 1e-6, 1e-3), (1, -1e-6, 1e-3), (1, 1e-6, 0)])
+def test_noise_refuses_bad_input(draw, sigma, stop):
+    with pytest.raises(ValueError):
+        noise.record(draw, "tt", sigma, stop)
+
+
+def test_noise_file(tmp_path):
+    path = noise.write(tmp_path / "n.txt", 3, "tt", 1e-6, 5e-6)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    assert len(rows) == 11 and all(len(row) == 2 for row in rows)
+
+
+# MODEL PARAMETERS
+def test_draw_parameters_are_the_models(sample):
+    names = set(calibration.draw_parameters(sample))
+    assert names <= VA_PARAMETERS, names - VA_PARAMETERS
+    # every device of both mixers reaches the model
+    assert len(names) == 1 + 2 * (4 * 2 + 4 + 10)
+
+
+def test_corner_parameters_are_the_models():
+    coefficients = {key: 1.0 for key in [
+        "a_rx_v", "gain_low_vv", "gain_high_vv", "input_low_v", "input_high_v", "blocker_v", "shift_base_v",
+        "shift_switch_delvto_v_per_v", "shift_switch_factuo_v", "shift_load_v", "cm_step_v", "load_ohm", "upper_ohm", "unit_ohm", "upper_n_ohm", "unit_n_ohm",
+        "trim_beat_re", "trim_beat_im", "load_beat_re", "load_beat_im", "load_current_a"]}
+    sense = {"cm_residual": 0.0, "lpf_tau_s": 1e-6, "preamp_gain": 1e3}
+    assert set(calibration.model_parameters(coefficients, sense)) <= VA_PARAMETERS
+    del coefficients["shift_load_v"]
+    with pytest.raises(KeyError):
+        calibration.model_parameters(coefficients, sense)
+
+
+# MODEL RUN LOG
+LOG = """start_iip2_i_1 = 4.2e+01
+start_iip2_q_1 = 5.0e+01
+start_peak_i_1 = 3.0
+start_peak_q_1 = -2.0
+start_gain_1 = 2.6e+01
+start_iip3_1 = -1.5e+01
+end_iip2_i_1 = 6.1e+01
+end_iip2_q_1 = 5.5e+01
+end_code_i_1 = 3.0
+end_code_q_1 = -1.0
+end_cycles_1 = 30123.4
+end_done_1 = 1.0
+"""
+
+
+def test_log_read(sample):
+    result = calibration.read_log(LOG, [sample])[sample.seed]
+    assert result.uncalibrated_dbm == 42.0 and result.calibrated_dbm == 55.0
+    assert result.code == {"i": 3, "q": -1} and result.peak == {"i": 3, "q": -2}
+    assert result.near_peak and result.done
+
+
+def test_log_read_takes_the_lower_in_both_orders(sample):
+    swapped = LOG.replace("end_iip2_i_1 = 6.1e+01", "end_iip2_i_1 = 5.0e+01").replace(
+        "end_iip2_q_1 = 5.5e+01", "end_iip2_q_1 = 6.1e+01")
+    assert calibration.read_log(swapped, [sample])[sample.seed].calibrated_dbm == 50.0
+
+
+def test_log_missing_figure_fails(sample):
+    with pytest.raises(SystemExit):
+        calibration.read_log(LOG.replace("end_cycles_1 = 30123.4\n", ""), [sample])

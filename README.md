@@ -93,6 +93,10 @@ is missing:
 | IHP SG13G2 PDK in `$PDK_ROOT` | models, PCells and the DRC and LVS decks |
 | KLayout | drawing the mixer from the PDK's PCells (`make layout`) |
 | Magic and Netgen | extraction and LVS of the drawn mixer, run by `signoff` |
+| OpenVAF | compiling the Verilog-A model (`make model`) |
+| Verilator | compiling calctrl for ngspice's d_cosim (`make cosim`, through `ngspice vlnggen`) |
+| Icarus Verilog | the reset test of calctrl |
+| Yosys with read_slang | the synthesis check of calctrl (`make rtl`) |
 | GNU make, Python 3.11 | the Makefile, and the packages in `requirements.txt`, which `make` installs |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
@@ -120,8 +124,9 @@ Neither is part of CI.
 | `layout/` | the script that draws the mixer from the PDK's PCells (`make layout`), the reduction of Magic's netlist (`make pex`), the symmetry report and the picture script |
 | `models/coil.sp` | lumped coil model, L with series R for its Q at 2.44 GHz |
 | `benches/` | ngspice testbenches, bench parts (package, LO, sources, loads, the start at the switching average) and the FFT and intercept code |
-| `model/` | mismatch draws and the trim search of the worst bench |
-| `tests/` | pytest tests of the measurement code |
+| `model/` | the Verilog-A model (`sapiq.va`), its coefficient and sense-chain runs, the draws and their noise, the calibration of every draw with calctrl, the model bench and the worst bench |
+| `rtl/` | calctrl, the calibration controller, and its wrapper for d_cosim |
+| `tests/` | pytest tests of the measurement code, the logic bench's case file (`cases/`) and the planted faults (`faults/`) |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list; `crossings/` and `study/` hold the configurations run outside CI |
 | `doc/` | design review table, CPU times, crossing runs, the layout picture and design notes |
 

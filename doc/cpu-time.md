@@ -33,6 +33,35 @@ estimated from the runs timed at tt (next section) and the count of runs in CI.
 The estimate adds to about 358 CPU minutes against the 350.4 measured on commit 26417c4. The worst bench takes about
 two thirds of it, and its decision runs alone about 140 minutes.
 
+## Model runs timed
+
+Each was timed at tt outside CI, beside other runs on the eight cores, before the benches were
+fixed. The model bench and the worst bench each make their own coefficient set and sense-chain
+runs, because benches share no results.
+
+| Run | CPU | Tree |
+|---|---|---|
+| coefficient set, six mixers a shift run (reference, two switch, two transconductor and one load deviation) | 730 s | working tree after commit d831a60 |
+| the same with the transconductors left out by symmetry, four mixers a shift run | 497 s (shift runs 129, 143 and 137 s, gain run 83 s) | the same, model bench at tt |
+| sense-chain .noise decks | 5 s | the same |
+| swing of the blocker tone (model bench only) | 118 s | the same |
+| one deck of 200 draws with calctrl, free step | 536 s | first cut, with guessed coefficients |
+| decks of 5, 10, 20 and 40 draws, free step | 2.2, 5.4, 16 and 46 s of analysis | the same |
+| decks of 5, 20, 50 and 100 draws, step held at 25 ns | 6.2, 22, 55 and 131 s | the same, with calctrl as built |
+| model bench at tt (coefficients, sense chain with the swing, 200 draws in four decks) | 891 s | the same |
+
+With a free step a deck's time grew with the square of its draws, but calctrl then lost its
+timing (doc/notes/cosim-step.md). With the step held at 25 ns it grows linearly, at about 1.1 s
+a draw, so the draws run fifty a deck, four decks side by side.
+
+## Attempts on the model's time
+
+| # | Change | Effect | Kept |
+|---|---|---|---|
+| 1 | transconductor deviations left out of the shift runs (their shifts, 1.4 and -0.8 uV at tt for 5 mV and 2 %, sit at the runs' floor) | coefficient set 730 to 497 s | yes |
+| 2 | the swing of the blocker tone run by the model bench alone | 118 s less a corner in the worst bench | yes |
+| 3 | one deck of every draw, as the plan had it | with the 25 ns step, 131 s for 100 draws in one deck against 110 s in two decks of fifty (and 536 s for 200 draws in one deck with a free step) | no |
+
 ## Runs timed
 
 Each run below is one ngspice thread at tt, with the extracted mixer, outside CI and beside two
