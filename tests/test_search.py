@@ -35,11 +35,11 @@ class LinearMixers:
 ])
 def test_search_lands_within_one_step_of_the_null(null_i, null_q, code_i, code_q):
     mixers = LinearMixers(null_i, null_q)
-    assert worst.search(mixers, 0.0) == (code_i, code_q)
+    assert worst.search(mixers, 0.0, "test") == (code_i, code_q)
     assert mixers.runs == 6
 
 
 def test_search_respects_the_sense_offset():
     # a null at +0.2 LSB reads as positive against a zero offset, negative against half an LSB
-    assert worst.search(LinearMixers(-0.2, 0.0), 0.0)[0][0] == 1
-    assert worst.search(LinearMixers(-0.2, 0.0), 0.5 * LSB_V)[0][0] == 0
+    assert worst.search(LinearMixers(-0.2, 0.0), 0.0, "test")[0][0] == 1
+    assert worst.search(LinearMixers(-0.2, 0.0), 0.5 * LSB_V, "test")[0][0] == 0
