@@ -132,15 +132,19 @@ def sample_sigma_v(figures, conversion_gain):
     """Sense noise of one sample in volts, input-referred at the mixer output.
 
     The LNA's noise reaches baseband from both sidebands, so its density counts twice in power.
+    The mixer's share is its noise with every switch half on. With the switches held, nearly all
+    of the output noise is the transconductors' low-frequency noise, which a switching LO moves to
+    the LO frequency; with them half on it splits equally between the outputs and leaves the
+    loads and the switches, whose noise the half-on state overstates (doc/notes/sense-noise.md).
     """
-    needed = ("lna_noise_v_rthz", "mixer_noise_v_rthz", "enbw_hz", "preamp_integrated_v", "preamp_sampled_v")
+    needed = ("lna_noise_v_rthz", "mixer_noise_rest_v_rthz", "enbw_hz", "preamp_integrated_v", "preamp_sampled_v")
     for name in needed:
         value = figures.get(name)
         if value is None or not math.isfinite(value) or value < 0:
             raise SenseChainError(f"{name} = {value} is no figure for the sense noise")
     if not (math.isfinite(conversion_gain) and conversion_gain > 0):
         raise SenseChainError(f"conversion gain {conversion_gain} is not a positive number")
-    density = 2 * conversion_gain ** 2 * figures["lna_noise_v_rthz"] ** 2 + figures["mixer_noise_v_rthz"] ** 2
+    density = 2 * conversion_gain ** 2 * figures["lna_noise_v_rthz"] ** 2 + figures["mixer_noise_rest_v_rthz"] ** 2
     preamp = figures["preamp_integrated_v"] ** 2 + figures["preamp_sampled_v"] ** 2
     return math.sqrt(density * figures["enbw_hz"] + preamp)
 

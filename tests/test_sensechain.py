@@ -9,7 +9,7 @@ sys.path[:0] = [str(ROOT / "model")]
 
 import sensechain  # noqa: E402
 
-FIGURES = {"lna_noise_v_rthz": 10e-9, "mixer_noise_v_rthz": 20e-9, "enbw_hz": 1e5,
+FIGURES = {"lna_noise_v_rthz": 10e-9, "mixer_noise_rest_v_rthz": 20e-9, "enbw_hz": 1e5,
            "preamp_integrated_v": 3e-6, "preamp_sampled_v": 4e-6}
 
 
@@ -21,7 +21,7 @@ def test_sample_sigma_known_answer():
 
 
 def test_lna_counts_both_sidebands():
-    quiet = dict(FIGURES, mixer_noise_v_rthz=0.0, preamp_integrated_v=0.0, preamp_sampled_v=0.0)
+    quiet = dict(FIGURES, mixer_noise_rest_v_rthz=0.0, preamp_integrated_v=0.0, preamp_sampled_v=0.0)
     assert sensechain.sample_sigma_v(quiet, 2.0) == pytest.approx(math.sqrt(2) * 2.0 * 10e-9 * math.sqrt(1e5))
 
 

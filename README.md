@@ -11,8 +11,13 @@ leakage. The target is a calibrated IIP2 of +38 dBm or more over mismatch, from 
 Every analog block is on transistors, and the mixer with both trim arrays is drawn and extracted
 (`layout/mixer.py`). Both configurations simulate the extracted mixer in place of the schematic
 one, for I and Q: `signoff/mixer.toml` checks its DRC, LVS and gain alone, and
-`signoff/sapiq.toml` runs the whole front-end with it. The model, the controller and most of the
-planted faults are not built yet, and `signoff/pending` lists them.
+`signoff/sapiq.toml` runs the whole front-end with it. The calibration runs on a
+baseband-equivalent Verilog-A model (`model/sapiq.va`) with the controller, calctrl
+(`rtl/calctrl.sv`), beside it through ngspice's d_cosim, one model and one controller for each of
+200 mismatch draws, with coefficients that transistor runs of the mixer and the sense chain give
+at each corner. The model's worst draw is then calibrated on transistors by calctrl's rule. The
+controller's flow through OpenROAD and the datasheet are not built yet, and `signoff/pending`
+lists them.
 
 No block is self-biased, so no start-up row applies. The bias cell mirrors the bench's 20 uA
 reference into every stage and the switch gates, and the latch is clocked. In a DC run at tt
@@ -33,19 +38,20 @@ depend on the reference.
                               ^  ^ trim_q[5:0]       [senselpf Q] --+--> [iqmux] -> [preamp] -> [latch] -> cmp
                               lo_q                                      sel_q       az          clk
  iref --> [bias] --> every stage and the switch gates
+ clk 20 MHz, rst_n, start, cmp --> [calctrl] --> trim_i, trim_q, cal_en, sel_q, az, blk_en, done
 ```
 
 ## Results
 
-Figures are from the CI run (`.ci/run` on a clean clone) of commit 26417c4, and the CI run of
-commit 43d64e3 printed the same figures. In both, `signoff/mixer.toml` ended SIGNOFF PASS and
-`signoff/sapiq.toml` SIGNOFF OPEN. Corners: tt (1.2 V,
-27 C), ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C,
-bcs). Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
+Transistor figures are from the CI run (`.ci/run` on a clean clone) of commit 26417c4, whose
+decks the later commits keep, and the model, logic and worst-bench figures from `signoff sim`
+of each bench at each corner on the tree of this change, outside CI. Corners: tt (1.2 V, 27 C),
+ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
+Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
 front-end with both mixers drawn (layout of commit ec27de4) and extracted (Magic's netlist,
 capacitance only, reduced by `make pex`) and every other block as schematic, with estimated loads
-on the routing between blocks, which is not drawn. No figure here is from the model, which is not
-built yet.
+on the routing between blocks, which is not drawn. "Model" is the Verilog-A model with calctrl
+beside it, with coefficients from transistor runs (extracted mixer) at the same corner.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
@@ -65,21 +71,22 @@ built yet.
 | Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | extracted | sense |
 | Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | sensepath |
 | Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic (no mixer) | stability |
-| Trim search, worse channel before and after (draw 21) | | +27.6 to +43.8 dBm | +32.1 to +42.5 dBm | +29.6 to +48.1 dBm | +26.5 to +42.9 dBm | extracted | worst |
-| Trim search, lift of the worse channel | 15 dB min at tt | 16.1 dB | 10.4 dB | 18.5 dB | 16.3 dB | extracted | worst |
-| Trim search, codes found, I and Q | | -10, 0 | -8, -1 | -13, -1 | -9, -1 | extracted | worst |
+| Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | model |
+| Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | model |
+| Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 33,342 | 35,547 | 33,783 | 31,578 | model | model |
+| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 90.5 % | 56 % | 68.5 % | 98.5 % | model | model |
+| Uncalibrated IIP2, least of draws 1 to 100 (draw 100 at every corner) | | +26.7 dBm | +28.9 dBm | +27.2 dBm | +26.0 dBm | model | model |
+| Conversion gain | | 21.1 dB | 20.1 dB | 22.0 dB | 21.1 dB | model | model |
+| IIP3, the mixer's compression alone | | -5.7 dBm | -7.7 dBm | -6.8 dBm | -4.1 dBm | model | model |
+| Sense noise a sample, estimate from .noise | | 27.9 uV | 27.7 uV | 25.0 uV | 28.5 uV | schematic and extracted mixer | model |
+| Blocker tone at the mixer outputs, calibration mode, peak to peak | 0.10 V at 1.08 V | 70 mV | 43 mV | 55 mV | 103 mV | extracted | model |
+| Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.4 to +41.6 dBm | +31.2 to +43.6 dBm | +28.9 to +48.7 dBm | +26.5 to +49.5 dBm | extracted | worst |
+| Worst draw, lift | 15 dB min at tt | 14.2 dB | 12.4 dB | 19.7 dB | 23.1 dB | extracted | worst |
+| Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.74 dB | 2.29 dB | 1.74 dB | 0.46 dB | model and extracted | worst |
+| Worst draw, codes found on transistors (model's), I and Q | | +9 (+12), -7 (-7) | +9 (+11), -5 (-7) | +14 (+16), -8 (-12) | +10 (+11), -6 (-7) | extracted (model) | worst |
+| Failures of the logic bench, 4 draws with close votes | 0 | 0 | | | | model and calctrl | logic |
+| Outputs unknown after reset | 0 | 0 | | | | calctrl in Icarus | logic |
 | Mixer core area | | 9,708 um2 | | | | layout | mixer.toml |
-
-The calibrated IIP2 rows are open until the model exists. The worst bench runs the trim search on
-transistors, on the largest-imbalance draw of the draw generator's own first-order estimate (draw
-21, whose I mixer carries -1.58 % of imbalance), and none of its IIP2 figures is floor-limited. The
-worse channel calibrates to +42.5 dBm or more at every corner. At tt and ss_cold the worse channel
-before calibration is I and after it Q, so the lift is the difference of the two channels. At ss_hot the I channel stops at +42.5 dBm, which gives the least lift. The two-tone
-floor next to DC bounds the nominal IIP2 at +52.3 dBm at ss_cold, under the +56 dBm design target
-for the ceiling (`signoff/pending`, iip2_ceiling). signoff's label "met on the schematic" lists the
-cells of the run that have no layout, which are every block but the mixer. `signoff/pending` lists
-every row and part not met or built yet. The CI runs took 350.4 and 399.6 CPU minutes against a budget of 240
-(doc/cpu-time.md), which `signoff/pending` lists too.
 
 ## Set-up and use
 

@@ -20,16 +20,23 @@ same decision as the full vote. Twelve decisions of four votes take 27,168 cycle
 seven 43,044, so the early end is what keeps the count under the 40,000 of the specification.
 
 A comparison differences the level stored when az falls and the level at the latch, 10.5 us
-apart, so both carry the sense noise. The sense noise estimate at tt is 40.6 uV a sample
-(doc/notes/sense-noise.md), 57 uV a comparison, against a code step of 20.4 uV in the blocker's
-shift and 110 uV at the +38 dBm threshold. The estimate is pessimistic, because it takes the
-mixer's noise with its switches held, where the transconductors' low-frequency noise reaches the
-outputs; a switching LO moves most of it to the LO frequency. With seven votes a shift of 110 uV
-is decided wrongly with a probability of about 2e-5, and the last one or two bits of each mixer
-are decided near their null, where the votes split.
+apart, so both carry the sense noise. The sense noise estimate is 27.9 uV a sample at tt and
+27.7 uV at ss_hot (doc/notes/sense-noise.md), about 39 uV a comparison. A code moves the blocker's
+shift by 20.4 uV at tt but by only 8.8 uV at ss_hot, where the calibration mode raises the LNA's
+gain by 6 dB instead of 8, and the +38 dBm threshold lies near 110 uV at the worst corner. With
+seven votes a shift of 110 uV is decided wrongly with a probability under 1e-6, so the votes only
+split on the last bits near each null, where they decide between neighbouring codes.
 
-On the model at tt (model bench, 100 draws, `signoff sim` on the working tree of this change,
-outside CI) the count ran from 28,491 to 31,137 (median) to 33,783 cycles, and the frozen code lay
-within one code of the model's IIP2 peak on 78 % of 200 draws. N stays at 7 because the count
-has about 6,000 cycles of margin and IIP2 at the least-calibrated draw met +38 dBm. More votes
-would not fit the count, so a lower sense noise must come from more calibration-mode gain.
+On the model (model bench, `signoff sim` outside CI on the tree of this change, 100 draws a
+corner):
+
+| Corner | Cycles, least, median and most | Least calibrated IIP2 | Frozen code within one code of the peak (200 draws) |
+|---|---|---|---|
+| tt | 28,050, 30,696, 33,342 | +41.3 dBm | 90.5 % |
+| ss_hot | 29,814, 32,019, 35,547 | +39.4 dBm | 56 % |
+| ss_cold | 29,373, 31,578, 33,783 | +42.1 dBm | 68.5 % |
+| ff_cold | 27,609, 29,814, 31,578 | +41.9 dBm | 98.5 % |
+
+N stays at 7. The count keeps 4,450 cycles of margin at its worst, and more votes would not fit,
+so a lower share of noise at ss_hot must come from more calibration-mode gain, which would also
+bring the frozen codes nearer the peak there.

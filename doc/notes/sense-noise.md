@@ -8,8 +8,10 @@ runs of the blocks, combined as
 
     sigma_sample = sqrt((2 g^2 S_lna + S_mixer) * ENBW + sigma_path^2)
 
-with g the mixer's conversion gain from its RF input to baseband, and sigma_path^2 the sum of
-preamp_integrated_v^2 and preamp_sampled_v^2. A comparison differences two levels, so its noise is
+with g the mixer's conversion gain from its RF input to baseband (the model passes the one its
+coefficient runs measure, gain_low_vv), S_mixer the mixer's output noise with every switch half on
+(mixer_noise_rest_v_rthz), and sigma_path^2 the sum of preamp_integrated_v^2 and
+preamp_sampled_v^2. A comparison differences two levels, so its noise is
 sqrt(2) sigma_sample.
 
 `model/sensechain.py` writes four decks into the run folder and runs them, at most two at once.
@@ -98,7 +100,17 @@ straight to the output, but a switching LO moves it to the LO frequency, so that
 figure would not reach baseband. With half-on switches the four switches give 23.8 nV each, which a
 switching LO also removes for most of each period. Keeping only the loads, the switches, the LPF
 and the transconductor's channel noise gives about 8.5 nV/rtHz, and a sample sigma of about 27 uV
-at tt. Neither static state is the switching mixer, so the bench keeps the held figure.
+at tt. Neither static state is the switching mixer. With every switch half on, each
+transconductor's noise splits equally between the outputs and leaves them as common mode, so what
+remains is the loads and the four switches, whose noise that state overstates, because a
+switching LO leaves a pair half on only near its crossings. The estimate therefore takes the
+half-on figure (47.7 nV/rtHz at tt).
+
+The first model runs took the held figure. At ss_hot and ss_cold, where the calibration mode
+raises the LNA's gain by only about 6 dB (a_cal_v over a_rx_v, against 8 dB at tt and 10 dB at
+ff_cold), a code moved the blocker's shift by about 9 uV against 57 uV of noise a comparison, and
+the least-calibrated of the 100 draws stopped at +36.5 and +36.6 dBm (model bench, `signoff
+sim` outside CI on commit aa7b4c9).
 
 ### Common-mode residual
 
