@@ -43,9 +43,10 @@ depend on the reference.
 
 ## Results
 
-Transistor figures are from the CI run (`.ci/run` on a clean clone) of commit 26417c4, whose
-decks the later commits keep, and the model, logic and worst-bench figures from `signoff sim`
-of each bench at each corner on the tree of this change, outside CI. Corners: tt (1.2 V, 27 C),
+Figures are from the CI run (`.ci/run` on a clean clone) of commit 29127ed, in which
+`signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN (19 of 23 spec
+items passed; every open row is in `signoff/pending`). The transistor figures of the earlier
+benches equal those of the CI run of commit 26417c4, whose decks are kept. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
 front-end with both mixers drawn (layout of commit ec27de4) and extracted (Magic's netlist,
@@ -81,12 +82,30 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | Sense noise a sample, estimate from .noise | | 27.9 uV | 27.7 uV | 25.0 uV | 28.5 uV | schematic and extracted mixer | model |
 | Blocker tone at the mixer outputs, calibration mode, peak to peak | 0.10 V at 1.08 V | 70 mV | 43 mV | 55 mV | 103 mV | extracted | model |
 | Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.4 to +41.6 dBm | +31.2 to +43.6 dBm | +28.9 to +48.7 dBm | +26.5 to +49.5 dBm | extracted | worst |
+| Least-calibrated draw of the model (43), worse channel before and after its own trim search | +38 dBm min after | +35.9 to +51.7 dBm, lift 15.8 dB | | | | extracted | worst |
 | Worst draw, lift | 15 dB min at tt | 14.2 dB | 12.4 dB | 19.7 dB | 23.1 dB | extracted | worst |
 | Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.74 dB | 2.29 dB | 1.74 dB | 0.46 dB | model and extracted | worst |
-| Worst draw, codes found on transistors (model's), I and Q | | +9 (+12), -7 (-7) | +9 (+11), -5 (-7) | +14 (+16), -8 (-12) | +10 (+11), -6 (-7) | extracted (model) | worst |
+| Worst draw, codes found on transistors (model's), I and Q | | +9 (+12), -7 (-7) | +9 (+11), -5 (-7) | +14 (+16), -8 (-11) | +10 (+11), -6 (-7) | extracted (model) | worst |
 | Failures of the logic bench, 4 draws with close votes | 0 | 0 | | | | model and calctrl | logic |
 | Outputs unknown after reset | 0 | 0 | | | | calctrl in Icarus | logic |
 | Mixer core area | | 9,708 um2 | | | | layout | mixer.toml |
+
+The worst draw is the model's lowest uncalibrated draw of draws 1 to 100, draw 100 at every
+corner, and the worst bench calibrates it on transistors by its own trim search with calctrl's
+rule. At tt the model's least-calibrated draw (draw 43) also runs on transistors, and the row's
+calibrated IIP2 is the lower of the two. The search at tt ended draw 100's I channel at code 9,
+one code from the DC null at code 10, because the shift there (-1.1 uV) lay inside the draw's sense
+offset, so its lift is 14.2 dB against 15, and `signoff/pending` lists it (cal_lift). At ss_hot
+the lift is only printed. The model's sense noise is an estimate from .noise runs
+(doc/notes/sense-noise.md), and the model's IIP3 holds the mixer's compression alone, not the
+LNA's. The blocker tone's swing stays inside the 0.10 V allowance at 1.08 V; at 1.32 V (ff_cold),
+where the calibration gain is highest, it reaches 103 mV peak to peak with 0.24 V more supply. The
+planted faults (a trim unit of twice its length, the latch's inputs swapped, and a vote counted
+for the wrong side in calctrl) are each caught by the row they aim at. signoff's label "met on
+the schematic" lists the cells of the run that have no layout, which are every block but the
+mixer. `signoff/pending` lists every row and part not met or built yet. The CI run took 479.8 CPU
+minutes against a budget of 240 and a ceiling of 360 with the model in (doc/cpu-time.md), which
+`signoff/pending` lists too (cpu_budget).
 
 ## Set-up and use
 
@@ -118,7 +137,9 @@ and one passes the tests (pytest, then `signoff run` on each configuration in `s
     make test
 
 CI runs `.ci/run`, which checks the tools, runs `make test`, prints `signoff/pending` and gives
-the wall time and the CPU time of its children. `make crossings` runs the shortest bench of each
+the wall time and the CPU time of its children. `make test` first builds the Verilog-A model
+(`make model`, OpenVAF), calctrl's library for d_cosim (`make cosim`) and checks that calctrl
+synthesises with no latch (`make rtl`). `make crossings` runs the shortest bench of each
 block at the six crossings of the ranges (`signoff/crossings/crossings.toml`, doc/crossings.md),
 and `make startup` the start-up study of doc/notes/startup.md (`signoff/study/startup.toml`).
 Neither is part of CI.

@@ -7,19 +7,22 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 | Commit | Wall time | CPU minutes (user, system) | spec check of `signoff/sapiq.toml` |
 |---|---|---|---|
+| 29127ed | 65 min 47 s | 479.8 (478.5, 1.3) | 3,874 s |
 | 43d64e3 | 53 min 29 s | 399.6 (398.6, 1.0) | 3,184 s |
 | 26417c4 | 46 min 59 s | 350.4 (349.5, 0.9) | 2,801 s |
 | 8ec1a8a | 52 min 42 s | about 405 | |
 
-Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores. In each of the
-two newest, `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN with the
+Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores. Commit 29127ed
+is the first with the model, calctrl, the logic bench and the worst bench on the model's draws
+(two transistor draws at tt); its spec check of `signoff/sapiq.toml` ended SIGNOFF OPEN with 19 of
+23 items passed and its faults check passed 3 of 3. In each of the two before it, `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN with the
 same open rows. Commit 43d64e3 differs from 26417c4 only in docs, comments and the text of pending
 rows, and its run printed the same figures; its 14 % more CPU time is the machine's, not the
-decks'. Both are over the budget of 240 CPU minutes (360 once the model is in), and
-`signoff/pending` lists it (cpu_budget).
+decks'. All are over the budget of 240 CPU minutes, and 29127ed is over the ceiling of 360 that holds
+with the model in; `signoff/pending` lists it (cpu_budget).
 
-signoff gives wall time for each check but no CPU time for each bench, so the split below is
-estimated from the runs timed at tt (next section) and the count of runs in CI.
+signoff gives wall time for each check but no CPU time for each bench, so the split below, made
+before the model was built, is estimated from the runs timed at tt (next section) and the count of runs in CI.
 
 | Bench | Runs in CI | CPU each, timed at tt | CPU, estimate |
 |---|---|---|---|

@@ -27,8 +27,7 @@ gain by 6 dB instead of 8, and the +38 dBm threshold lies near 110 uV at the wor
 seven votes a shift of 110 uV is decided wrongly with a probability under 1e-6, so the votes only
 split on the last bits near each null, where they decide between neighbouring codes.
 
-On the model (model bench, `signoff sim` outside CI on the tree of this change, 100 draws a
-corner):
+On the model (model bench in the CI run of commit 29127ed, 100 draws a corner):
 
 | Corner | Cycles, least, median and most | Least calibrated IIP2 | Frozen code within one code of the peak (200 draws) |
 |---|---|---|---|
