@@ -21,25 +21,36 @@ rows, and its run printed the same figures; its 14 % more CPU time is the machin
 decks'. All are over the budget of 240 CPU minutes, and 29127ed is over the ceiling of 360 that holds
 with the model in; `signoff/pending` lists it (cpu_budget).
 
-signoff gives wall time for each check but no CPU time for each bench, so the split below, made
-before the model was built, is estimated from the runs timed at tt (next section) and the count of runs in CI.
+signoff gives wall time for each check but no CPU time for each bench, so the split of the CI run
+of commit 29127ed below is an estimate, made from the runs timed at tt (next sections) and the count
+of runs in CI, not a measurement of that run. Its run folder was not kept.
 
 | Bench | Runs in CI | CPU each, timed at tt | CPU, estimate |
 |---|---|---|---|
-| worst | 4 corners: 18 decision runs of 100 ns and two 300 ns records at 2 ps each | 3,458 s | about 230 min |
+| worst, transistor part | 5 draws (two at tt): 18 decision runs of 100 ns and two 300 ns records at 2 ps each | 3,458 s a draw | about 290 min |
+| worst, model part | 4 corners: a coefficient set, the .noise decks, 100 draws in two decks | about 610 s | about 41 min |
+| model | 4 corners: a coefficient set, the sense chain with the swing, 200 draws in four decks | 891 s | about 59 min |
 | twotone | 4 corners, a 300 ns and a 250 ns record at 2 ps | 975 s | about 65 min |
 | rx | 4 corners and 10 mismatch samples at tt | 161 s | about 38 min |
 | rx in `signoff/mixer.toml` | 4 corners | 161 s | about 11 min |
 | sense, sensepath, trim, sparam, noise, stability | 4 corners each | | about 12 min (CI run of commit d271f31) |
-| layout, extraction, DRC, LVS, pytest | 1 each | | about 2 min |
+| logic, the three planted faults, layout, extraction, DRC, LVS, builds, pytest | 1 each | | about 5 min |
 
-The estimate adds to about 358 CPU minutes against the 350.4 measured on commit 26417c4. The worst bench takes about
-two thirds of it, and its decision runs alone about 140 minutes.
+The estimate adds to about 520 CPU minutes against the 479.8 measured, so the decision runs'
+3,458 s a draw, timed beside other runs, is likely high for CI. Against the budget of 240 (360
+with the model), the worst bench's transistor part alone is over the budget, and the model's own
+benches add about 100 minutes.
+
+Before the model, the same split (worst bench with one draw a corner, about 230 minutes) added
+to about 358 CPU minutes against the 350.4 measured on commit 26417c4.
 
 ## Model runs timed
 
 Each was timed at tt outside CI, beside other runs on the eight cores, before the benches were
-fixed. The model bench and the worst bench each make their own coefficient set and sense-chain
+fixed. The coefficient set and the model bench ran through `signoff sim` of a configuration
+outside signoff/*.toml; the decks of draws were timed by calling `model/calibration.py`
+directly, which needs no kit header because the model deck holds only the Verilog-A model and
+calctrl. The model bench and the worst bench each make their own coefficient set and sense-chain
 runs, because benches share no results.
 
 | Run | CPU | Tree |

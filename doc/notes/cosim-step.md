@@ -35,5 +35,7 @@ and every kept bit on the events that calctrl put out, so a return of the fault 
 
 The 25 ns step costs about 1.1 s of CPU time a draw over 2.5 ms, against 0.2 s with the free
 step, and a deck's time then grows linearly with its draws (5 draws 6.2 s, 50 draws 55 s, 100
-draws 131 s, at tt with guessed coefficients, outside CI). The model and worst benches run fifty
+draws 131 s, model decks at tt with guessed coefficients, run by calling `model/calibration.py`
+directly outside CI). The logic bench's 395 and 0 faults above came from the same direct runs of
+its four-draw deck, with an early stand-in for the coefficients. The model and worst benches run fifty
 draws a deck.
