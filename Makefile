@@ -5,8 +5,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 # TOOLS
-setup:
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# Every Python step runs in a virtual environment under build/, because a distribution's python3
+# refuses packages installed outside one (PEP 668).
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 build: setup
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -21,7 +31,7 @@ layout:
 pex: layout setup
 	signoff extract signoff/mixer.toml mixer -D pex=
 	mkdir -p build/pex
-	python3 layout/pex.py build/extracted/mixer.spice build/pex/mixer.spice
+	$(PYTHON) layout/pex.py build/extracted/mixer.spice build/pex/mixer.spice
 
 # MAIN JOB
 rx: build pex
@@ -78,7 +88,7 @@ build/model/sapiq.osdi: model/sapiq.va
 
 # TESTS
 pytest: setup pex model cosim
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side on the shared cores rather than one after the other. Each log
 # is printed whole once both have ended.
@@ -100,4 +110,4 @@ clean:
 # START-UP STUDY, OUTSIDE CI
 startup: setup pex
 	signoff sim signoff/study/startup.toml startup --corner tt -j 1 --out build/startup
-	python3 benches/startup_plot.py build/startup/spec/startup/tt doc/notes/startup.png
+	$(PYTHON) benches/startup_plot.py build/startup/spec/startup/tt doc/notes/startup.png

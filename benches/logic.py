@@ -11,15 +11,10 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 import calibration  # noqa: E402
 import draws        # noqa: E402
 import logic_reset  # noqa: E402
+from schedule import CLOCK_S, VOTES, WAIT_AZ, WAIT_CODE, WAIT_LATCH  # noqa: E402
 
 CASE = ROOT / "tests/cases/logic.toml"
-CLOCK_NS = 50.0
-
-# CALCTRL'S TIMING, IN CYCLES
-VOTES = 7
-WAIT_CODE = 500
-WAIT_AZ = 240
-WAIT_LATCH = 200
+CLOCK_NS = CLOCK_S * 1e9
 
 CODE_BITS = {"i": [f"ti{k}" for k in range(6)], "q": [f"tq{k}" for k in range(6)]}
 

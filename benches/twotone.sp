@@ -33,9 +33,9 @@ xload_qn bb_qn 0 bbload
 * The two-tone record starts at 100 ns, where the floor next to DC has settled to about 145 dB
 * under the tones (doc/notes/startup.md). Its 2 ps maximum step keeps the simulator's own error
 * there about 120 dB under the tones, against 97 dB with the default 10 ps and 102 dB with 4 ps.
-* The compression run reads only the tone and takes 50 ns of settling as rx does, but keeps the
-* 2 ps step, because the default step reads its gain 0.05 dB low. reltol 1e-5 had not finished a
-* record after 20 minutes.
+* The compression run reads only the tone and takes 50 ns of settling as rx does. Its 3 ps step
+* reads the gain within 0.01 dB of 2 ps, while the default step read it 0.05 dB low
+* (doc/notes/record-step.md). reltol 1e-5 had not finished a record after 20 minutes.
 .option method=gear reltol=1e-4
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 
@@ -57,7 +57,7 @@ wrdata twotone.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 alterparam tone_dbm=-30
 alterparam second=0
 reset
-tran 10p 250n 50n 2p
+tran 10p 250n 50n 3p
 rusage trantime tranpoints
 linearize v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 wrdata compress.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)

@@ -31,7 +31,7 @@ First review
        that the imbalance is mostly the loads' own resistance mismatch, which moves R alone, so
        the steps were removed and the shunt now moves R alone too.
      - ``trim`` bench, own row ``trim_beat`` (the trim step against a load-resistance skew at
-       20 MHz, at most 10 %, every corner); ``worst`` two-tone runs at the found code. The
+       20 MHz, at most 10 %, every corner); ``calibration`` two-tone runs at the found code. The
        model takes the trim step and a load skew at 20 MHz from ``.ac`` runs of the extracted
        mixer at each corner (``model/coefficients.py``).
    * - R2
@@ -42,7 +42,7 @@ First review
        43 pF per output in at the mixers (pole near 10 MHz) to keep the 40 MHz blocker tone
        inside the swing.
      - ``sparam`` prints the gain in both modes; ``sense`` runs the mixers in calibration
-       mode. The ``model`` bench at every corner, with its sense noise from .noise runs in
+       mode. The ``calibration`` bench at every corner, with its sense noise from .noise runs in
        calibration mode and the swing of the blocker tone at the mixer outputs
        (``model/sensechain.py``, doc/notes/sense-noise.md).
    * - R3
@@ -52,14 +52,14 @@ First review
      - Equal N for every bit, waits of 12 sense time constants after a code change, settling
        before az and before the latch, counts for the slowest corner.
      - ``logic`` bench (every wait, every kept bit against the majority of its votes, I then
-       Q, frozen codes, row ``logic_bench``); ``model`` (row ``cal_cycles``, every corner);
+       Q, frozen codes, row ``logic_bench``); ``calibration`` (row ``cal_cycles``, every corner);
        doc/notes/calctrl-timing.md.
    * - R4
      - rhigh and rppd don't track, so the trim range shrinks to 0.75 of typical at ss_cold
        wcs, under the worst draw's imbalance.
      - high
      - Range of about 4.4 % of RL at typical.
-     - ``trim`` bench, own row ``trim_range`` (at least 3.3 % at every corner). ``worst`` at
+     - ``trim`` bench, own row ``trim_range`` (at least 3.3 % at every corner). ``calibration`` at
        ss_cold runs in CI. The model carries the compression of the steps by the shunt law
        dR = upper^2 / (upper + unit / n), fitted at each corner (``model/sapiq.va``).
    * - R5
@@ -77,15 +77,15 @@ First review
        lift (14.5 dB at 1.5 dB of model error).
      - high
      - The transistors are calibrated by their own trim search, decided by calctrl's rule.
-     - ``worst``.
+     - ``calibration``.
    * - R7
      - "Worst draw" was undefined, and a floor-limited uncalibrated IIP2 makes the lift a
        bound.
      - high
      - Two draws: the largest-imbalance draw and the least-calibrated draw. A floor-limited
        uncalibrated term gives no lift and fails the run.
-     - ``worst``: at every corner the model's lowest uncalibrated draw on transistors, and at
-       tt the model's least-calibrated draw as well.
+     - ``calibration``: at every corner the model's lowest uncalibrated draw on transistors, and at
+       ss_hot the model's least-calibrated draw as well (V7).
    * - R8
      - The CPU budget left out the coefficient runs (430 to 840 CPU minutes).
      - medium
@@ -140,7 +140,7 @@ Second review
      - The model's sense noise takes the LNA output noise near 2.44 GHz from .noise in
        calibration mode, applies the conversion gain, counts both sidebands, adds the mixer's
        and the preamp's baseband noise, and is printed as an estimate.
-     - ``model`` and ``worst`` (``model/sensechain.py``); doc/notes/sense-noise.md.
+     - ``calibration`` (``model/sensechain.py``); doc/notes/sense-noise.md.
    * - S4
      - Output offset storage after 60 dB saturates on the mixer's own DC (12 mV times 1000),
        so the last bits are decided by latch offset.
@@ -196,7 +196,7 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        the +56 dBm target, and ``signoff/pending`` lists it (iip2_ceiling). Tones at -37 dBm
        lifted the ss_cold ceiling only to +53.5 dBm (outside CI), so they stay at -40 dBm.
      - ``twotone`` (``compression`` row, at most 1 dB at 10 dB over the tones); the two-tone
-       runs of ``worst``; tests of spectrum.py.
+       runs of ``calibration``; tests of spectrum.py.
    * - C3
      - At ss_cold the worst bench moved the nearly balanced Q channel from code 0 to +2 and from
        +42.8 to +38.8 dBm, under the +41 dBm design target.
@@ -213,7 +213,7 @@ The first circuit on transistors was reviewed against its CI run. Four repairs c
        In the CI run of commit 4aeb25e (schematic, draw 21, I imbalance -1.58 %) the worse
        channel calibrated to +44.3 dBm at tt (lift 16.7 dB), +46.9 at ss_hot, +51.5 at ss_cold
        and +46.6 at ff_cold.
-     - ``trim`` (``trim_beat`` now against a load skew); ``worst`` at every corner.
+     - ``trim`` (``trim_beat`` now against a load skew); ``calibration`` at every corner.
    * - C4
      - No bench showed the stability of the preamp's auto-zero loops.
      - medium
@@ -264,7 +264,7 @@ schematic. Two faults came out of it.
        capacitance became 0.017 fF and the largest mirror difference at the core nets 0.054 fF
        (layout of commit d271f31), and 0.019 and 0.042 fF on the redrawn layout of commit
        ec27de4.
-     - tests/test_layout_symmetry.py (both under 0.1 fF); ``worst`` on the extracted mixer at
+     - tests/test_layout_symmetry.py (both under 0.1 fF); ``calibration`` on the extracted mixer at
        every corner.
 
 Review of the drawn mixer's CI run
@@ -302,7 +302,7 @@ runs outside CI. Capacitances are from ``make pex`` on each layout, outside CI
        dummies and no metal over a body. Both trim arrays share one row, in which bits 1 to 4
        of p and n share a centroid. Bit 0 is one unit a side and cannot.
      - ``lvs`` of ``signoff/mixer.toml``; ``trim`` (``trim_range``, ``trim_beat``) and
-       ``worst`` at every corner; tests/test_draws.py.
+       ``calibration`` at every corner; tests/test_draws.py.
    * - E3
      - The two switches on lgp (xm3, xm6) sit 16.2 um apart in y, as do xm4 and xm5.
      - low
@@ -361,14 +361,14 @@ and reviewed again, by reading and arithmetic, before the model was built.
        model_error_db at every corner. At tt the model's least-calibrated draw runs as well,
        iip2_cal_dbm is the lower of the two, and its lift is printed as
        lift_least_calibrated_db.
-     - ``worst`` (``model/worst.py``).
+     - ``calibration`` (``benches/calibrate.py``).
    * - M2
      - With the measured waits, twelve decisions of seven votes take about 43,000 cycles, and
        both levels of a comparison carry noise.
      - high
      - A decision ends as soon as one side holds four votes. The sense noise is counted in
        both levels (one noise sample at az falling, one at the latch).
-     - ``model`` (row ``cal_cycles``); ``logic`` (a decision that goes on after its majority
+     - ``calibration`` (row ``cal_cycles``); ``logic`` (a decision that goes on after its majority
        fails); doc/notes/calctrl-timing.md.
    * - M3
      - The worst bench's CPU line was out of reach: the decision window is held by the
@@ -393,3 +393,64 @@ and reviewed again, by reading and arithmetic, before the model was built.
        that go to a seventh vote, and checks every kept bit against the votes it saw. The
        planted ``vote_wrong_sign`` fault is caught by it.
      - ``logic`` (row ``logic_bench``, fault ``vote_wrong_sign``); tests/test_logic.py.
+
+Review of commit 5980926
+------------------------
+
+The model, calctrl and the worst draws on transistors were reviewed against the CI run of commit
+29127ed. The rows below are the findings taken up with the calibration bench. The review's other
+findings (the DC null against the IIP2 peak, the noise a comparison at the hot corners and the
+resolution of the decision runs) are open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The transistor search decided each bit on the shift against the draw's sense offset
+       alone, while calctrl on the model votes on the shift plus about 39 uV of noise a
+       comparison at tt. The transistor lift and calibrated IIP2 described a chip without
+       sense noise.
+     - high
+     - Each transistor decision is calctrl's: up to seven comparisons with the early end, each
+       the measured shift plus the draw's offset and its own seeded noise record at the
+       instants of calctrl's schedule (``model/schedule.py``, ``noise.Comparisons``). The bench
+       prints each mixer's model code, transistor code and comparisons.
+     - ``calibration`` at every corner; tests/test_search.py, tests/test_schedule.py (the
+       schedule against calctrl's events in a model run).
+   * - V4
+     - The model's IIP3 held the mixer's compression alone, -5.7 dBm at tt against -11.2 dBm
+       from the twotone bench.
+     - medium
+     - The third-order coefficient comes from a two-tone run of the whole front-end (LNA and
+       mixers) at the corner, so the model's IIP3 is the front-end's (doc/notes/model-iip3.md).
+     - ``calibration`` (model_iip3_dbm) beside ``twotone`` at every corner, in the README's
+       results table.
+   * - V5
+     - The model and worst benches each made the same coefficient set, sense-chain runs and
+       model draws at every corner, about 41 CPU minutes of the CI run of commit 29127ed.
+     - medium
+     - One ``calibration`` bench makes them once a corner, calibrates draws 1 to 200 on the
+       model and then runs the worst draws on transistors. The ``coefficient`` bench, which had
+       no row, was removed with its deck.
+     - CI's CPU time (doc/cpu-time.md).
+   * - V6
+     - On a fresh machine whose python3 is the distribution's (3.13, PEP 668), ``make test``
+       stopped with externally-managed-environment before any bench.
+     - high
+     - ``make setup`` installs requirements.txt into a virtual environment in build/venv, and
+       every Python step of the Makefile, the benches' post commands and the command benches
+       run with it.
+     - ``.ci/run`` on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME.
+   * - V7
+     - The model's least-calibrated draw ran on transistors at tt, with 3.3 dB of model margin,
+       while ss_hot had 1.4 dB.
+     - medium
+     - It runs at ss_hot beside the worst draw, worst_iip2_cal_dbm there is the lower of the
+       two, and its lift is printed as least_lift_db.
+     - ``calibration`` at ss_hot.

@@ -2,7 +2,7 @@
 #
 # rf swaps the transconductors and the LO, out swaps the outputs, loads, trim and the LO, and both
 # does the two together. A differential output offset from common-mode IM2 comes from asymmetry
-# under out and both. Usage: python3 layout/symmetry.py build/pex/mixer.spice
+# under out and both. Usage: build/venv/bin/python layout/symmetry.py build/pex/mixer.spice
 import collections
 import sys
 

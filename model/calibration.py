@@ -7,14 +7,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import noise
+import schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build/model/sapiq.osdi"
 COSIM = ROOT / "build/rtl/calctrl_cosim.so"
 
-CLOCK_S = 50e-9
+CLOCK_S = schedule.CLOCK_S
 RESET_S = 0.1e-6
 START_S = 0.5e-6
+# The auto-zero store's time constant, which a search outside the deck also takes for its noise.
+TAU_AZ_S = 0.1e-6
 # Past the 40,000 cycles of the specification, so that a slow calibration shows as a count.
 STOP_CYCLES = 50000
 STOP_S = START_S + STOP_CYCLES * CLOCK_S
@@ -39,8 +42,7 @@ READ_AT_END = ["iip2_i", "iip2_q", "code_i", "code_q", "cycles", "done"]
 def model_parameters(coefficients, sense):
     """The corner's coefficients as the model's parameters."""
     take = {
-        "a_rx": "a_rx_v", "gain_low": "gain_low_vv", "gain_high": "gain_high_vv",
-        "input_low": "input_low_v", "input_high": "input_high_v", "blocker": "blocker_v",
+        "a_rx": "a_rx_v", "gain_low": "gain_low_vv", "k3": "k3_v_per_v3", "blocker": "blocker_v",
         "shift_base": "shift_base_v", "shift_switch_delvto": "shift_switch_delvto_v_per_v",
         "shift_switch_factuo": "shift_switch_factuo_v", "shift_load": "shift_load_v", "cm_step": "cm_step_v",
         "load": "load_ohm", "upper_p": "upper_ohm", "unit_p": "unit_ohm", "upper_n": "upper_n_ohm",
@@ -51,6 +53,7 @@ def model_parameters(coefficients, sense):
     parameters["cm_residual"] = sense["cm_residual"]
     parameters["tau_lpf"] = sense["lpf_tau_s"]
     parameters["preamp_gain"] = sense["preamp_gain"]
+    parameters["tau_az"] = TAU_AZ_S
     return parameters
 
 

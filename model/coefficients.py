@@ -7,28 +7,32 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
-import draws  # noqa: E402
+import draws     # noqa: E402
+import spectrum  # noqa: E402
+import trimsearch  # noqa: E402
 
 # SIGNALS
 SOURCE_OHM = 100
 RX_HZ = 2.465e9           # receive tone, LO + 25 MHz
 BLOCKER_HZ = 2.48e9       # calibration blocker, LO + 40 MHz
 BASEBAND_HZ = 25e6
+SECOND_BASEBAND_HZ = 45e6
 BEAT_HZ = 20e6
+TONE_DBM = trimsearch.TONE_DBM
 BLOCKER_DBM = -35
 BLOCKER_TOLERANCE = 0.01  # transient blocker at the mixer input against its .ac setting
-GAIN_LEVELS_DBM = {"low": -40, "high": -30}
 
 # SHIFT RUNS
-# The same timing as the decision runs of the worst bench, so that the coefficients hold for them.
-WINDOW_START_NS = 75
-STOP_NS = 100
+# The decision runs' own windows, so that the coefficients hold for them.
+WINDOW = trimsearch.DECISION_WINDOW
 
-# GAIN RUN
+# TWO-TONE RUN
 SETTLE_NS = 50
-RECORD_NS = 80            # two periods of the baseband tone
+RECORD_NS = 200           # 5 MHz bins, for IM3 at 5 MHz
+SAMPLE_PS = 10            # linearized record
+MAX_STEP_PS = 10          # the default step, IM3 stands clear of the floor there (doc/notes/model-iip3.md)
 
 # DEVIATIONS
 # Each deviated mixer takes one entry (devices, parameter, value), and the reference mixer none.
@@ -218,21 +222,13 @@ print lna_cal"""
 def drive_deck(runner):
     body = f"""
 vdd vdd 0 {{vdd}}
-.param cal=1
 {MIXER_ALONE}{AC_PORT.format(p="rf_p", n="rf_n")}
-xunit rf_p rf_n bb_p bb_n vdd vdd mixer_alone calibrate={{cal}}
+xunit rf_p rf_n bb_p bb_n vdd vdd mixer_alone calibrate=1
 """
     control = f"""* calibration mode at the blocker
 {single_point(BLOCKER_HZ)}
 let drive_cal = mag(v(rf_p) - v(rf_n))
-print drive_cal
-
-* receive mode at the tone
-alterparam cal=0
-reset
-{single_point(RX_HZ)}
-let drive_rx = mag(v(rf_p) - v(rf_n))
-print drive_rx"""
+print drive_cal"""
     return runner.deck("mixer_drive", body, control)
 
 
@@ -252,16 +248,18 @@ def shift_decks(runner, devices, blocker_emf_v, deviations):
     units = ["base", *deviations]
     blocker_dbm = source_dbm(blocker_emf_v)
     alters = [line for name in deviations for line in deviated_alters(devices, f"x{name}", deviations[name])]
-    measures = []
-    for unit in units:
-        measures += [f"let diff_{unit} = v(bb_p_{unit}) - v(bb_n_{unit})",
-                     f"meas tran level_{unit} avg diff_{unit} from={WINDOW_START_NS}n to={STOP_NS}n"]
-    measures += ["let common_base = (v(bb_p_base) + v(bb_n_base)) / 2",
-                 f"meas tran common_level avg common_base from={WINDOW_START_NS}n to={STOP_NS}n",
-                 f"meas tran supply_base avg i(vmixer_base) from={WINDOW_START_NS}n to={STOP_NS}n",
-                 *tone_lines("blocker", "v(rf_p_base) - v(rf_n_base)", BLOCKER_HZ, WINDOW_START_NS, STOP_NS - WINDOW_START_NS),
-                 "print " + " ".join(f"level_{unit}" for unit in units) + " common_level supply_base"]
-    control = "\n".join([*alters, f"tran 10p {STOP_NS}n 0", *measures])
+
+    def control(start_ns, stop_ns):
+        measures = []
+        for unit in units:
+            measures += [f"let diff_{unit} = v(bb_p_{unit}) - v(bb_n_{unit})",
+                         f"meas tran level_{unit} avg diff_{unit} from={start_ns}n to={stop_ns}n"]
+        measures += ["let common_base = (v(bb_p_base) + v(bb_n_base)) / 2",
+                     f"meas tran common_level avg common_base from={start_ns}n to={stop_ns}n",
+                     f"meas tran supply_base avg i(vmixer_base) from={start_ns}n to={stop_ns}n",
+                     *tone_lines("blocker", "v(rf_p_base) - v(rf_n_base)", BLOCKER_HZ, start_ns, stop_ns - start_ns),
+                     "print " + " ".join(f"level_{unit}" for unit in units) + " common_level supply_base"]
+        return "\n".join([*alters, f"tran 10p {stop_ns}n 0", *measures])
 
     decks = []
     for run, blocker, phase in (("shift_off", 0, 0), ("shift_on_0", 1, 0), ("shift_on_180", 1, 180)):
@@ -278,7 +276,8 @@ def shift_decks(runner, devices, blocker_emf_v, deviations):
                   ".option method=gear reltol=1e-4",
                   ".save " + " ".join(f"v(bb_p_{unit}) v(bb_n_{unit})" for unit in units)
                   + " v(rf_p_base) v(rf_n_base) i(vmixer_base)"]
-        decks.append(runner.deck(run, "\n".join(lines), control))
+        window = (WINDOW.start_ns, WINDOW.stop_ns) if blocker else (WINDOW.off_start_ns, WINDOW.off_stop_ns)
+        decks.append(runner.deck(run, "\n".join(lines), control(*window)))
     return decks, units
 
 
@@ -378,26 +377,57 @@ def trim_figures(deck, log):
     return result
 
 
-# CONVERSION GAIN
+# FRONT-END TWO-TONE RUN
 
-def gain_deck(runner, emf_v):
-    units = list(emf_v)
-    lines = ["vdd vdd 0 {vdd}", "vblocker blk_en 0 0", MIXER_ALONE, "* RECEIVE MODE AT CODE ZERO, ONE LEVEL EACH"]
-    for unit in units:
-        lines += [f"xsource_{unit} rf_p_{unit} rf_n_{unit} blk_en 0 rfsource ptone={number(source_dbm(emf_v[unit]))} "
-                  f"f1={number(RX_HZ)} a1=1 a2=0 vlogic={{vdd}}",
-                  f"x{unit} rf_p_{unit} rf_n_{unit} bb_p_{unit} bb_n_{unit} vdd vdd mixer_alone calibrate=0"]
-    gates = [f"x{unit}.xmixer.{gate}" for unit in units for gate in ("g1", "g2", "lgp", "lgn")]
-    held = [f"x{unit}.{node}" for unit in units for node in ("vg_mix", "vsw")]
-    lines += start_lines(gates, held)
-    lines += ["", ".option method=gear reltol=1e-4",
-              ".save " + " ".join(f"v(bb_p_{unit}) v(bb_n_{unit}) v(rf_p_{unit}) v(rf_n_{unit})" for unit in units)]
+def two_tone_deck(runner, max_step_ps=MAX_STEP_PS):
+    """Both tones through the package into the whole front-end, receive mode at code zero."""
+    body = trimsearch.front_end(((0, 0), (0, 0)), calibrate=False, tones=True, start=True)
+    body += ".save v(xdut.lna_p) v(xdut.lna_n)\n"
+    waves = "v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.lna_p) v(xdut.lna_n)"
+    control = f"""tran {SAMPLE_PS}p {SETTLE_NS + RECORD_NS}n {SETTLE_NS}n {max_step_ps}p
+linearize {waves}
+set wr_singlescale
+set wr_vecnames
+wrdata two_tone.dat {waves}"""
+    return runner.deck("two_tone", body, control)
 
-    control = start_control(gates, held) + [f"tran 10p {SETTLE_NS + RECORD_NS}n 0"]
-    for unit in units:
-        control += tone_lines(f"out_{unit}", f"v(bb_p_{unit}) - v(bb_n_{unit})", BASEBAND_HZ, SETTLE_NS, RECORD_NS)
-        control += tone_lines(f"in_{unit}", f"v(rf_p_{unit}) - v(rf_n_{unit})", RX_HZ, SETTLE_NS, RECORD_NS)
-    return runner.deck("gain", "\n".join(lines), "\n".join(control))
+
+def two_tone_figures(path):
+    """IIP3 of I and Q, and the conversion gain of each mixer from its input (lna_p - lna_n) to its
+    output, both at the first tone."""
+    try:
+        channel_i, channel_q = spectrum.read_two_tone(path, TONE_DBM, BASEBAND_HZ, SECOND_BASEBAND_HZ,
+                                                      RECORD_NS, SAMPLE_PS)
+        table = spectrum.read_wrdata(path)
+        (drive,) = spectrum.coherent_record(table.column("time"), [table.differential("xdut.lna_p", "xdut.lna_n")],
+                                            RECORD_NS, SAMPLE_PS, source=path)
+        input_v = spectrum.coherent_spectrum(drive, RECORD_NS).amplitude(RX_HZ)
+    except spectrum.MeasureError as error:
+        raise SystemExit(f"coefficients: {error}") from None
+    if not input_v > 0:
+        raise SystemExit(f"coefficients: no tone at the mixer input in {path}")
+    return {
+        "input_v": input_v,
+        "gain_vv": {"i": 10 ** (channel_i.tone_db / 20) / input_v, "q": 10 ** (channel_q.tone_db / 20) / input_v},
+        "iip3": {"i": channel_i.iip3, "q": channel_q.iip3},
+        "worse": spectrum.worse_intercept(channel_i.iip3, channel_q.iip3),
+    }
+
+
+def third_order(two_tone, a_rx_v):
+    """gain_low_vv and k3_v_per_v3 from the two-tone figures.
+
+    The lower gain of I and Q is taken. k3 puts the intercept, sqrt(gain / k3) at the mixer input,
+    on the worse channel's IIP3 referred to the mixer input through a_rx, so that the model's
+    IIP3 is the front-end's.
+    """
+    worse = two_tone["worse"]
+    if worse.bound:
+        raise SystemExit(f"coefficients: IM3 {worse.channel} stands {worse.margin_db:.1f} dB over the floor, "
+                         "so its IIP3 is only a bound")
+    gain = min(two_tone["gain_vv"].values())
+    intercept_v = a_rx_v * 10 ** (worse.dbm / 20)
+    return {"gain_low_vv": gain, "k3_v_per_v3": gain / intercept_v ** 2}
 
 
 def tone_lines(name, wave, frequency, start_ns, length_ns):
@@ -414,28 +444,6 @@ def tone_lines(name, wave, frequency, start_ns, length_ns):
             f"print {name}_peak"]
 
 
-def start_lines(gates, held):
-    """Parameters and .ic lines that start each gate at its switching average (as benches/start.sp)."""
-    nodes = gates + held
-    return ["* START AT THE SWITCHING AVERAGE",
-            ".param " + " ".join(f"start_{index}=0" for index in range(len(nodes))),
-            *(f".ic v({node})={{start_{index}}}" for index, node in enumerate(nodes)),
-            ".save " + " ".join(f"v({node})" for node in nodes)]
-
-
-def start_control(gates, held):
-    nodes = gates + held
-    lines = ["* DC levels, from op because op does not apply .ic", "op"]
-    for index, node in enumerate(nodes):
-        lines += [f"let level = v({node})", f"set dc_{index} = $&level", f"alterparam start_{index} = $dc_{index}"]
-    lines += ["reset", "", "* gate levels after the kick", "repeat 4", "  tran 10p 2.05n 0"]
-    for index, node in enumerate(gates):
-        lines += [f"  meas tran window_mean avg v({node}) from=0.41n to=2.05n > /dev/null",
-                  f"  let level = v({node})[0] - (window_mean - $dc_{index})",
-                  f"  alterparam start_{index} = $&level"]
-    return lines + ["  reset", "end", ""]
-
-
 # WHOLE SET
 
 def measure(folder, header, netlist):
@@ -450,13 +458,12 @@ def measure(folder, header, netlist):
     result["a_cal_v"] = figure(lna, logs[lna], "lna_cal") * emf_0dbm()
     result["blocker_v"] = result["a_cal_v"] * 10 ** (BLOCKER_DBM / 20)
     drive_cal = figure(drive, logs[drive], "drive_cal")
-    drive_rx = figure(drive, logs[drive], "drive_rx")
 
-    # shifts, trim and gain
-    targets = {unit: result["a_rx_v"] * 10 ** (level / 20) for unit, level in GAIN_LEVELS_DBM.items()}
+    # two tones, shifts and trim, the longest run first
+    two_tone = two_tone_deck(runner)
     decks, units = shift_decks(runner, devices, result["blocker_v"] / drive_cal, DEVIATIONS)
-    trim, gain = trim_deck(runner, devices), gain_deck(runner, {unit: target / drive_rx for unit, target in targets.items()})
-    logs = runner.run([*decks, gain, trim])
+    trim = trim_deck(runner, devices)
+    logs = runner.run([two_tone, *decks, trim])
 
     shift, common, supply, blocker = shifts(decks, units, logs)
     if abs(blocker / result["blocker_v"] - 1) > BLOCKER_TOLERANCE:
@@ -467,10 +474,10 @@ def measure(folder, header, netlist):
     result |= trim_figures(trim, logs[trim])
     # the meter carries both loads of the reference mixer
     result["load_current_a"] = supply / 2
-    for unit in GAIN_LEVELS_DBM:
-        amplitude = {name: figure(gain, logs[gain], f"{name}_{unit}_peak") for name in ("in", "out")}
-        result[f"gain_{unit}_vv"] = amplitude["out"] / amplitude["in"]
-        result[f"input_{unit}_v"] = amplitude["in"]
+    tones = two_tone_figures(runner.folder / "two_tone.dat")
+    result |= third_order(tones, result["a_rx_v"])
+    print(f"coefficients: IIP3 {tones['iip3']['i'].dbm:.2f} dBm in I and {tones['iip3']['q'].dbm:.2f} dBm in Q, "
+          f"IM3 {tones['worse'].margin_db:.1f} dB over the floor", file=sys.stderr)
     print(f"coefficients: {sum(runner.cpu.values()):.1f} s of CPU in all", file=sys.stderr)
     return result
 

@@ -14,10 +14,8 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
   parameter real logic_threshold = 0.5;
   parameter real clock_period = 50e-9;
   parameter real a_rx = 1.0;            // V at the mixer input for one 0 dBm tone, receive mode
-  parameter real gain_low = 3.0;        // mixer conversion gain at input_low
-  parameter real gain_high = 3.0;       // the same at input_high
-  parameter real input_low = 0.01;
-  parameter real input_high = 0.03;
+  parameter real gain_low = 3.0;        // mixer conversion gain, from its input to its output, -40 dBm tones
+  parameter real k3 = 1.0;              // V of IM3 at the output per V^3 of one tone at the mixer input
   parameter real blocker = 0.1;         // blocker amplitude at the mixer input, calibration mode
   parameter real shift_base = 0.0;      // shift of a mixer with no mismatch
   parameter real shift_switch_delvto = 0.0;   // V per V, switch_0p
@@ -80,7 +78,7 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
 
   integer bits_i, bits_q, sign_i, sign_q, m, s, best_i, best_q;
   real draw_i, draw_q, trim_i, trim_q, trial, dc_i, dc_q, beat_re, beat_im, iip2, best, level_i, level_q;
-  real blk, sel, pre, k3;
+  real blk, sel, pre;
 
   analog begin
     // CODES FROM THE LOGIC
@@ -180,8 +178,8 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
 
     // GAIN AND IIP3, RECEIVE MODE
     // Gain is referred to the available peak volts of the 100 ohm source, sqrt(0.2) V at 0 dBm.
-    // The gain falls as (3/4) a3 u^2, so the third-order product is k3 u^3.
-    k3 = abs(gain_low - gain_high) / (input_high * input_high - input_low * input_low) + 1e-30;
+    // Two tones of amplitude u at the mixer input give gain_low u of each tone and k3 u^3 of IM3,
+    // which meet at u^2 = gain_low / k3.
     V(gain) <+ 20 * log(gain_low * a_rx / sqrt(0.2));
     V(iip3) <+ 10 * log(gain_low / k3 / (a_rx * a_rx));
 

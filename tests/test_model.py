@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -51,6 +52,53 @@ def test_noise_file(tmp_path):
     assert len(rows) == 11 and all(len(row) == 2 for row in rows)
 
 
+def test_noise_record_is_the_files(tmp_path):
+    times, values = noise.record(4, "ss_hot", 40e-6, 20e-6)
+    rows = np.loadtxt(noise.write(tmp_path / "n.txt", 4, "ss_hot", 40e-6, 20e-6))
+    assert np.array_equal(rows[:, 1], values)
+    assert rows[:, 0] == pytest.approx(times, rel=1e-6)
+
+
+# COMPARISON NOISE
+SIGMA_V = 40e-6
+TAU_S = 0.1e-6
+
+
+@pytest.fixture(scope="module")
+def comparisons():
+    return noise.Comparisons(2, "tt", SIGMA_V, 6e-6, TAU_S)
+
+
+def test_stored_level_is_the_lagged_record(comparisons):
+    # Forward Euler from the record's value at zero time, where the deck's operating point puts
+    # the store. The last instant lies more than 40 lags in, past where stored() starts.
+    step = 0.1e-9
+    instants = [0.26e-6, 2.0e-6, 4.73e-6, 5.9e-6]
+    times = np.arange(round(instants[-1] / step) + 1) * step
+    inputs = np.interp(times, comparisons.times, comparisons.values)
+    lagged = np.empty_like(inputs)
+    level = inputs[0]
+    for number, value in enumerate(inputs):
+        lagged[number] = level
+        level += step * (value - level) / TAU_S
+    for instant in instants:
+        assert comparisons.stored(instant) == pytest.approx(lagged[round(instant / step)], abs=1e-4 * SIGMA_V)
+
+
+def test_comparison_is_latch_less_stored(comparisons):
+    for az, latch in [(1.2e-6, 1.25e-6), (3.7105e-6, 4.7155e-6)]:
+        expected = np.interp(latch, comparisons.times, comparisons.values) - comparisons.stored(az)
+        assert comparisons(az, latch) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("time", [-1e-9, 6e-6 + 1e-9])
+def test_noise_outside_the_record_is_refused(comparisons, time):
+    with pytest.raises(ValueError):
+        comparisons.at(time)
+    with pytest.raises(ValueError):
+        comparisons(1e-6, time)
+
+
 # MODEL PARAMETERS
 def test_draw_parameters_are_the_models(sample):
     names = set(calibration.draw_parameters(sample))
@@ -60,15 +108,32 @@ def test_draw_parameters_are_the_models(sample):
 
 
 def test_corner_parameters_are_the_models():
-    coefficients = {key: 1.0 for key in [
-        "a_rx_v", "gain_low_vv", "gain_high_vv", "input_low_v", "input_high_v", "blocker_v", "shift_base_v",
-        "shift_switch_delvto_v_per_v", "shift_switch_factuo_v", "shift_load_v", "cm_step_v", "load_ohm", "upper_ohm", "unit_ohm", "upper_n_ohm", "unit_n_ohm",
-        "trim_beat_re", "trim_beat_im", "load_beat_re", "load_beat_im", "load_current_a"]}
+    coefficients = {key: float(number) for number, key in enumerate([
+        "a_rx_v", "gain_low_vv", "k3_v_per_v3", "blocker_v", "shift_base_v", "shift_switch_delvto_v_per_v",
+        "shift_switch_factuo_v", "shift_load_v", "cm_step_v", "load_ohm", "upper_ohm", "unit_ohm", "upper_n_ohm",
+        "unit_n_ohm", "trim_beat_re", "trim_beat_im", "load_beat_re", "load_beat_im", "load_current_a"], start=1)}
     sense = {"cm_residual": 0.0, "lpf_tau_s": 1e-6, "preamp_gain": 1e3}
-    assert set(calibration.model_parameters(coefficients, sense)) <= VA_PARAMETERS
+    parameters = calibration.model_parameters(coefficients, sense)
+    assert set(parameters) <= VA_PARAMETERS, set(parameters) - VA_PARAMETERS
+    assert parameters["k3"] == coefficients["k3_v_per_v3"]
+    assert parameters["tau_az"] == calibration.TAU_AZ_S
+    assert not {"gain_high", "input_low", "input_high"} & VA_PARAMETERS
     del coefficients["shift_load_v"]
     with pytest.raises(KeyError):
         calibration.model_parameters(coefficients, sense)
+
+
+def test_logic_case_holds_the_models_coefficients():
+    case = tomllib.loads((ROOT / "tests/cases/logic.toml").read_text())
+    read = set()
+
+    class Reading(dict):
+        def __getitem__(self, key):
+            read.add(key)
+            return super().__getitem__(key)
+
+    calibration.model_parameters(Reading(case["coefficients"]), case["sense"])
+    assert read == set(case["coefficients"])
 
 
 # MODEL RUN LOG

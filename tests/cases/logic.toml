@@ -1,6 +1,9 @@
-# Model coefficients for the logic bench, typed in from the coefficient and sense-chain runs at tt
-# (extracted mixer, on the tree of commit d831a60 with the model's benches added). The draws and the
-# noise were chosen, by running this bench, so that each mixer has decisions that went to a
+# Model coefficients for the logic bench at tt. All but k3 were typed in from the coefficient and
+# sense-chain runs at tt (extracted mixer, on the tree of commit d831a60 with the model's benches
+# added). k3 is gain_low_vv over the square of the tt intercept at the mixer input,
+# a_rx_v * 10^(-11.2/20), where -11.2 dBm is the IIP3 (extracted, worse of I and Q) of the twotone
+# bench at tt in the CI run of commit 29127ed. The logic bench does not judge IIP3. The draws and
+# the noise were chosen, by running this bench, so that each mixer has decisions that went to a
 # seventh vote.
 
 label = "logic"
@@ -10,9 +13,7 @@ noise_sigma_v = 40.6e-6
 [coefficients]
 a_rx_v = 2.7416
 gain_low_vv = 1.8530
-gain_high_vv = 1.8469
-input_low_v = 0.027352
-input_high_v = 0.086492
+k3_v_per_v3 = 3.2499
 blocker_v = 0.12137
 shift_base_v = 4.26e-7
 shift_switch_delvto_v_per_v = 0.012248

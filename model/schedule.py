@@ -1,0 +1,67 @@
+"""calctrl's comparison instants in the model deck, for a search whose votes are taken outside the logic."""
+
+# CALCTRL'S TIMING, IN CYCLES
+VOTES = 7
+MAJORITY = (VOTES + 1) // 2
+WAIT_CODE = 500
+WAIT_AZ = 240
+WAIT_LATCH = 200
+
+# MODEL DECK'S CLOCK AND START
+# The NAND ring starts when its run input crosses half swing, falls half a period later and rises
+# a period later. calctrl sees start on the first rising edge after it crosses half swing.
+CLOCK_S = 50e-9
+RING_START_S = 10.5e-9
+START_S = 0.5005e-6
+
+
+class Timing:
+    """Clock edges of each comparison as calctrl steps through its states.
+
+    Each comparison lowers az on one edge and samples cmp on an edge 1 + WAIT_LATCH later. The
+    next comparison of the same decision lowers az WAIT_AZ edges after that sample, and the first
+    of a new decision WAIT_CODE + WAIT_AZ after it, as after the start edge.
+    """
+
+    def __init__(self):
+        self.start = int((START_S - RING_START_S) // CLOCK_S)
+        self.next_az = self.start + WAIT_CODE + WAIT_AZ
+        self.last_latch = None
+
+    @staticmethod
+    def time(edge):
+        """Time of rising edge number `edge`, counted from the ring's first."""
+        return RING_START_S + (edge + 1) * CLOCK_S
+
+    def comparison(self):
+        """az falling and the latch sample of the next comparison, in seconds."""
+        az = self.next_az
+        self.last_latch = az + 1 + WAIT_LATCH
+        self.next_az = self.last_latch + WAIT_AZ
+        return self.time(az), self.time(self.last_latch)
+
+    def decided(self):
+        """The last comparison ended its decision, so the code changes and settles."""
+        if self.last_latch is None:
+            raise ValueError("no comparison was taken")
+        self.next_az = self.last_latch + WAIT_CODE + WAIT_AZ
+
+    @property
+    def cycles(self):
+        """Clock cycles from the start edge to the last sample, as the model counts them with cal_en high."""
+        return 0 if self.last_latch is None else self.last_latch - self.start
+
+
+def decide(signal_v, comparison_noise, timing):
+    """One decision by calctrl's rule: comparisons until one side holds a majority of VOTES.
+
+    comparison_noise(az_s, latch_s) gives what noise and offset add to signal_v in a comparison
+    whose az falls at az_s and whose latch samples at latch_s. Returns (decision, comparisons).
+    """
+    ones = zeros = 0
+    while max(ones, zeros) < MAJORITY:
+        vote = signal_v + comparison_noise(*timing.comparison()) > 0
+        ones += vote
+        zeros += not vote
+    timing.decided()
+    return int(ones > zeros), ones + zeros

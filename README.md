@@ -123,7 +123,7 @@ is missing:
 | Verilator | compiling calctrl for ngspice's d_cosim (`make cosim`, through `ngspice vlnggen`) |
 | Icarus Verilog | the reset test of calctrl |
 | Yosys with read_slang | the synthesis check of calctrl (`make rtl`) |
-| GNU make, Python 3.11 | the Makefile, and the packages in `requirements.txt`, which `make` installs |
+| GNU make, Python 3.11 or later with venv | the Makefile, and the packages in `requirements.txt`, which `make` installs into a virtual environment in `build/venv` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list, `signoff/pending`.
@@ -151,8 +151,8 @@ Neither is part of CI.
 | `cells/` | one subcircuit per block (bias, lna, mixer, calcap, senselpf, iqmux, preamp, latch) and the top level sapiq |
 | `layout/` | the script that draws the mixer from the PDK's PCells (`make layout`), the reduction of Magic's netlist (`make pex`), the symmetry report and the picture script |
 | `models/coil.sp` | lumped coil model, L with series R for its Q at 2.44 GHz |
-| `benches/` | ngspice testbenches, bench parts (package, LO, sources, loads, the start at the switching average) and the FFT and intercept code |
-| `model/` | the Verilog-A model (`sapiq.va`), its coefficient and sense-chain runs, the draws and their noise, the calibration of every draw with calctrl, the model bench and the worst bench |
+| `benches/` | ngspice testbenches, bench parts (package, LO, sources, loads, the start at the switching average), the FFT and intercept code, and the calibration bench with the trim search on transistors |
+| `model/` | the Verilog-A model (`sapiq.va`), its coefficient and sense-chain runs, the draws and their noise, calctrl's schedule, and the calibration of every draw with calctrl |
 | `rtl/` | calctrl, the calibration controller, and its wrapper for d_cosim |
 | `tests/` | pytest tests of the measurement code, the logic bench's case file (`cases/`) and the planted faults (`faults/`) |
 | `signoff/` | the two sign-off configurations, their locked limits and the pending list; `crossings/` and `study/` hold the configurations run outside CI |
