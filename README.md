@@ -14,8 +14,9 @@ one, for I and Q: `signoff/mixer.toml` checks its DRC, LVS and gain alone, and
 `signoff/sapiq.toml` runs the whole front-end with it. The calibration runs on a
 baseband-equivalent Verilog-A model (`model/sapiq.va`) with the controller, calctrl
 (`rtl/calctrl.sv`), beside it through ngspice's d_cosim, one model and one controller for each of
-200 mismatch draws, with coefficients that transistor runs of the mixer and the sense chain give
-at each corner. The model's worst draw is then calibrated on transistors by calctrl's rule. The
+200 mismatch draws, with coefficients that transistor runs of the front-end, the mixer and the sense chain give
+at each corner. The model's worst draw is then calibrated on transistors by calctrl's rule, with
+the draw's own sense noise, in the same calibration bench. The
 controller's flow through OpenROAD and the datasheet are not built yet, and `signoff/pending`
 lists them.
 
@@ -43,10 +44,12 @@ depend on the reference.
 
 ## Results
 
-Figures are from the CI run (`.ci/run` on a clean clone) of commit 29127ed, in which
-`signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN (19 of 23 spec
-items passed; every open row is in `signoff/pending`). The transistor figures of the earlier
-benches equal those of the CI run of commit 26417c4, whose decks are kept. Corners: tt (1.2 V, 27 C),
+Figures are from the CI run (`.ci/run` on a clean clone) of commit bff9f4f. There
+`signoff/mixer.toml` ended SIGNOFF PASS, and `signoff/sapiq.toml` passed 20 of 24 spec items and
+ended SIGNOFF FAIL only because the pending row of the lift at tt had nothing left under it (the
+lift met its limit). Its three other open items are in `signoff/pending`. The row was then removed,
+and CI_SECOND_RUN. The transistor figures of the benches whose decks did not change equal those
+of the CI runs of commits 29127ed and 26417c4. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
 front-end with both mixers drawn (layout of commit ec27de4) and extracted (Magic's netlist,
@@ -63,7 +66,7 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | Conversion gain, lower of I and Q, mixer's own configuration | 16 dB min | 20.9 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx in mixer.toml |
 | Supply current, receive mode | 12 mA max at tt | 7.48 mA | | | | extracted | rx |
 | IIP3, worse of I and Q | -22 dBm min | -11.2 dBm | -11.5 dBm | -11.9 dBm | -10.9 dBm | extracted | twotone |
-| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.06 dB | 0.08 dB | 0.08 dB | 0.04 dB | extracted | twotone |
+| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.07 dB | 0.08 dB | 0.08 dB | 0.05 dB | extracted | twotone |
 | IIP2, nominal devices (floor-limited bound) | none | +58.8 dBm or more | +58.7 dBm or more | +52.3 dBm or more | +58.4 dBm or more | extracted | twotone |
 | S11, 2.4 to 2.4835 GHz | -10 dB max | -17.5 dB | -14.6 dB | -15.2 dB | -15.7 dB | extracted | sparam |
 | LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | extracted | noise |
@@ -72,40 +75,42 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | extracted | sense |
 | Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | sensepath |
 | Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic (no mixer) | stability |
-| Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | model |
-| Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | model |
-| Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 33,342 | 35,547 | 33,783 | 31,578 | model | model |
-| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 90.5 % | 56 % | 68.5 % | 98.5 % | model | model |
-| Uncalibrated IIP2, least of draws 1 to 100 (draw 100 at every corner) | | +26.7 dBm | +28.9 dBm | +27.2 dBm | +26.0 dBm | model | model |
-| Conversion gain | | 21.1 dB | 20.1 dB | 22.0 dB | 21.1 dB | model | model |
-| IIP3, the mixer's compression alone | | -5.7 dBm | -7.7 dBm | -6.8 dBm | -4.1 dBm | model | model |
-| Sense noise a sample, estimate from .noise | | 27.9 uV | 27.7 uV | 25.0 uV | 28.5 uV | schematic and extracted mixer | model |
-| Blocker tone at the mixer outputs, calibration mode, peak to peak | 0.10 V at 1.08 V | 70 mV | 43 mV | 55 mV | 103 mV | extracted | model |
-| Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.4 to +41.6 dBm | +31.2 to +43.6 dBm | +28.9 to +48.7 dBm | +26.5 to +49.5 dBm | extracted | worst |
-| Least-calibrated draw of the model (43), worse channel before and after its own trim search | +38 dBm min after | +35.9 to +51.7 dBm, lift 15.8 dB | | | | extracted | worst |
-| Worst draw, lift | 15 dB min at tt | 14.2 dB | 12.4 dB | 19.7 dB | 23.1 dB | extracted | worst |
-| Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.74 dB | 2.29 dB | 1.74 dB | 0.46 dB | model and extracted | worst |
-| Worst draw, codes found on transistors (model's), I and Q | | +9 (+12), -7 (-7) | +9 (+11), -5 (-7) | +14 (+16), -8 (-11) | +10 (+11), -6 (-7) | extracted (model) | worst |
+| Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | calibration |
+| Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | calibration |
+| Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 33,342 | 35,547 | 33,783 | 31,578 | model | calibration |
+| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 90.5 % | 56 % | 68.5 % | 98.5 % | model | calibration |
+| Uncalibrated IIP2, least of draws 1 to 100 (draw 100 at every corner) | | +26.7 dBm | +28.9 dBm | +27.2 dBm | +26.0 dBm | model | calibration |
+| Conversion gain, model (rx on transistors) | | 21.1 dB (20.9) | 20.1 dB (19.9) | 22.0 dB (21.8) | 21.1 dB (21.0) | model (extracted) | calibration (rx) |
+| IIP3, model (twotone on transistors) | within 1 dB of twotone | -11.1 dBm (-11.2) | -10.9 dBm (-11.5) | -11.8 dBm (-11.9) | -11.3 dBm (-10.9) | model (extracted) | calibration (twotone) |
+| Sense noise a sample, estimate from .noise | | 27.9 uV | 27.7 uV | 25.0 uV | 28.5 uV | schematic and extracted mixer | calibration |
+| Blocker tone at the mixer outputs, calibration mode, peak to peak | 0.10 V at 1.08 V | 70 mV | 43 mV | 55 mV | 103 mV | extracted | calibration |
+| Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.5 to +45.9 dBm | +31.2 to +46.5 dBm | +28.8 to +44.6 dBm | +26.5 to +43.4 dBm | extracted | calibration |
+| Least-calibrated draw of the model (85), worse channel before and after its own trim search | +38 dBm min after | | +39.6 to +39.3 dBm, lift -0.3 dB | | | extracted | calibration |
+| Worst draw, lift | 15 dB min at tt | 18.4 dB | 15.3 dB | 15.8 dB | 16.9 dB | extracted | calibration |
+| Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.83 dB | 2.34 dB | 1.59 dB | 0.48 dB | model and extracted | calibration |
+| Worst draw, codes found on transistors (model's), I and Q | | +10 (+12), -7 (-7) | +10 (+11), -5 (-7) | +16 (+16), -9 (-11) | +10 (+11), -5 (-7) | extracted (model) | calibration |
+| Worst draw, comparisons taken on transistors, I and Q | | 29, 29 | 31, 28 | 29, 29 | 27, 29 | extracted | calibration |
 | Failures of the logic bench, 4 draws with close votes | 0 | 0 | | | | model and calctrl | logic |
 | Outputs unknown after reset | 0 | 0 | | | | calctrl in Icarus | logic |
 | Mixer core area | | 9,708 um2 | | | | layout | mixer.toml |
 
 The worst draw is the model's lowest uncalibrated draw of draws 1 to 100, draw 100 at every
-corner, and the worst bench calibrates it on transistors by its own trim search with calctrl's
-rule. At tt the model's least-calibrated draw (draw 43) also runs on transistors, and the row's
-calibrated IIP2 is the lower of the two. The search at tt ended draw 100's I channel at code 9,
-one code from the DC null at code 10, because the shift there (-1.1 uV) lay inside the draw's sense
-offset, so its lift is 14.2 dB against 15, and `signoff/pending` lists it (cal_lift). At ss_hot
-the lift is only printed. The model's sense noise is an estimate from .noise runs
-(doc/notes/sense-noise.md), and the model's IIP3 holds the mixer's compression alone, not the
-LNA's. The blocker tone's swing stays inside the 0.10 V allowance at 1.08 V; at 1.32 V (ff_cold),
-where the calibration gain is highest, it reaches 103 mV peak to peak with 0.24 V more supply. The
-planted faults (a trim unit of twice its length, the latch's inputs swapped, and a vote counted
-for the wrong side in calctrl) are each caught by the row they aim at. signoff's label "met on
-the schematic" lists the cells of the run that have no layout, which are every block but the
-mixer. `signoff/pending` lists every row and part not met or built yet. The CI run took 479.8 CPU
-minutes against a budget of 240 and a ceiling of 360 with the model in (doc/cpu-time.md), which
-`signoff/pending` lists too (cpu_budget).
+corner. The calibration bench calibrates it on transistors by calctrl's rule, each decision up to
+seven comparisons of the measured shift plus the draw's sense offset and its own seeded noise at
+calctrl's instants (doc/notes/search-noise.md). At ss_hot, where the model's margin is least, the
+model's least-calibrated draw (draw 85) also runs on transistors, the row's calibrated IIP2 is the
+lower of the two, and its lift is printed apart. Draw 85 is nearly balanced, so its search stayed at
+code zero in both mixers. The model's sense noise is an estimate from .noise runs
+(doc/notes/sense-noise.md). The model's gain and IIP3 come from a two-tone run of the whole
+front-end at the corner (doc/notes/model-iip3.md), and its IIP3 lies within 0.6 dB of the twotone
+bench at every corner. The blocker tone's swing stays inside the 0.10 V allowance at 1.08 V; at
+1.32 V (ff_cold), where the calibration gain is highest, it reaches 103 mV peak to peak with
+0.24 V more supply. The planted faults (a trim unit of twice its length, the latch's inputs
+swapped, and a vote counted for the wrong side in calctrl) are each caught by the row they aim at.
+signoff's label "met on the schematic" lists the cells of the run that have no layout, which are
+every block but the mixer. `signoff/pending` lists every row and part not met or built yet. The CI
+run took 493.8 CPU minutes against a budget of 240 and a ceiling of 360 with the model in
+(doc/cpu-time.md), which `signoff/pending` lists too (cpu_budget).
 
 ## Set-up and use
 
@@ -136,8 +141,11 @@ and one passes the tests (pytest, then `signoff run` on each configuration in `s
 
     make test
 
-CI runs `.ci/run`, which checks the tools, runs `make test`, prints `signoff/pending` and gives
-the wall time and the CPU time of its children. `make test` first builds the Verilog-A model
+CI runs `.ci/run`, which installs Debian's python3-venv where python3 lacks it, checks the tools,
+runs `make test`, prints `signoff/pending` and gives
+the wall time and the CPU time of its children. `make test` first makes a virtual environment in
+`build/venv` with the packages of `requirements.txt`, in which every Python step runs, because a
+distribution's python3 refuses packages outside one. It then builds the Verilog-A model
 (`make model`, OpenVAF), calctrl's library for d_cosim (`make cosim`) and checks that calctrl
 synthesises with no latch (`make rtl`). `make crossings` runs the shortest bench of each
 block at the six crossings of the ranges (`signoff/crossings/crossings.toml`, doc/crossings.md),

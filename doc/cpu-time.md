@@ -7,19 +7,27 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 | Commit | Wall time | CPU minutes (user, system) | spec check of `signoff/sapiq.toml` |
 |---|---|---|---|
+| bff9f4f | 70 min 39 s | 493.8 (492.5, 1.3) | 4,159 s |
 | 29127ed | 65 min 47 s | 479.8 (478.5, 1.3) | 3,874 s |
 | 43d64e3 | 53 min 29 s | 399.6 (398.6, 1.0) | 3,184 s |
 | 26417c4 | 46 min 59 s | 350.4 (349.5, 0.9) | 2,801 s |
 | 8ec1a8a | 52 min 42 s | about 405 | |
 
-Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores. Commit 29127ed
-is the first with the model, calctrl, the logic bench and the worst bench on the model's draws
+Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores; commit
+bff9f4f's ran with PATH=/usr/local/bin:/usr/bin:/bin, so that the distribution's python3 (3.13)
+made the virtual environment. Commit bff9f4f is the first with one calibration bench and the
+draws' sense noise in the transistor search: five draws on transistors took 34 shift measurements
+(6 at tt, 6 and 7 at ss_hot, 9 at ss_cold, 6 at ff_cold), each of three decision runs. The
+machine's load average stood between 15 and 24 for most of the run. Its spec check passed 20 of 24
+items and failed only on the pending row of the lift at tt, which had nothing left under it.
+Commit 29127ed is the first with the model, calctrl, the logic bench and the worst bench on the model's draws
 (two transistor draws at tt); its spec check of `signoff/sapiq.toml` ended SIGNOFF OPEN with 19 of
-23 items passed and its faults check passed 3 of 3. In each of the two before it, `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN with the
-same open rows. Commit 43d64e3 differs from 26417c4 only in docs, comments and the text of pending
+23 items passed and its faults check passed 3 of 3. In each of the two before it,
+`signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN with the same open
+rows. Commit 43d64e3 differs from 26417c4 only in docs, comments and the text of pending
 rows, and its run printed the same figures; its 14 % more CPU time is the machine's, not the
-decks'. All are over the budget of 240 CPU minutes, and 29127ed is over the ceiling of 360 that holds
-with the model in; `signoff/pending` lists it (cpu_budget).
+decks'. All are over the budget of 240 CPU minutes, and 29127ed and bff9f4f are over the ceiling
+of 360 that holds with the model in; `signoff/pending` lists it (cpu_budget).
 
 signoff gives wall time for each check but no CPU time for each bench, so the split of the CI run
 of commit 29127ed below is an estimate, made from the runs timed at tt (next sections) and the count
@@ -43,6 +51,28 @@ benches add about 100 minutes.
 
 Before the model, the same split (worst bench with one draw a corner, about 230 minutes) added
 to about 358 CPU minutes against the 350.4 measured on commit 26417c4.
+
+## Attempts on the calibration bench
+
+The model and worst benches were merged into one calibration bench, and its transistor search
+took on each draw's sense noise (doc/notes/search-noise.md). The changes below were measured
+before they were kept, each outside CI through `signoff sim` of a configuration in
+signoff/study/, on the working tree after commit 5980926 with the extracted mixer.
+
+| # | Change | Measured | Kept |
+|---|---|---|---|
+| 1 | one calibration bench: coefficient set, sense chain and model draws once a corner | the worst bench's own coefficient set, .noise decks and 100 model draws left out at every corner, about 41 CPU minutes of the CI run of commit 29127ed by its split above | yes |
+| 2 | shorter decision windows, both runs from 60, 50, 45, 40 or 35 ns, and blocker-off runs shorter than blocker-on runs | on draw 100 only both windows from 60 ns decided every comparison the same at tt, and no shorter pair did at ss_hot (doc/notes/decision-window.md) | no |
+| 3 | the uncalibrated record of a draw at a 4 ps maximum step | 420 against 695 s at tt, IIP2 within 0.18 dB and IM2 40 dB or more over the floor (doc/notes/record-step.md) | yes |
+| 4 | the compression record at a 3 ps maximum step | 502 against 670 s at tt and 467 against 707 s at ss_cold, gain within 0.01 dB | yes |
+| 5 | fewer ngspice runs at once inside the bench | a decision run at tt took 139 s of analysis beside two other runs and 155 to 167 s beside seven; the three runs of a measurement in turn would triple the search's wall time and put the bench past 60 minutes (doc/notes/decision-window.md) | no |
+
+Two changes of the same work add time. The coefficient set now runs the whole front-end's
+two-tone record for the model's IIP3 (doc/notes/model-iip3.md), 320 to 386 s a corner beside other
+runs, and a noisy search can part from Q's noise-free path and measure more codes. The calibration
+bench at ss_hot (two draws on transistors) took 53 minutes of wall time beside other runs
+(`signoff sim signoff/sapiq.toml calibration --corner ss_hot`), with 6 shift measurements for the
+worst draw and 7 for the least-calibrated one.
 
 ## Model runs timed
 
