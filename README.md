@@ -48,7 +48,8 @@ Figures are from the CI run (`.ci/run` on a clean clone) of commit bff9f4f. Ther
 `signoff/mixer.toml` ended SIGNOFF PASS, and `signoff/sapiq.toml` passed 20 of 24 spec items and
 ended SIGNOFF FAIL only because the pending row of the lift at tt had nothing left under it (the
 lift met its limit). Its three other open items are in `signoff/pending`. The row was then removed,
-and CI_SECOND_RUN. The transistor figures of the benches whose decks did not change equal those
+and the CI run of commit 6e33823 printed the same figures and ended SIGNOFF OPEN, with the
+three open items alone. The transistor figures of the benches whose decks did not change equal those
 of the CI runs of commits 29127ed and 26417c4. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
@@ -108,9 +109,9 @@ bench at every corner. The blocker tone's swing stays inside the 0.10 V allowanc
 0.24 V more supply. The planted faults (a trim unit of twice its length, the latch's inputs
 swapped, and a vote counted for the wrong side in calctrl) are each caught by the row they aim at.
 signoff's label "met on the schematic" lists the cells of the run that have no layout, which are
-every block but the mixer. `signoff/pending` lists every row and part not met or built yet. The CI
-run took 493.8 CPU minutes against a budget of 240 and a ceiling of 360 with the model in
-(doc/cpu-time.md), which `signoff/pending` lists too (cpu_budget).
+every block but the mixer. `signoff/pending` lists every row and part not met or built yet. The two
+CI runs took 493.8 and 467.1 CPU minutes against a budget of 240 and a ceiling of 360 with the
+model in (doc/cpu-time.md), which `signoff/pending` lists too (cpu_budget).
 
 ## Set-up and use
 

@@ -7,6 +7,7 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 | Commit | Wall time | CPU minutes (user, system) | spec check of `signoff/sapiq.toml` |
 |---|---|---|---|
+| 6e33823 | 67 min 28 s | 467.1 (465.9, 1.2) | 3,966 s |
 | bff9f4f | 70 min 39 s | 493.8 (492.5, 1.3) | 4,159 s |
 | 29127ed | 65 min 47 s | 479.8 (478.5, 1.3) | 3,874 s |
 | 43d64e3 | 53 min 29 s | 399.6 (398.6, 1.0) | 3,184 s |
@@ -20,13 +21,16 @@ draws' sense noise in the transistor search: five draws on transistors took 34 s
 (6 at tt, 6 and 7 at ss_hot, 9 at ss_cold, 6 at ff_cold), each of three decision runs. The
 machine's load average stood between 15 and 24 for most of the run. Its spec check passed 20 of 24
 items and failed only on the pending row of the lift at tt, which had nothing left under it.
+Commit 6e33823 removed that row and changed only docs otherwise. Its run printed the same
+figures and ended SIGNOFF OPEN with `signoff/mixer.toml` SIGNOFF PASS, so the 6 % between the two
+CPU figures is the machine's.
 Commit 29127ed is the first with the model, calctrl, the logic bench and the worst bench on the model's draws
 (two transistor draws at tt); its spec check of `signoff/sapiq.toml` ended SIGNOFF OPEN with 19 of
 23 items passed and its faults check passed 3 of 3. In each of the two before it,
 `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN with the same open
 rows. Commit 43d64e3 differs from 26417c4 only in docs, comments and the text of pending
 rows, and its run printed the same figures; its 14 % more CPU time is the machine's, not the
-decks'. All are over the budget of 240 CPU minutes, and 29127ed and bff9f4f are over the ceiling
+decks'. All are over the budget of 240 CPU minutes, and 29127ed, bff9f4f and 6e33823 are over the ceiling
 of 360 that holds with the model in; `signoff/pending` lists it (cpu_budget).
 
 signoff gives wall time for each check but no CPU time for each bench, so the split of the CI run
