@@ -9,6 +9,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 import calibration  # noqa: E402
 import draws        # noqa: E402
 import noise        # noqa: E402
+import spectrum     # noqa: E402
 import trimsearch   # noqa: E402
 
 CALIBRATED_DRAWS = range(1, 101)
@@ -125,7 +126,7 @@ def main():
     worse = {}
     for label, (found, before, after, runs) in measured.items():
         print_draw(label, chosen[label], found, before, after, runs)
-        worse[label] = tuple(trimsearch.spectrum.worse_intercept(i.iip2, q.iip2) for i, q in (before, after))
+        worse[label] = tuple(spectrum.worse_intercept(i.iip2, q.iip2) for i, q in (before, after))
         print(f"iip2_uncal_{label}_dbm = {worse[label][0].dbm:.3f}")
         print(f"iip2_uncal_{label}_bound = {int(worse[label][0].bound)}")
         print(f"iip2_cal_{label}_dbm = {worse[label][1].dbm:.3f}")

@@ -1,7 +1,7 @@
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,17 +19,11 @@ TONE_DBM = -40  # as in the twotone bench, whose record the two-tone runs here c
 # apart. The blocker's 40 MHz tone starts at zero time and leaves a tail through the
 # calibration-mode pole (16 ns), and an odd-order DC term of about 20 uV stays after it. Both are
 # odd in the blocker, so they cancel in the mean of the two blocker-on runs, while the IM2 shift,
-# which is even, stays. The shift settles with about 18 ns, and each window spans one 40 MHz
-# period, also 61 LO periods.
-@dataclass(frozen=True)
-class Window:
-    start_ns: float = 75
-    stop_ns: float = 100
-    off_start_ns: float = 75  # the blocker-off run has no onset to wait for
-    off_stop_ns: float = 100
-
-
-DECISION_WINDOW = Window()
+# which is even, stays. The shift settles with about 18 ns, and the window spans one 40 MHz
+# period, also 61 LO periods. The blocker-off run takes the same window, because the baseband DC
+# still drifts in both runs and cancels only over the same span (doc/notes/decision-window.md).
+WINDOW_START_NS = 75
+WINDOW_STOP_NS = 100
 
 # TWO-TONE RECORDS
 # As in the twotone bench: from 100 ns at the switching average, 200 ns coherent.
@@ -39,6 +33,17 @@ RECORD_STOP_NS = 300
 # (doc/notes/record-step.md).
 CALIBRATED_STEP_PS = 2
 UNCALIBRATED_STEP_PS = 4
+
+
+# the front-end with its baseband loads, fed at rf_p and rf_n
+FRONT_END = """xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref
++ trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
++ cal_en sel_q az clk cmp vdd 0 sapiq
+xload_ip bb_ip 0 bbload
+xload_in bb_in 0 bbload
+xload_qp bb_qp 0 bbload
+xload_qn bb_qn 0 bbload
+"""
 
 
 def front_end(code, calibrate, tones, blocker=False, phase=0, start=False):
@@ -59,14 +64,7 @@ xcontrols trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q
 + cal_en sel_q az clk blk_en 0 controls sign_i={sign_i} mag_i={magnitude_i} sign_q={sign_q} mag_q={magnitude_q}
 + cal={int(calibrate)} blocker={int(blocker)} vlogic={{vdd}}
 
-xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref
-+ trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
-+ cal_en sel_q az clk cmp vdd 0 sapiq
-xload_ip bb_ip 0 bbload
-xload_in bb_in 0 bbload
-xload_qp bb_qp 0 bbload
-xload_qn bb_qn 0 bbload
-{f".include {ROOT}/benches/start.sp" if start else ""}
+{FRONT_END}{f".include {ROOT}/benches/start.sp" if start else ""}
 
 .option method=gear reltol=1e-4
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
@@ -89,7 +87,6 @@ class Runner:
         self.alters = "\n".join(draws.alter_lines(sample, devices, "xdut"))
         self.jobs = jobs
         self.count = 0
-        self.decision_runs = 0
 
     def start(self, jobs):
         """Start decks side by side in the run folder."""
@@ -126,21 +123,18 @@ class Runner:
             logs += self.finish(self.start(jobs[first:first + self.jobs]))
         return logs
 
-    def shifts(self, code, window=DECISION_WINDOW):
+    def shifts(self, code):
         """Baseband DC shift (bb_p - bb_n) of each mixer that the blocker causes, in volts."""
-        def control(start_ns, stop_ns):
-            lines = [f"tran 10p {stop_ns}n 0"]
-            for channel in "iq":
-                lines += [f"let diff_{channel} = v(bb_{channel}p) - v(bb_{channel}n)",
-                          f"meas tran level_{channel} avg diff_{channel} from={start_ns}n to={stop_ns}n"]
-            return "\n".join(lines + ["print level_i level_q"])
+        lines = [f"tran 10p {WINDOW_STOP_NS}n 0"]
+        for channel in "iq":
+            lines += [f"let diff_{channel} = v(bb_{channel}p) - v(bb_{channel}n)",
+                      f"meas tran level_{channel} avg diff_{channel} from={WINDOW_START_NS}n to={WINDOW_STOP_NS}n"]
+        control = "\n".join(lines + ["print level_i level_q"])
 
-        self.decision_runs += 1
-        jobs = [("blocker_off", front_end(code, calibrate=True, tones=False),
-                 control(window.off_start_ns, window.off_stop_ns))]
+        jobs = [("blocker_off", front_end(code, calibrate=True, tones=False), control)]
         for phase in (0, 180):
             body = front_end(code, calibrate=True, tones=False, blocker=True, phase=phase)
-            jobs.append((f"blocker_on_{phase}", body, control(window.start_ns, window.stop_ns)))
+            jobs.append((f"blocker_on_{phase}", body, control))
         levels = []
         for log in self.run(jobs):
             found = {}

@@ -25,8 +25,9 @@ BLOCKER_DBM = -35
 BLOCKER_TOLERANCE = 0.01  # transient blocker at the mixer input against its .ac setting
 
 # SHIFT RUNS
-# The decision runs' own windows, so that the coefficients hold for them.
-WINDOW = trimsearch.DECISION_WINDOW
+# The decision runs' own window, so that the coefficients hold for them.
+WINDOW_START_NS = trimsearch.WINDOW_START_NS
+STOP_NS = trimsearch.WINDOW_STOP_NS
 
 # TWO-TONE RUN
 SETTLE_NS = 50
@@ -195,14 +196,7 @@ rlo_qn lo_qn 0 50
 {AC_PORT.format(p="in_p", n="in_n")}
 * FRONT-END
 xpackage in_p in_n rf_p rf_n package
-xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn iref
-+ trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5
-+ cal_en sel_q az clk cmp vdd 0 sapiq
-xload_ip bb_ip 0 bbload
-xload_in bb_in 0 bbload
-xload_qp bb_qp 0 bbload
-xload_qn bb_qn 0 bbload
-"""
+{trimsearch.FRONT_END}"""
     control = f"""* receive mode at the tone
 {single_point(RX_HZ)}
 let lna_rx = mag(v(xdut.lna_p) - v(xdut.lna_n))
@@ -249,17 +243,16 @@ def shift_decks(runner, devices, blocker_emf_v, deviations):
     blocker_dbm = source_dbm(blocker_emf_v)
     alters = [line for name in deviations for line in deviated_alters(devices, f"x{name}", deviations[name])]
 
-    def control(start_ns, stop_ns):
-        measures = []
-        for unit in units:
-            measures += [f"let diff_{unit} = v(bb_p_{unit}) - v(bb_n_{unit})",
-                         f"meas tran level_{unit} avg diff_{unit} from={start_ns}n to={stop_ns}n"]
-        measures += ["let common_base = (v(bb_p_base) + v(bb_n_base)) / 2",
-                     f"meas tran common_level avg common_base from={start_ns}n to={stop_ns}n",
-                     f"meas tran supply_base avg i(vmixer_base) from={start_ns}n to={stop_ns}n",
-                     *tone_lines("blocker", "v(rf_p_base) - v(rf_n_base)", BLOCKER_HZ, start_ns, stop_ns - start_ns),
-                     "print " + " ".join(f"level_{unit}" for unit in units) + " common_level supply_base"]
-        return "\n".join([*alters, f"tran 10p {stop_ns}n 0", *measures])
+    measures = []
+    for unit in units:
+        measures += [f"let diff_{unit} = v(bb_p_{unit}) - v(bb_n_{unit})",
+                     f"meas tran level_{unit} avg diff_{unit} from={WINDOW_START_NS}n to={STOP_NS}n"]
+    measures += ["let common_base = (v(bb_p_base) + v(bb_n_base)) / 2",
+                 f"meas tran common_level avg common_base from={WINDOW_START_NS}n to={STOP_NS}n",
+                 f"meas tran supply_base avg i(vmixer_base) from={WINDOW_START_NS}n to={STOP_NS}n",
+                 *tone_lines("blocker", "v(rf_p_base) - v(rf_n_base)", BLOCKER_HZ, WINDOW_START_NS, STOP_NS - WINDOW_START_NS),
+                 "print " + " ".join(f"level_{unit}" for unit in units) + " common_level supply_base"]
+    control = "\n".join([*alters, f"tran 10p {STOP_NS}n 0", *measures])
 
     decks = []
     for run, blocker, phase in (("shift_off", 0, 0), ("shift_on_0", 1, 0), ("shift_on_180", 1, 180)):
@@ -276,8 +269,7 @@ def shift_decks(runner, devices, blocker_emf_v, deviations):
                   ".option method=gear reltol=1e-4",
                   ".save " + " ".join(f"v(bb_p_{unit}) v(bb_n_{unit})" for unit in units)
                   + " v(rf_p_base) v(rf_n_base) i(vmixer_base)"]
-        window = (WINDOW.start_ns, WINDOW.stop_ns) if blocker else (WINDOW.off_start_ns, WINDOW.off_stop_ns)
-        decks.append(runner.deck(run, "\n".join(lines), control(*window)))
+        decks.append(runner.deck(run, "\n".join(lines), control))
     return decks, units
 
 

@@ -48,7 +48,6 @@ class Comparisons:
     def __init__(self, draw, corner, sigma_v, stop_s, tau_az_s, grid_s=GRID_S):
         self.times, self.values = record(draw, corner, sigma_v, stop_s, grid_s)
         self.tau = tau_az_s
-        self.grid = grid_s
 
     def at(self, time_s):
         if not 0 <= time_s <= self.times[-1]:

@@ -9,7 +9,6 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 import calibration  # noqa: E402
 import draws        # noqa: E402
 import noise        # noqa: E402
-import schedule     # noqa: E402
 import trimsearch   # noqa: E402
 
 DRAW = 100  # the model's worst draw at every corner in the CI run of commit 29127ed
