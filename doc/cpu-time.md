@@ -33,28 +33,32 @@ rows, and its run printed the same figures; its 14 % more CPU time is the machin
 decks'. All are over the budget of 240 CPU minutes, and 29127ed, bff9f4f and 6e33823 are over the ceiling
 of 360 that holds with the model in; `signoff/pending` lists it (cpu_budget).
 
-signoff gives wall time for each check but no CPU time for each bench, so the split of the CI run
-of commit 29127ed below is an estimate, made from the runs timed at tt (next sections) and the count
-of runs in CI, not a measurement of that run. Its run folder was not kept.
+## Split of the CI run of commit 6e33823
 
-| Bench | Runs in CI | CPU each, timed at tt | CPU, estimate |
+signoff gives wall time for each check but no CPU time for each bench. In the split below, the
+coefficient sets and the sense-chain decks are measured in that run: the calibration bench
+prints each deck's process CPU time from the run's own folder. Every other line is an estimate
+from the count of runs in that run and the CPU of one run timed at tt beside other runs (the
+next sections, doc/notes/decision-window.md and doc/notes/record-step.md).
+
+| Bench | Runs in the CI run | CPU each | CPU |
 |---|---|---|---|
-| worst, transistor part | 5 draws (two at tt): 18 decision runs of 100 ns and two 300 ns records at 2 ps each | 3,458 s a draw | about 290 min |
-| worst, model part | 4 corners: a coefficient set, the .noise decks, 100 draws in two decks | about 610 s | about 41 min |
-| model | 4 corners: a coefficient set, the sense chain with the swing, 200 draws in four decks | 891 s | about 59 min |
-| twotone | 4 corners, a 300 ns and a 250 ns record at 2 ps | 975 s | about 65 min |
+| calibration, coefficient sets | 4 corners | 686 to 725 s, measured | 46.5 min, measured |
+| calibration, sense chain with the swing | 4 corners | 117 to 142 s, measured | 8.4 min, measured |
+| calibration, model draws | 4 corners, 200 draws in four decks | about 220 s a corner (55 s a deck of 50) | about 15 min |
+| calibration, decision runs | 34 shift measurements of 3 runs (6 at tt, 6 and 7 at ss_hot, 9 at ss_cold, 6 at ff_cold) | 139 to 167 s | about 235 to 285 min |
+| calibration, two-tone records | 5 uncalibrated at 4 ps and 5 calibrated at 2 ps | 420 and 695 s | about 93 min |
+| twotone | 4 corners, a 300 ns record at 2 ps and a 250 ns record at 3 ps | about 1,030 s | about 69 min |
 | rx | 4 corners and 10 mismatch samples at tt | 161 s | about 38 min |
 | rx in `signoff/mixer.toml` | 4 corners | 161 s | about 11 min |
 | sense, sensepath, trim, sparam, noise, stability | 4 corners each | | about 12 min (CI run of commit d271f31) |
 | logic, the three planted faults, layout, extraction, DRC, LVS, builds, pytest | 1 each | | about 5 min |
 
-The estimate adds to about 520 CPU minutes against the 479.8 measured, so the decision runs'
-3,458 s a draw, timed beside other runs, is likely high for CI. Against the budget of 240 (360
-with the model), the worst bench's transistor part alone is over the budget, and the model's own
-benches add about 100 minutes.
-
-Before the model, the same split (worst bench with one draw a corner, about 230 minutes) added
-to about 358 CPU minutes against the 350.4 measured on commit 26417c4.
+The lines add to about 530 to 580 CPU minutes against the 467.1 measured, so the per-run figures
+timed beside other runs are high for CI, as they were for the split of commit 29127ed (about 520
+estimated against 479.8 measured). Either way the calibration bench's decision runs alone are
+about as large as the whole budget of 240, and the calibration bench takes most of the run. The
+budget and the ceiling are not met; `signoff/pending` lists it (cpu_budget).
 
 ## Attempts on the calibration bench
 

@@ -2,9 +2,9 @@
 
 Up to commit 5980926 the trim search on transistors decided each bit on the measured shift
 against the draw's sense offset alone. calctrl on the model votes on the shift plus the draw's
-seeded sense noise, about 39 uV a comparison at tt against 20.4 uV a code, so the transistor
-search described a chip without sense noise. Its lift and calibrated IIP2 were those of an ideal
-comparator.
+seeded sense noise, about 39 uV a comparison at tt against 20.4 uV a code (model and extracted
+mixer, CI run of commit 29127ed), so the transistor search described a chip without sense noise.
+Its lift and calibrated IIP2 were those of an ideal comparator.
 
 ## Fix
 
@@ -19,8 +19,8 @@ Each transistor decision is now taken as calctrl takes it (`benches/trimsearch.p
 - The instants come from calctrl's schedule (`model/schedule.py`): az falls 500 + 240 cycles
   after a decision, the latch samples 201 cycles later, and the next comparison of the same
   decision lowers az 240 cycles after that. tests/test_schedule.py holds the schedule against
-  calctrl's events in a model run, where every az fall and every latch edge of a draw agree
-  within the record's 1 ns.
+  calctrl's events in a model run of one draw of tests/cases/logic.toml, where every az fall and
+  every latch edge agree within the event record's 1 ns.
 - I is searched first and Q after it, on one schedule, as calctrl does. The mixers' loads don't
   interact, so each shift measurement serves both. While I is searched, Q's slot follows Q's
   decisions without noise, and Q's own search reuses those shifts as far as its decisions agree;

@@ -23,9 +23,9 @@ decision a mixer, or a finer step near the null.
 ## With the draw's sense noise
 
 The search now takes each decision by calctrl's votes with the draw's own noise
-(doc/notes/search-noise.md). In the CI run of commit bff9f4f the shift at code 10 read -1.13 uV
-again, but the comparisons at code 10 came out with bit 1 kept, so I ended on code 10 and Q on -7,
-and the lift at tt is 18.4 dB (+27.5 to +45.9 dBm). The row is met, so it left
-`signoff/pending`. The cause above stands: the decision at code 10 rests on a shift of about a
+(doc/notes/search-noise.md). In the CI run of commit bff9f4f (extracted mixer) the shift at code
+10 read -1.13 uV again, but the comparisons at code 10 came out with bit 1 kept, so I ended on
+code 10 and Q on -7, and the lift at tt is 18.4 dB (+27.5 to +45.9 dBm). The row is met, so it
+left `signoff/pending`. The cause above stands: the decision at code 10 rests on a shift of about a
 microvolt, so another noise record could end the search on code 9 again, and the DC null still
 lies about one code from the IIP2 peak.
