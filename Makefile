@@ -111,3 +111,10 @@ clean:
 startup: setup pex
 	signoff sim signoff/study/startup.toml startup --corner tt -j 1 --out build/startup
 	$(PYTHON) benches/startup_plot.py build/startup/spec/startup/tt doc/notes/startup.png
+
+# IIP2 AND SHIFT AGAINST THE TRIM CODE, OUTSIDE CI
+# The extracted mixer is left to `make pex`, because that target redraws and re-extracts every time.
+.PHONY: iip2-code
+iip2-code: setup model
+	signoff sim signoff/study/iip2-code.toml iip2_code --corner tt -j 1 --out build/study/iip2-code
+	$(PYTHON) doc/iip2_code_plot.py build/study/iip2-code/spec/iip2_code/tt/iip2-code.csv doc/iip2-code.png

@@ -95,6 +95,101 @@ def print_draw(label, model, found, before, after, runs):
         for code, shift in sorted(found.shifts[channel].items()):
             name = f"{'m' if code < 0 else 'p'}{abs(code)}"
             print(f"shift_{channel}_{label}_code_{name}_uv = {shift * 1e6:.3f}")
+    resolution = found.resolution
+    print(f"decision_resolution_uv_{label} = {resolution.resolution_v * 1e6:.3f}")
+    print(f"decision_check_cpu_{label}_s = {resolution.cpu_s:.1f}")
+    for channel in "iq":
+        print(f"decision_check_code_{channel}_{label} = {resolution.codes[channel]}")
+        print(f"decision_change_{channel}_{label}_uv = {resolution.change_v[channel] * 1e6:.3f}")
+        print(f"code_step_{channel}_{label}_uv = {resolution.step_v[channel] * 1e6:.3f}")
+        print(f"decision_resolution_{channel}_{label}_codes = {resolution.resolution_v / resolution.step_v[channel]:.3f}")
+        unresolved = resolution.unresolved[channel]
+        print(f"unresolved_decisions_{channel}_{label} = {len(unresolved)}")
+        for code, level in unresolved:
+            print(f"# {channel.upper()} decision at code {code:+d} of the {label} draw is unresolved: "
+                  f"shift plus offset {level * 1e6:+.3f} uV")
+
+
+# NULL AND PEAK IN CODES
+# A code past the last one is no null or peak within reach.
+LAST_CODE = 31
+
+
+class NoFigure(Exception):
+    pass
+
+
+def within_reach(code, what):
+    if abs(code) > LAST_CODE + 0.5:
+        raise NoFigure(f"the {what} lies past code {LAST_CODE} on its load")
+    return code
+
+
+def measured_null(shifts, coefficients):
+    """DC null of a mixer from the search's shifts (signed code -> V), interpolated in the trim
+    between the two neighbouring measured codes whose shifts differ in sign."""
+    points = sorted((calibration.trim_of_code(code, coefficients), shift) for code, shift in shifts.items())
+    crossings = []
+    for (trim_a, shift_a), (trim_b, shift_b) in zip(points, points[1:]):
+        if shift_a == 0:
+            crossings.append(trim_a)
+        elif shift_a * shift_b < 0:
+            crossings.append(trim_a - shift_a * (trim_b - trim_a) / (shift_b - shift_a))
+    if points and points[-1][1] == 0:
+        crossings.append(points[-1][0])
+    if not crossings:
+        raise NoFigure(f"the measured shifts of codes {sorted(shifts)} never change sign")
+    if len(crossings) > 1:
+        raise NoFigure(f"the measured shifts of codes {sorted(shifts)} change sign more than once")
+    return within_reach(calibration.code_of_trim(crossings[0], coefficients), "DC null")
+
+
+def measured_peak(before, after, code, coefficients):
+    """IIP2 peak of a mixer from its IM2 phasor at the beat at code zero (before) and at the found code (after).
+
+    The IM2 is taken as linear in the trim, so the two complex points fix it, and its magnitude is
+    least where the trim's part cancels the part at code zero along the trim's phase.
+    """
+    for name, beat in (("code zero", before), (f"code {code}", after)):
+        if beat.bound:
+            raise NoFigure(f"the IM2 of the record at {name} lies {beat.margin_db:.1f} dB over its floor")
+    if code == 0:
+        raise NoFigure("both records are at code zero, so they fix no slope")
+    slope = (after.phasor - before.phasor) / calibration.trim_of_code(code, coefficients)
+    trim = -(slope.conjugate() * before.phasor).real / abs(slope) ** 2
+    return within_reach(calibration.code_of_trim(trim, coefficients), "IIP2 peak")
+
+
+def print_codes(label, model, shifts, code, beats_before, beats_after, coefficients):
+    """The model's and the transistors' DC null and IIP2 peak of each mixer, in codes, and their errors."""
+    errors = {"null": [], "peak": []}
+    for channel, before, after in zip("iq", beats_before, beats_after):
+        model_codes = {"null": model.null[channel], "peak": model.peak_fine[channel]}
+        measured = {}
+        try:
+            measured["null"] = measured_null(shifts[channel], coefficients)
+        except NoFigure as reason:
+            print(f"null_code_{channel}_{label} has no figure because {reason}")
+        try:
+            measured["peak"] = measured_peak(before, after, code[channel], coefficients)
+        except NoFigure as reason:
+            print(f"peak_code_{channel}_{label} has no figure because {reason}")
+        for kind in ("null", "peak"):
+            try:
+                within_reach(model_codes[kind], f"model's {kind}")
+            except NoFigure as reason:
+                print(f"model_{kind}_code_{channel}_{label} has no figure because {reason}")
+                continue
+            print(f"model_{kind}_code_{channel}_{label} = {model_codes[kind]:.2f}")
+            if kind in measured:
+                print(f"{kind}_code_{channel}_{label} = {measured[kind]:.2f}")
+                errors[kind].append(model_codes[kind] - measured[kind])
+                print(f"{kind}_error_codes_{channel}_{label} = {errors[kind][-1]:.2f}")
+    for kind, found in errors.items():
+        if len(found) == 2:
+            print(f"{label}_{kind}_error_codes = {max(abs(error) for error in found):.2f}")
+        else:
+            print(f"{label}_{kind}_error_codes has no figure because a channel has none")
 
 
 def main():
@@ -131,6 +226,10 @@ def main():
         print(f"iip2_uncal_{label}_bound = {int(worse[label][0].bound)}")
         print(f"iip2_cal_{label}_dbm = {worse[label][1].dbm:.3f}")
         print(f"iip2_cal_{label}_bound = {int(worse[label][1].bound)}")
+        records = [spectrum.read_beats(folder / f"draw_{label}" / f"{name}.dat", trimsearch.TONE_DBM)
+                   for name in ("uncal", "cal")]
+        code = {channel: trimsearch.signed(found.code[channel]) for channel in "iq"}
+        print_codes(label, chosen[label], found.shifts, code, *records, figures)
     for label, (before, _) in worse.items():
         if before.bound:
             raise SystemExit(f"calibration: the uncalibrated IIP2 of the {label} draw is floor-limited, so its lift is no figure")

@@ -383,6 +383,22 @@ def read_two_tone(path, pin_dbm, f1_hz=TONE1_HZ, f2_hz=TONE2_HZ, record_ns=RECOR
             two_tone(q, pin_dbm, f1_hz, f2_hz, f"Q of {path}"))
 
 
+@dataclass(frozen=True)
+class Beat:
+    phasor: complex   # peak-amplitude IM2 phasor at f2 - f1, phase against the record's start
+    bound: bool       # within BOUND_MARGIN_DB of the floor, so the phasor is no figure
+    margin_db: float
+
+
+def read_beats(path, pin_dbm, f1_hz=TONE1_HZ, f2_hz=TONE2_HZ, record_ns=RECORD_NS, step_ps=STEP_PS):
+    """The IM2 phasor at the beat of I and of Q, with the same checks of the tones and floor as read_two_tone."""
+    beats = []
+    for channel, spectrum in zip("IQ", read_iq(path, record_ns, step_ps)):
+        figures = two_tone(spectrum, pin_dbm, f1_hz, f2_hz, f"{channel} of {path}")
+        beats.append(Beat(spectrum.phasor(f2_hz - f1_hz), figures.iip2.bound, figures.iip2.margin_db))
+    return tuple(beats)
+
+
 # BENCHES
 
 def _tone_settings(settings):

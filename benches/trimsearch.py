@@ -1,8 +1,11 @@
+import os
 import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
@@ -24,6 +27,11 @@ TONE_DBM = -40  # as in the twotone bench, whose record the two-tone runs here c
 # still drifts in both runs and cancels only over the same span (doc/notes/decision-window.md).
 WINDOW_START_NS = 75
 WINDOW_STOP_NS = 100
+DECISION_TRAN = f"tran 10p {WINDOW_STOP_NS}n 0"
+OPTIONS = "method=gear reltol=1e-4"
+# The decision nearest its threshold is measured again at a tenfold tighter reltol, and the change
+# stands for the resolution of every decision (doc/notes/decision-resolution.md).
+CHECK_OPTIONS = "method=gear reltol=1e-5"
 
 # TWO-TONE RECORDS
 # As in the twotone bench: from 100 ns at the switching average, 200 ns coherent.
@@ -46,7 +54,7 @@ xload_qn bb_qn 0 bbload
 """
 
 
-def front_end(code, calibrate, tones, blocker=False, phase=0, start=False):
+def front_end(code, calibrate, tones, blocker=False, phase=0, start=False, options=OPTIONS):
     """The deck body: the front-end with its package, sources and loads (the deck includes benches/parts.sp)."""
     (sign_i, magnitude_i), (sign_q, magnitude_q) = code
     tone = "a1=1 a2=1" if tones else "a1=0 a2=0"
@@ -66,7 +74,7 @@ xcontrols trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q
 
 {FRONT_END}{f".include {ROOT}/benches/start.sp" if start else ""}
 
-.option method=gear reltol=1e-4
+.option {options}
 .save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 """
 
@@ -87,6 +95,7 @@ class Runner:
         self.alters = "\n".join(draws.alter_lines(sample, devices, "xdut"))
         self.jobs = jobs
         self.count = 0
+        self.cpu = {}   # deck name -> CPU seconds of its ngspice
 
     def start(self, jobs):
         """Start decks side by side in the run folder."""
@@ -107,8 +116,11 @@ class Runner:
     def finish(self, started):
         """Wait for started decks and return their logs; any ngspice error stops the bench."""
         # every run finishes before any is judged, so a failure leaves no ngspice behind
-        for _, process in started:
-            process.wait()
+        # each run is reaped by its own pid, so its rusage gives its own CPU time
+        for deck, process in started:
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu[deck.name] = usage.ru_utime + usage.ru_stime
         logs = [deck.with_suffix(".log").read_text() for deck, _ in started]
         for (deck, process), log in zip(started, logs):
             trouble = [line for line in log.splitlines()
@@ -123,18 +135,18 @@ class Runner:
             logs += self.finish(self.start(jobs[first:first + self.jobs]))
         return logs
 
-    def shifts(self, code):
+    def shifts(self, code, tran=DECISION_TRAN, options=OPTIONS, tag=""):
         """Baseband DC shift (bb_p - bb_n) of each mixer that the blocker causes, in volts."""
-        lines = [f"tran 10p {WINDOW_STOP_NS}n 0"]
+        lines = [tran]
         for channel in "iq":
             lines += [f"let diff_{channel} = v(bb_{channel}p) - v(bb_{channel}n)",
                       f"meas tran level_{channel} avg diff_{channel} from={WINDOW_START_NS}n to={WINDOW_STOP_NS}n"]
         control = "\n".join(lines + ["print level_i level_q"])
 
-        jobs = [("blocker_off", front_end(code, calibrate=True, tones=False), control)]
+        jobs = [(f"{tag}blocker_off", front_end(code, calibrate=True, tones=False, options=options), control)]
         for phase in (0, 180):
-            body = front_end(code, calibrate=True, tones=False, blocker=True, phase=phase)
-            jobs.append((f"blocker_on_{phase}", body, control))
+            body = front_end(code, calibrate=True, tones=False, blocker=True, phase=phase, options=options)
+            jobs.append((f"{tag}blocker_on_{phase}", body, control))
         levels = []
         for log in self.run(jobs):
             found = {}
@@ -146,6 +158,12 @@ class Runner:
             levels.append(found)
         off, on_0, on_180 = levels
         return {channel: (on_0[channel] + on_180[channel]) / 2 - off[channel] for channel in "iq"}
+
+    def check_shifts(self, code):
+        """The shifts of a code again at CHECK_OPTIONS, and the CPU seconds of their runs."""
+        before = set(self.cpu)
+        shifts = self.shifts(code, options=CHECK_OPTIONS, tag="check_")
+        return shifts, sum(seconds for deck, seconds in self.cpu.items() if deck not in before)
 
     def start_two_tone(self, name, code, step_ps):
         """Start the two-tone record of one code, receive mode."""
@@ -190,6 +208,44 @@ class Search:
     cycles: int         # calibration cycles of both mixers on calctrl's schedule
     shifts: dict        # channel -> {signed code: shift in V}
     runs: int           # shift measurements, each of three ngspice runs
+    decisions: dict = None      # channel -> [(signed code, shift in V that decided it)]
+    resolution: "Resolution" = None
+
+
+@dataclass
+class Resolution:
+    codes: dict         # channel -> signed code measured again
+    change_v: dict      # channel -> change of its shift at CHECK_OPTIONS
+    step_v: dict        # channel -> shift of one code step, fitted over its decisions
+    unresolved: dict    # channel -> [(signed code, shift plus offset in V)]
+    cpu_s: float
+
+    @property
+    def resolution_v(self):
+        return max(self.change_v.values())
+
+
+def resolve(decisions, offset_v, check):
+    """Measure the decision nearest its threshold of each mixer again, and mark every decision
+    whose shift plus offset lies within the larger change of the two as unresolved.
+
+    Both codes go into one measurement, since the mixers' loads don't interact, so a change also
+    holds what the other mixer's code moved.
+    """
+    nearest = {channel: min(decisions[channel], key=lambda decision: abs(decision[1] + offset_v))
+               for channel in "iq"}
+    again, cpu_s = check(tuple((int(code < 0), abs(code)) for code, _ in nearest.values()))
+    change = {channel: abs(again[channel] - nearest[channel][1]) for channel in "iq"}
+    step = {}
+    for channel in "iq":
+        codes, shifts = zip(*decisions[channel])
+        if len(set(codes)) < 2:
+            raise SystemExit(f"trimsearch: the {channel} search decided on one code, so it gives no code step")
+        step[channel] = abs(np.polyfit(codes, shifts, 1)[0])
+    limit = max(change.values())
+    unresolved = {channel: [(code, shift + offset_v) for code, shift in decisions[channel]
+                            if abs(shift + offset_v) < limit] for channel in "iq"}
+    return Resolution({channel: nearest[channel][0] for channel in "iq"}, change, step, unresolved, cpu_s)
 
 
 def advance(search, shifts, code):
@@ -200,7 +256,7 @@ def advance(search, shifts, code):
         return None, ended.value
 
 
-def search(measure, offset_v, noise):
+def search(measure, offset_v, noise, check=None):
     """Both mixers searched by calctrl's rule on measured shifts, I and then Q, on one schedule.
 
     measure(code) takes ((sign, magnitude) of I, (sign, magnitude) of Q) and returns the shift of
@@ -208,8 +264,15 @@ def search(measure, offset_v, noise):
     at the instants that calctrl's schedule gives. The mixers' loads don't interact, so each
     measurement serves both: while I is searched, Q's slot follows the path of Q's decisions
     without noise, which Q's own search, on the schedule after I, reuses as far as it agrees.
+
+    check(code) measures a code's shifts again on a finer tolerance and returns them with the CPU
+    seconds taken. It defaults to the Runner's own when measure is Runner.shifts, and then the
+    search ends with its resolution (resolve), which changes no decision.
     """
+    if check is None and isinstance(getattr(measure, "__self__", None), Runner):
+        check = measure.__self__.check_shifts
     shifts = {"i": {}, "q": {}}
+    decisions = {"i": [], "q": []}
     runs = 0
 
     def take(code_i, code_q):
@@ -232,6 +295,7 @@ def search(measure, offset_v, noise):
             take(code_i, code_q or (0, 0))
         if code_q is not None:
             code_q, _ = advance(guess_q, shifts["q"], code_q)
+        decisions["i"].append((signed(code_i), shifts["i"][signed(code_i)]))
         code_i, result_i = advance(search_i, shifts["i"], code_i)
     (frozen_i, comparisons_i) = result_i
 
@@ -240,6 +304,9 @@ def search(measure, offset_v, noise):
     while result_q is None:
         if signed(code_q) not in shifts["q"]:
             take(frozen_i, code_q)
+        decisions["q"].append((signed(code_q), shifts["q"][signed(code_q)]))
         code_q, result_q = advance(search_q, shifts["q"], code_q)
     (frozen_q, comparisons_q) = result_q
-    return Search({"i": frozen_i, "q": frozen_q}, {"i": comparisons_i, "q": comparisons_q}, timing.cycles, shifts, runs)
+    resolution = resolve(decisions, offset_v, check) if check else None
+    return Search({"i": frozen_i, "q": frozen_q}, {"i": comparisons_i, "q": comparisons_q}, timing.cycles, shifts, runs,
+                  decisions, resolution)

@@ -454,3 +454,42 @@ resolution of the decision runs) are open in ``signoff/pending``.
      - It runs at ss_hot beside the worst draw, worst_iip2_cal_dbm there is the lower of the
        two, and its lift is printed as least_lift_db.
      - ``calibration`` at ss_hot.
+   * - V9
+     - On transistors the calibration-mode DC null and the receive-mode IIP2 peak of draw 100
+       lie apart: +10.20 and +11.08 at tt (I, Q at -7), while the model put both near +12.2.
+       The model's shift is 40 to 44 uV lower than the transistors' at every code, with the
+       same slope of about 20 uV a code.
+     - high
+     - Open. The model now gives its null and peak as fractional codes (outputs null_i,
+       null_q, peak_fine_i, peak_fine_q), and the calibration bench prints both beside the
+       transistors' (null from the search's shifts, peak from the IM2 phasors of its two
+       records) and the errors in codes (worst_null_error_codes, worst_peak_error_codes). On
+       the CI run of commit 6e33823, replayed offline, the null errors reach 2.95 codes and the
+       peak errors 1.71 codes (doc/notes/model-null.md). A receive-mode beat coefficient for
+       each mechanism was tried at tt and moved the I peak the wrong way (doc/notes/model-null.md),
+       so it is off.
+     - ``make iip2-code`` (doc/notes/iip2-code.md, doc/iip2-code.png);
+       ``signoff/study/model-null.toml``; ``calibration`` at every corner.
+   * - V10
+     - The decision runs' shifts near a null are not resolved at the bench's settings
+       (gear, reltol 1e-4, 10 ps). At tt, draw 100 at I +10 and Q -7, they lie 10.2 uV
+       (0.41 code) and 20.0 uV (1.02 codes) from reltol 1e-6, and Q's sign differs. Reltol
+       1e-5 with a 5 ps maximum step comes within 0.05 code at about 1.5 times the CPU.
+     - high
+     - Partly. The bench measures the decision nearest its threshold of each mixer again at
+       reltol 1e-5 and prints the change as the decisions' resolution, in uV and in codes, and
+       every decision closer to its threshold than that as unresolved. The finer setting is not
+       yet the bench's, because it was measured at tt only (doc/notes/decision-resolution.md).
+     - ``signoff/study/decision-resolution.toml`` at tt; ``calibration`` at every corner.
+   * - V11
+     - The frozen code lies within one code of the model's IIP2 peak on 56 % of draws at
+       ss_hot and 68.5 % at ss_cold, against 95 %, because a code moves the shift by only
+       8.8 uV at ss_hot against about 39 uV of noise a comparison.
+     - medium
+     - Open, no change tried yet. The blocker swing at the mixer outputs in calibration mode is
+       43 mV at ss_hot and 55 mV at ss_cold (calibration bench, CI run of commit 6e33823)
+       against the 0.1 V allowance at 1.08 V, so about 4 dB more calibration-mode gain at the
+       mixer input would fit at both slow corners and would raise the shift a code by about
+       2.5 times. The sense noise is mostly the mixer's own and the preamp's, so it would rise
+       far less.
+     - ``calibration`` (model_near_peak_pct) at every corner.

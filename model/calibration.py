@@ -34,8 +34,9 @@ OUTPUTS = ["ti5", "ti4", "ti3", "ti2", "ti1", "ti0", "tq5", "tq4", "tq3", "tq2",
 MODEL_INPUTS = ["ti0", "ti1", "ti2", "ti3", "ti4", "ti5", "tq0", "tq1", "tq2", "tq3", "tq4", "tq5",
                 "cal", "sel", "az", "blk"]
 MODEL_OUTPUTS = ["sense", "code_i", "code_q", "cycles", "iip2_i", "iip2_q", "peak_i", "peak_q",
-                 "shift_i", "shift_q", "gain", "iip3"]
-READ_AT_START = ["iip2_i", "iip2_q", "peak_i", "peak_q", "gain", "iip3"]
+                 "shift_i", "shift_q", "gain", "iip3", "null_i", "null_q", "peak_fine_i", "peak_fine_q"]
+READ_AT_START = ["iip2_i", "iip2_q", "peak_i", "peak_q", "gain", "iip3", "null_i", "null_q", "peak_fine_i",
+                 "peak_fine_q"]
 READ_AT_END = ["iip2_i", "iip2_q", "code_i", "code_q", "cycles", "done"]
 
 
@@ -50,6 +51,13 @@ def model_parameters(coefficients, sense):
         "load_beat_re": "load_beat_re", "load_beat_im": "load_beat_im", "load_current": "load_current_a",
     }
     parameters = {name: coefficients[key] for name, key in take.items()}
+    beats = ["beat_base_v", "beat_switch_delvto_v_per_v", "beat_switch_factuo_v", "beat_load_v"]
+    if any(f"{name}_re" in coefficients for name in beats):
+        parameters["beat_by_mechanism"] = 1
+        for name in beats:
+            short = name.rsplit("_v", 1)[0]
+            parameters[f"{short}_re"] = coefficients[f"{name}_re"]
+            parameters[f"{short}_im"] = coefficients[f"{name}_im"]
     parameters["cm_residual"] = sense["cm_residual"]
     parameters["tau_lpf"] = sense["lpf_tau_s"]
     parameters["preamp_gain"] = sense["preamp_gain"]
@@ -83,6 +91,8 @@ class Calibrated:
     iip2_cal_dbm: dict     # channel -> dBm at the frozen code
     code: dict             # channel -> frozen signed code
     peak: dict             # channel -> signed code of the model's IIP2 peak
+    null: dict             # channel -> fractional signed code of the model's DC null
+    peak_fine: dict        # channel -> fractional signed code of the model's IIP2 peak
     cycles: float
     done: bool
     gain_db: float
@@ -99,6 +109,33 @@ class Calibrated:
     @property
     def near_peak(self):
         return all(abs(self.code[c] - self.peak[c]) <= 1 for c in "iq")
+
+
+# CODES AND TRIMS
+# The trim is the load's relative change at a signed code with nominal units, as in the model.
+OUT_OF_REACH_CODE = 1000.0
+
+
+def trim_of_code(code, coefficients):
+    """Relative load change of a signed code: a positive code shunts the p load and lowers it."""
+    load = coefficients["load_ohm"]
+    if code >= 0:
+        upper, unit = coefficients["upper_ohm"], coefficients["unit_ohm"]
+        return -upper * upper * code / (upper * code + unit) / load
+    upper, unit = coefficients["upper_n_ohm"], coefficients["unit_n_ohm"]
+    return upper * upper * -code / (upper * -code + unit) / load
+
+
+def code_of_trim(trim, coefficients):
+    """The fractional signed code whose nominal drop gives the trim; +-OUT_OF_REACH_CODE past the upper part."""
+    span = abs(trim) * coefficients["load_ohm"]
+    if trim <= 0:
+        upper, unit, sign = coefficients["upper_ohm"], coefficients["unit_ohm"], 1
+    else:
+        upper, unit, sign = coefficients["upper_n_ohm"], coefficients["unit_n_ohm"], -1
+    if span >= upper:
+        return sign * OUT_OF_REACH_CODE
+    return sign * span * unit / (upper * (upper - span))
 
 
 def write_deck(folder, corner, coefficients, sense, samples, sigma_v, events=False):
@@ -195,6 +232,8 @@ def read_log(log, samples):
             iip2_cal_dbm={c: take(f"end_iip2_{c}") for c in "iq"},
             code={c: round(take(f"end_code_{c}")) for c in "iq"},
             peak={c: round(take(f"start_peak_{c}")) for c in "iq"},
+            null={c: take(f"start_null_{c}") for c in "iq"},
+            peak_fine={c: take(f"start_peak_fine_{c}") for c in "iq"},
             cycles=take("end_cycles"),
             done=take("end_done") > 0.5,
             gain_db=take("start_gain"),
@@ -240,11 +279,14 @@ def run_all(folder, corner, coefficients, sense, samples, sigma_v):
 def write_table(path, results):
     """Every draw's model figures, a line each."""
     with open(path, "w") as out:
-        out.write("draw,iip2_uncal_i_dbm,iip2_uncal_q_dbm,iip2_cal_i_dbm,iip2_cal_q_dbm,code_i,code_q,peak_i,peak_q,cycles,done\n")
+        out.write("draw,iip2_uncal_i_dbm,iip2_uncal_q_dbm,iip2_cal_i_dbm,iip2_cal_q_dbm,code_i,code_q,peak_i,peak_q,"
+                  "null_i,null_q,peak_fine_i,peak_fine_q,cycles,done\n")
         for seed, result in sorted(results.items()):
             out.write(f"{seed},{result.iip2_uncal_dbm['i']:.3f},{result.iip2_uncal_dbm['q']:.3f},"
                       f"{result.iip2_cal_dbm['i']:.3f},{result.iip2_cal_dbm['q']:.3f},{result.code['i']},"
-                      f"{result.code['q']},{result.peak['i']},{result.peak['q']},{result.cycles:.0f},{int(result.done)}\n")
+                      f"{result.code['q']},{result.peak['i']},{result.peak['q']},{result.null['i']:.3f},"
+                      f"{result.null['q']:.3f},{result.peak_fine['i']:.3f},{result.peak_fine['q']:.3f},"
+                      f"{result.cycles:.0f},{int(result.done)}\n")
 
 
 def corner_model(folder, header, netlist, corner, seeds, swing=False):

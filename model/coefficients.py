@@ -35,6 +35,13 @@ RECORD_NS = 200           # 5 MHz bins, for IM3 at 5 MHz
 SAMPLE_PS = 10            # linearized record
 MAX_STEP_PS = 10          # the default step, IM3 stands clear of the floor there (doc/notes/model-iip3.md)
 
+# RECEIVE-MODE BEAT RUNS
+# Two tones whose summed peak at the mixer input equals the calibration blocker's, so the IM2 of
+# the deviations stands well over the floor, recorded as the trim search's uncalibrated record.
+BEAT_SETTLE_NS = trimsearch.RECORD_START_NS
+BEAT_MAX_STEP_PS = trimsearch.UNCALIBRATED_STEP_PS
+BEAT_TRIM_CODE = 16  # p load, the frame in which the trim's beat is known from the trim deck
+
 # DEVIATIONS
 # Each deviated mixer takes one entry (devices, parameter, value), and the reference mixer none.
 # No transconductor is deviated: the exchange of p and n maps each one onto itself, so its
@@ -369,6 +376,77 @@ def trim_figures(deck, log):
     return result
 
 
+# RECEIVE-MODE BEATS
+
+def beat_decks(runner, devices, tone_emf_v, deviations):
+    """One receive-mode two-tone run of a mixer alone for the reference, each deviation and the trim."""
+    decks = {}
+    units = {"base": ([], 0), **{name: (deviations[name], 0) for name in deviations}, "trim": ([], BEAT_TRIM_CODE)}
+    for unit, (deviation, magnitude) in units.items():
+        alters = deviated_alters(devices, "xunit", deviation) if deviation else []
+        body = f"""
+vdd vdd 0 {{vdd}}
+vblocker blk_en 0 0
+{MIXER_ALONE}
+* RECEIVE MODE, TWO TONES
+xsource rf_p rf_n blk_en 0 rfsource ptone={number(source_dbm(tone_emf_v))} f1={number(RX_HZ)} a1=1 f2={number(RX_HZ + BEAT_HZ)} a2=1 vlogic={{vdd}}
+xunit rf_p rf_n bb_p bb_n vdd vdd mixer_alone calibrate=0 trim_sign=0 trim_magnitude={magnitude}
+
+.option method=gear reltol=1e-4
+.save v(bb_p) v(bb_n) v(rf_p) v(rf_n)
+"""
+        waves = "v(bb_p) v(bb_n) v(rf_p) v(rf_n)"
+        control = "\n".join([*alters,
+                             f"tran {SAMPLE_PS}p {BEAT_SETTLE_NS + RECORD_NS}n {BEAT_SETTLE_NS}n {BEAT_MAX_STEP_PS}p",
+                             f"linearize {waves}", "set wr_singlescale", "set wr_vecnames",
+                             f"wrdata beat_{unit}.dat {waves}"])
+        decks[unit] = runner.deck(f"beat_{unit}", body, control)
+    return decks
+
+
+def beat_record(path):
+    """IM2 phasor at the beat, its margin over the floor and the first tone's amplitude at the mixer input."""
+    try:
+        table = spectrum.read_wrdata(path)
+        output, drive = spectrum.coherent_record(
+            table.column("time"), [table.differential("bb_p", "bb_n"), table.differential("rf_p", "rf_n")],
+            RECORD_NS, SAMPLE_PS, source=path, detrend=True)
+        output = spectrum.coherent_spectrum(output, RECORD_NS)
+        tones = spectrum.two_tone(output, TONE_DBM, BASEBAND_HZ, SECOND_BASEBAND_HZ, str(path))
+        input_v = spectrum.coherent_spectrum(drive, RECORD_NS).amplitude(RX_HZ)
+    except spectrum.MeasureError as error:
+        raise SystemExit(f"coefficients: {error}") from None
+    return output.phasor(BEAT_HZ), tones.iip2.margin_db, input_v
+
+
+def beat_figures(folder, decks, deviations, result):
+    """Each mechanism's beat in the model's frame: the trim unit's step fixes the scale and phase in
+    which the trim's beat is trim_beat * shift_load * trim, and every other unit is read in it."""
+    import calibration
+
+    records = {unit: beat_record(Path(folder) / f"beat_{unit}.dat") for unit in decks}
+    # The reference mixer's own beat may sit at the floor, because it is small against every
+    # deviation's, so only the deviated and trimmed units must stand clear of it.
+    for unit, (_, margin, _) in records.items():
+        if unit != "base" and margin < spectrum.BOUND_MARGIN_DB:
+            raise SystemExit(f"coefficients: the beat of unit {unit} stands only {margin:.1f} dB over its floor")
+    base = records["base"][0]
+    trim = calibration.trim_of_code(BEAT_TRIM_CODE, result)
+    frame = complex(result["trim_beat_re"], result["trim_beat_im"]) * result["shift_load_v"] * trim
+    scale = frame / (records["trim"][0] - base)
+    figures = {"beat_base_v": scale * base}
+    for name, (_, parameter, value) in deviations.items():
+        suffix = "_per_v" if parameter == "delvto" else ""
+        figures[f"beat_{name}_v{suffix}"] = scale * (records[name][0] - base) / value
+    flat = {}
+    for name, value in figures.items():
+        flat[f"{name}_re"], flat[f"{name}_im"] = value.real, value.imag
+    flat["beat_tone_input_v"] = records["base"][2]
+    flat["beat_base_margin_db"] = records["base"][1]
+    flat["beat_margin_min_db"] = min(margin for unit, (_, margin, _) in records.items() if unit != "base")
+    return flat
+
+
 # FRONT-END TWO-TONE RUN
 
 def two_tone_deck(runner, max_step_ps=MAX_STEP_PS):
@@ -438,7 +516,7 @@ def tone_lines(name, wave, frequency, start_ns, length_ns):
 
 # WHOLE SET
 
-def measure(folder, header, netlist):
+def measure(folder, header, netlist, beats=False):
     runner = Runner(folder, header, netlist)
     devices = draws.mixer_devices(draws.read_netlist(netlist))
     result = {}
@@ -455,7 +533,8 @@ def measure(folder, header, netlist):
     two_tone = two_tone_deck(runner)
     decks, units = shift_decks(runner, devices, result["blocker_v"] / drive_cal, DEVIATIONS)
     trim = trim_deck(runner, devices)
-    logs = runner.run([two_tone, *decks, trim])
+    beat = beat_decks(runner, devices, result["blocker_v"] / drive_cal / 2, DEVIATIONS) if beats else {}
+    logs = runner.run([two_tone, *beat.values(), *decks, trim])
 
     shift, common, supply, blocker = shifts(decks, units, logs)
     if abs(blocker / result["blocker_v"] - 1) > BLOCKER_TOLERANCE:
@@ -464,6 +543,9 @@ def measure(folder, header, netlist):
     result |= shift_figures(shift, DEVIATIONS)
     result["cm_step_v"] = common
     result |= trim_figures(trim, logs[trim])
+    if beats:
+        result |= beat_figures(runner.folder, beat, DEVIATIONS, result)
+        result["cpu_beat_runs_s"] = sum(runner.cpu[deck.name] for deck in beat.values())
     # the meter carries both loads of the reference mixer
     result["load_current_a"] = supply / 2
     tones = two_tone_figures(runner.folder / "two_tone.dat")

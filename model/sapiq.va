@@ -3,11 +3,14 @@
 
 module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
                    cal_en, sel_q, az, blk_en, noise, sense, code_i, code_q, cycles,
-                   iip2_i, iip2_q, peak_i, peak_q, shift_i, shift_q, gain, iip3);
+                   iip2_i, iip2_q, peak_i, peak_q, shift_i, shift_q, gain, iip3,
+                   null_i, null_q, peak_fine_i, peak_fine_q);
   input ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5, cal_en, sel_q, az, blk_en, noise;
   output sense, code_i, code_q, cycles, iip2_i, iip2_q, peak_i, peak_q, shift_i, shift_q, gain, iip3;
+  output null_i, null_q, peak_fine_i, peak_fine_q;
   electrical ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5, cal_en, sel_q, az, blk_en, noise;
   electrical sense, code_i, code_q, cycles, iip2_i, iip2_q, peak_i, peak_q, shift_i, shift_q, gain, iip3;
+  electrical null_i, null_q, peak_fine_i, peak_fine_q;
   electrical lpf_i, lpf_q, store;
 
   // CORNER COEFFICIENTS
@@ -33,6 +36,13 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
   parameter real load_beat_re = 1.0;    // load skew at 20 MHz over the skew at DC
   parameter real load_beat_im = 0.0;
   parameter real load_current = 1.2e-3;
+  // Receive-mode beat of each mechanism, in the trim's frame (see RECEIVE MODE AT THE 20 MHZ BEAT).
+  // With beat_by_mechanism at 0 the draw's beat is load_beat times its DC shift.
+  parameter real beat_by_mechanism = 0;
+  parameter real beat_base_re = 0.0, beat_base_im = 0.0;
+  parameter real beat_switch_delvto_re = 0.0, beat_switch_delvto_im = 0.0;   // per V
+  parameter real beat_switch_factuo_re = 0.0, beat_switch_factuo_im = 0.0;
+  parameter real beat_load_re = 0.0, beat_load_im = 0.0;
   parameter real tau_lpf = 1.6e-6;
   parameter real tau_az = 0.1e-6;
   parameter real preamp_gain = 1000.0;
@@ -68,6 +78,20 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
     drop = upper * upper * n / (upper * n + unit);
   endfunction
 
+  // Signed code whose nominal drop gives the trim, the inverse of drop on either load. A trim
+  // at or past the upper part of the load is out of reach and gives +-1000.
+  analog function real code_of;
+    input trim, load, upper_p, unit_p, upper_n, unit_n;
+    real trim, load, upper_p, unit_p, upper_n, unit_n, span;
+    begin
+      span = abs(trim) * load;
+      if (trim <= 0)
+        code_of = span < upper_p ? span * unit_p / (upper_p * (upper_p - span)) : 1000;
+      else
+        code_of = span < upper_n ? -span * unit_n / (upper_n * (upper_n - span)) : -1000;
+    end
+  endfunction
+
   // IIP2 of a mixer from its shift at the beat: the IM2 of two tones of amplitude u is
   // 2 shift (u / blocker)^2 against a fundamental of gain u.
   analog function real intercept2;
@@ -77,6 +101,7 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
   endfunction
 
   integer bits_i, bits_q, sign_i, sign_q, m, s, best_i, best_q;
+  real draw_beat_re_i, draw_beat_im_i, draw_beat_re_q, draw_beat_im_q, skew, delvto, factuo;
   real draw_i, draw_q, trim_i, trim_q, trial, dc_i, dc_q, beat_re, beat_im, iip2, best, level_i, level_q;
   real blk, sel, pre;
 
@@ -109,6 +134,31 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
            + shift_load * (upper_p * q_load_p_upper + (load - upper_p) * q_load_p_lower
                            - upper_n * q_load_n_upper - (load - upper_n) * q_load_n_lower) / load;
 
+    // BEAT OF THE DRAW AT CODE ZERO
+    // By mechanism, the same symmetry as the shift, or else the shape of a load skew.
+    delvto = i_switch_0p_delvto - i_switch_0n_delvto + i_switch_1p_delvto - i_switch_1n_delvto;
+    factuo = i_switch_0p_factuo - i_switch_0n_factuo + i_switch_1p_factuo - i_switch_1n_factuo;
+    skew = (upper_p * i_load_p_upper + (load - upper_p) * i_load_p_lower
+            - upper_n * i_load_n_upper - (load - upper_n) * i_load_n_lower) / load;
+    if (beat_by_mechanism > 0.5) begin
+      draw_beat_re_i = beat_base_re + beat_switch_delvto_re * delvto + beat_switch_factuo_re * factuo + beat_load_re * skew;
+      draw_beat_im_i = beat_base_im + beat_switch_delvto_im * delvto + beat_switch_factuo_im * factuo + beat_load_im * skew;
+    end else begin
+      draw_beat_re_i = load_beat_re * draw_i;
+      draw_beat_im_i = load_beat_im * draw_i;
+    end
+    delvto = q_switch_0p_delvto - q_switch_0n_delvto + q_switch_1p_delvto - q_switch_1n_delvto;
+    factuo = q_switch_0p_factuo - q_switch_0n_factuo + q_switch_1p_factuo - q_switch_1n_factuo;
+    skew = (upper_p * q_load_p_upper + (load - upper_p) * q_load_p_lower
+            - upper_n * q_load_n_upper - (load - upper_n) * q_load_n_lower) / load;
+    if (beat_by_mechanism > 0.5) begin
+      draw_beat_re_q = beat_base_re + beat_switch_delvto_re * delvto + beat_switch_factuo_re * factuo + beat_load_re * skew;
+      draw_beat_im_q = beat_base_im + beat_switch_delvto_im * delvto + beat_switch_factuo_im * factuo + beat_load_im * skew;
+    end else begin
+      draw_beat_re_q = load_beat_re * draw_q;
+      draw_beat_im_q = load_beat_im * draw_q;
+    end
+
     // TRIM, RELATIVE TO THE LOAD
     // Sign 0 shunts the p load, which lowers it and raises bb_p.
     if (sign_i)
@@ -134,12 +184,11 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
     level_q = -load_current * load * trim_q + blk * (dc_q + cm_step * cm_residual);
 
     // RECEIVE MODE AT THE 20 MHZ BEAT
-    // The draw's imbalance takes the shape of a load skew, the trim its own.
-    beat_re = load_beat_re * draw_i + trim_beat_re * shift_load * trim_i;
-    beat_im = load_beat_im * draw_i + trim_beat_im * shift_load * trim_i;
+    beat_re = draw_beat_re_i + trim_beat_re * shift_load * trim_i;
+    beat_im = draw_beat_im_i + trim_beat_im * shift_load * trim_i;
     V(iip2_i) <+ intercept2(beat_re, beat_im, gain_low, blocker, a_rx);
-    beat_re = load_beat_re * draw_q + trim_beat_re * shift_load * trim_q;
-    beat_im = load_beat_im * draw_q + trim_beat_im * shift_load * trim_q;
+    beat_re = draw_beat_re_q + trim_beat_re * shift_load * trim_q;
+    beat_im = draw_beat_im_q + trim_beat_im * shift_load * trim_q;
     V(iip2_q) <+ intercept2(beat_re, beat_im, gain_low, blocker, a_rx);
 
     // PEAK OF IIP2 OVER EVERY CODE
@@ -151,8 +200,8 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
           trial = drop(shunts(m, i_unit_n0, i_unit_n1, i_unit_n2, i_unit_n3, i_unit_n4), upper_n, unit_n) / load;
         else
           trial = -drop(shunts(m, i_unit_p0, i_unit_p1, i_unit_p2, i_unit_p3, i_unit_p4), upper_p, unit_p) / load;
-        iip2 = intercept2(load_beat_re * draw_i + trim_beat_re * shift_load * trial,
-                          load_beat_im * draw_i + trim_beat_im * shift_load * trial, gain_low, blocker, a_rx);
+        iip2 = intercept2(draw_beat_re_i + trim_beat_re * shift_load * trial,
+                          draw_beat_im_i + trim_beat_im * shift_load * trial, gain_low, blocker, a_rx);
         if (iip2 > best) begin
           best = iip2;
           best_i = s ? -m : m;
@@ -166,8 +215,8 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
           trial = drop(shunts(m, q_unit_n0, q_unit_n1, q_unit_n2, q_unit_n3, q_unit_n4), upper_n, unit_n) / load;
         else
           trial = -drop(shunts(m, q_unit_p0, q_unit_p1, q_unit_p2, q_unit_p3, q_unit_p4), upper_p, unit_p) / load;
-        iip2 = intercept2(load_beat_re * draw_q + trim_beat_re * shift_load * trial,
-                          load_beat_im * draw_q + trim_beat_im * shift_load * trial, gain_low, blocker, a_rx);
+        iip2 = intercept2(draw_beat_re_q + trim_beat_re * shift_load * trial,
+                          draw_beat_im_q + trim_beat_im * shift_load * trial, gain_low, blocker, a_rx);
         if (iip2 > best) begin
           best = iip2;
           best_q = s ? -m : m;
@@ -175,6 +224,24 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
       end
     V(peak_i) <+ best_i;
     V(peak_q) <+ best_q;
+
+    // NULL AND PEAK AS FRACTIONAL CODES
+    // The DC null zeroes draw + shift_load trim. The beat is linear in the trim, so its magnitude
+    // is least where the trim's part cancels the draw's part along the trim's phase.
+    if (abs(shift_load) > 1e-30) begin
+      V(null_i) <+ code_of(-draw_i / shift_load, load, upper_p, unit_p, upper_n, unit_n);
+      V(null_q) <+ code_of(-draw_q / shift_load, load, upper_p, unit_p, upper_n, unit_n);
+      trial = shift_load * (trim_beat_re * trim_beat_re + trim_beat_im * trim_beat_im) + 1e-30;
+      V(peak_fine_i) <+ code_of(-(draw_beat_re_i * trim_beat_re + draw_beat_im_i * trim_beat_im) / trial,
+                                load, upper_p, unit_p, upper_n, unit_n);
+      V(peak_fine_q) <+ code_of(-(draw_beat_re_q * trim_beat_re + draw_beat_im_q * trim_beat_im) / trial,
+                                load, upper_p, unit_p, upper_n, unit_n);
+    end else begin
+      V(null_i) <+ 1000;
+      V(null_q) <+ 1000;
+      V(peak_fine_i) <+ 1000;
+      V(peak_fine_q) <+ 1000;
+    end
 
     // GAIN AND IIP3, RECEIVE MODE
     // Gain is referred to the available peak volts of the 100 ohm source, sqrt(0.2) V at 0 dBm.

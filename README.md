@@ -150,8 +150,9 @@ distribution's python3 refuses packages outside one. It then builds the Verilog-
 (`make model`, OpenVAF), calctrl's library for d_cosim (`make cosim`) and checks that calctrl
 synthesises with no latch (`make rtl`). `make crossings` runs the shortest bench of each
 block at the six crossings of the ranges (`signoff/crossings/crossings.toml`, doc/crossings.md),
-and `make startup` the start-up study of doc/notes/startup.md (`signoff/study/startup.toml`).
-Neither is part of CI.
+`make startup` the start-up study of doc/notes/startup.md (`signoff/study/startup.toml`), and
+`make iip2-code` the IIP2 and calibration-mode shift of draw 100 against the I code at tt on
+transistors and on the model (doc/notes/iip2-code.md, doc/iip2-code.png). None is part of CI.
 
 ## Contents
 
