@@ -474,12 +474,15 @@ resolution of the decision runs) are open in ``signoff/pending``.
      - The decision runs' shifts near a null are not resolved at the bench's settings
        (gear, reltol 1e-4, 10 ps). At tt, draw 100 at I +10 and Q -7, they lie 10.2 uV
        (0.41 code) and 20.0 uV (1.02 codes) from reltol 1e-6, and Q's sign differs. Reltol
-       1e-5 with a 5 ps maximum step comes within 0.05 code at about 1.5 times the CPU.
+       1e-5 with a 5 ps maximum step comes within 0.05 code at about 1.5 times the CPU. At
+       ss_hot (I +10, Q -5) the I shift is 9.2 uV (1.05 codes) off and its sign flips, and
+       the same remedy holds both mixers within 0.05 code at 1.8 times the CPU.
      - high
      - Partly. The bench measures the decision nearest its threshold of each mixer again at
        reltol 1e-5 and prints the change as the decisions' resolution, in uV and in codes, and
        every decision closer to its threshold than that as unresolved. The finer setting is not
-       yet the bench's, because it was measured at tt only (doc/notes/decision-resolution.md).
+       yet the bench's, because its CPU in CI (some 270 minutes more, estimated) has not been
+       measured (doc/notes/decision-resolution.md).
      - ``signoff/study/decision-resolution.toml`` at tt; ``calibration`` at every corner.
    * - V11
      - The frozen code lies within one code of the model's IIP2 peak on 56 % of draws at

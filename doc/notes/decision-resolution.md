@@ -64,10 +64,27 @@ We did not try one time grid for the three runs, nor the blocker off and on in o
 second would put the blocker-off and blocker-on windows at different times, and the baseband DC
 still drifts by tens of microvolts over the first 100 ns (doc/notes/decision-window.md).
 
+## Results at ss_hot
+
+Benches `decision_bench` and `decision_remedy` of the same study at ss_hot, draw 100 at I +10 and
+Q -5, run folders `build/study/resolution/ss_hot_bench` and `build/study/resolution/ss_hot_remedy`,
+working tree after commit c091b36 (the search and its decks as after 72148b8). A code is about
+8.8 uV there.
+
+| Setting | I shift (uV) | Q shift (uV) | CPU of three runs (s) | Off from reltol 1e-6 (codes, I / Q) |
+|---|---|---|---|---|
+| reltol 1e-4, 10 ps (bench) | +3.99 | 11.80 | 353 | 1.05 / 0.14 |
+| reltol 1e-5, 5 ps | -4.85 | 12.91 | 642 | 0.05 / 0.02 |
+| reltol 1e-6, 10 ps | -5.25 | 13.07 | 1145 | (reference) |
+
+At the bench's setting the I decision at +10 takes the wrong side of its threshold at ss_hot as
+well. Reltol 1e-5 with a 5 ps maximum step holds both mixers within a tenth of a code at both
+corners, at 1.5 times the CPU of today's decision runs at tt and 1.8 times at ss_hot.
+
 ## In the calibration bench
 
-The bench still decides on today's runs, because the remedy has not been measured at ss_hot,
-where a tenth of a code is 0.9 uV. It now measures its own resolution at the end of each search:
+The bench still decides on today's runs, because the remedy's CPU in CI has not been measured.
+It now measures its own resolution at the end of each search:
 
 - The decision of each mixer whose shift plus the draw's sense offset lies nearest zero is
   measured again at reltol 1e-5, both codes in one measurement of three runs.
@@ -83,10 +100,11 @@ of the search are unchanged, and the check's decks are named `check_blocker_*`.
 
 ## What is left
 
-- The study has not run at ss_hot (`signoff sim signoff/study/decision-resolution.toml
-  decision_resolution --corner ss_hot`, then `decision_remedy`).
+- The remedy is not yet the bench's setting. With it, and a check at reltol 1e-6, the decision
+  runs and the checks would take some 270 CPU minutes more in CI than today's (estimate from the
+  figures above), which is why the change waits for a CI run of its own.
 - The bench's new figures have not come from a run of the calibration bench, only from
   tests/test_resolution.py on a linear stand-in for the mixers.
-- If ss_hot confirms it, reltol 1e-5 with a 5 ps maximum step can become the decision setting
+- Reltol 1e-5 with a 5 ps maximum step can become the decision setting
   (`OPTIONS` and `DECISION_TRAN` in benches/trimsearch.py), and the check then needs a finer
   setting of its own, such as reltol 1e-6.
