@@ -43,28 +43,35 @@ def measured_search(text, values, label):
 # The model's null and peak of the draws that an earlier calibration run measured, against that
 # run's shifts and records: the coefficients, sense figures, codes and shifts are read from its
 # command.log, and the model runs again on today's model/sapiq.va.
-def earlier(reference):
+def earlier_run(reference):
+    """An earlier calibration run at this corner: its folder, log text, printed values, draw labels
+    and draws."""
     corner = setting("SIGNOFF_CORNER")
-    folder = Path(setting("SIGNOFF_DIR"))
     source = Path(reference) / corner
     log = source / "command.log"
     if not log.exists():
         raise SystemExit(f"model_null: {log} is missing")
-    values = printed(log.read_text())
-    figures = prefixed(values, "coefficient_")
-    sense = prefixed(values, "sense_")
-    sigma = values["sense_sample_sigma_uv"] * 1e-6
-
+    text = log.read_text()
+    values = printed(text)
     labels = [label for label in ("worst", "least") if f"draw_{label}" in values]
     devices = draws.mixer_devices(draws.read_netlist(setting("SIGNOFF_NETLIST")))
     mixers = draws.instances_of(draws.read_netlist(ROOT / "cells/sapiq.sp"), "sapiq", "mixer")
     samples = [draws.draw(round(values[f"draw_{label}"]), mixers, devices) for label in labels]
+    return corner, source, text, values, labels, samples
+
+
+def earlier(reference):
+    folder = Path(setting("SIGNOFF_DIR"))
+    corner, source, text, values, labels, samples = earlier_run(reference)
+    figures = prefixed(values, "coefficient_")
+    sense = prefixed(values, "sense_")
+    sigma = values["sense_sample_sigma_uv"] * 1e-6
     results = calibration.run(folder / "model", corner, figures, sense, samples, sigma)
 
     for label, sample in zip(labels, samples):
         model = results[sample.seed]
         print(f"draw_{label} = {sample.seed}")
-        shifts, code = measured_search(log.read_text(), values, label)
+        shifts, code = measured_search(text, values, label)
         for channel in "iq":
             print(f"model_peak_integer_{channel}_{label} = {model.peak[channel]}")
         records = [spectrum.read_beats(source / f"draw_{label}" / f"{name}.dat", trimsearch.TONE_DBM)
@@ -78,13 +85,8 @@ def earlier(reference):
 def beats(reference):
     import coefficients
 
-    corner = setting("SIGNOFF_CORNER")
     folder = Path(setting("SIGNOFF_DIR"))
-    source = Path(reference) / corner
-    log = source / "command.log"
-    if not log.exists():
-        raise SystemExit(f"model_null: {log} is missing")
-    values = printed(log.read_text())
+    corner, source, text, values, labels, samples = earlier_run(reference)
     sense = prefixed(values, "sense_")
     sigma = values["sense_sample_sigma_uv"] * 1e-6
 
@@ -96,14 +98,10 @@ def beats(reference):
         print(f"coefficient_{name} = {value:.6g}")
     skew_shape = {name: value for name, value in figures.items() if not name.startswith("beat_")}
 
-    labels = [label for label in ("worst", "least") if f"draw_{label}" in values]
-    devices = draws.mixer_devices(draws.read_netlist(setting("SIGNOFF_NETLIST")))
-    mixers = draws.instances_of(draws.read_netlist(ROOT / "cells/sapiq.sp"), "sapiq", "mixer")
-    samples = [draws.draw(round(values[f"draw_{label}"]), mixers, devices) for label in labels]
     for form, chosen in (("mechanism", figures), ("skew", skew_shape)):
         results = calibration.run(folder / f"model_{form}", corner, chosen, sense, samples, sigma)
         for label, sample in zip(labels, samples):
-            shifts, code = measured_search(log.read_text(), values, label)
+            shifts, code = measured_search(text, values, label)
             records = [spectrum.read_beats(source / f"draw_{label}" / f"{name}.dat", trimsearch.TONE_DBM)
                        for name in ("uncal", "cal")]
             model = results[sample.seed]
