@@ -123,23 +123,14 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
     // One device of each class was run; the others follow by the cell's symmetry. Swapping p
     // and n flips the shift, while swapping the two pairs (rf and LO inverted) keeps it. The
     // transconductors map onto themselves when p and n swap, so they add nothing.
-    draw_i = shift_base
-           + shift_switch_delvto * (i_switch_0p_delvto - i_switch_0n_delvto + i_switch_1p_delvto - i_switch_1n_delvto)
-           + shift_switch_factuo * (i_switch_0p_factuo - i_switch_0n_factuo + i_switch_1p_factuo - i_switch_1n_factuo)
-           + shift_load * (upper_p * i_load_p_upper + (load - upper_p) * i_load_p_lower
-                           - upper_n * i_load_n_upper - (load - upper_n) * i_load_n_lower) / load;
-    draw_q = shift_base
-           + shift_switch_delvto * (q_switch_0p_delvto - q_switch_0n_delvto + q_switch_1p_delvto - q_switch_1n_delvto)
-           + shift_switch_factuo * (q_switch_0p_factuo - q_switch_0n_factuo + q_switch_1p_factuo - q_switch_1n_factuo)
-           + shift_load * (upper_p * q_load_p_upper + (load - upper_p) * q_load_p_lower
-                           - upper_n * q_load_n_upper - (load - upper_n) * q_load_n_lower) / load;
-
-    // BEAT OF THE DRAW AT CODE ZERO
-    // By mechanism, the same symmetry as the shift, or else the shape of a load skew.
     delvto = i_switch_0p_delvto - i_switch_0n_delvto + i_switch_1p_delvto - i_switch_1n_delvto;
     factuo = i_switch_0p_factuo - i_switch_0n_factuo + i_switch_1p_factuo - i_switch_1n_factuo;
     skew = (upper_p * i_load_p_upper + (load - upper_p) * i_load_p_lower
             - upper_n * i_load_n_upper - (load - upper_n) * i_load_n_lower) / load;
+    draw_i = shift_base + shift_switch_delvto * delvto + shift_switch_factuo * factuo + shift_load * skew;
+
+    // BEAT OF THE DRAW AT CODE ZERO
+    // By mechanism, with the same symmetry as the shift, or else the shape of a load skew.
     if (beat_by_mechanism > 0.5) begin
       draw_beat_re_i = beat_base_re + beat_switch_delvto_re * delvto + beat_switch_factuo_re * factuo + beat_load_re * skew;
       draw_beat_im_i = beat_base_im + beat_switch_delvto_im * delvto + beat_switch_factuo_im * factuo + beat_load_im * skew;
@@ -147,10 +138,12 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
       draw_beat_re_i = load_beat_re * draw_i;
       draw_beat_im_i = load_beat_im * draw_i;
     end
+
     delvto = q_switch_0p_delvto - q_switch_0n_delvto + q_switch_1p_delvto - q_switch_1n_delvto;
     factuo = q_switch_0p_factuo - q_switch_0n_factuo + q_switch_1p_factuo - q_switch_1n_factuo;
     skew = (upper_p * q_load_p_upper + (load - upper_p) * q_load_p_lower
             - upper_n * q_load_n_upper - (load - upper_n) * q_load_n_lower) / load;
+    draw_q = shift_base + shift_switch_delvto * delvto + shift_switch_factuo * factuo + shift_load * skew;
     if (beat_by_mechanism > 0.5) begin
       draw_beat_re_q = beat_base_re + beat_switch_delvto_re * delvto + beat_switch_factuo_re * factuo + beat_load_re * skew;
       draw_beat_im_q = beat_base_im + beat_switch_delvto_im * delvto + beat_switch_factuo_im * factuo + beat_load_im * skew;
