@@ -63,15 +63,18 @@ def print_model(figures, sense, sigma, results):
 def transistors(sample, devices, folder, header, netlist, comparison_noise):
     """One draw on transistors: its trim search with its own noise, and its records at code zero and at the found code."""
     runner = trimsearch.Runner(sample, devices, folder, header, netlist)
-    # the uncalibrated record needs no decision, so it runs beside the search
+    # the uncalibrated record needs no decision, so it runs beside the search, and the calibrated
+    # record beside the resolution check
     uncalibrated = runner.start_two_tone("uncal", ((0, 0), (0, 0)), trimsearch.UNCALIBRATED_STEP_PS)
+    calibrated = []
     try:
-        found = trimsearch.search(runner.shifts, sample.sense_offset_v, comparison_noise)
+        found = trimsearch.search(runner.shifts, sample.sense_offset_v, comparison_noise, resolve_now=False)
+        calibrated = runner.start_two_tone("cal", (found.code["i"], found.code["q"]), trimsearch.CALIBRATED_STEP_PS)
+        found.resolution = trimsearch.resolve(found.decisions, sample.sense_offset_v, runner.check_shifts)
     except BaseException:
-        for _, process in uncalibrated:
+        for _, process in uncalibrated + calibrated:
             process.kill()
         raise
-    calibrated = runner.start_two_tone("cal", (found.code["i"], found.code["q"]), trimsearch.CALIBRATED_STEP_PS)
     before = runner.two_tone("uncal", uncalibrated)
     after = runner.two_tone("cal", calibrated)
     return found, before, after, runner.count

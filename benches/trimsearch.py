@@ -256,7 +256,7 @@ def advance(search, shifts, code):
         return None, ended.value
 
 
-def search(measure, offset_v, noise, check=None):
+def search(measure, offset_v, noise, check=None, resolve_now=True):
     """Both mixers searched by calctrl's rule on measured shifts, I and then Q, on one schedule.
 
     measure(code) takes ((sign, magnitude) of I, (sign, magnitude) of Q) and returns the shift of
@@ -267,7 +267,8 @@ def search(measure, offset_v, noise, check=None):
 
     check(code) measures a code's shifts again on a finer tolerance and returns them with the CPU
     seconds taken. It defaults to the Runner's own when measure is Runner.shifts, and then the
-    search ends with its resolution (resolve), which changes no decision.
+    search ends with its resolution (resolve), which changes no decision. With resolve_now false
+    the caller resolves it later, beside other runs.
     """
     if check is None and isinstance(getattr(measure, "__self__", None), Runner):
         check = measure.__self__.check_shifts
@@ -307,6 +308,6 @@ def search(measure, offset_v, noise, check=None):
         decisions["q"].append((signed(code_q), shifts["q"][signed(code_q)]))
         code_q, result_q = advance(search_q, shifts["q"], code_q)
     (frozen_q, comparisons_q) = result_q
-    resolution = resolve(decisions, offset_v, check) if check else None
+    resolution = resolve(decisions, offset_v, check) if check and resolve_now else None
     return Search({"i": frozen_i, "q": frozen_q}, {"i": comparisons_i, "q": comparisons_q}, timing.cycles, shifts, runs,
                   decisions, resolution)

@@ -54,3 +54,12 @@ def test_offset_moves_the_threshold():
     found = trimsearch.search(linear, 4e-6, lambda az_s, latch_s: 0.0, check)
     assert found.resolution.unresolved["i"] == [(10, pytest.approx(0.0))]
     assert found.resolution.unresolved["q"] == []
+
+
+def test_resolution_taken_later_is_the_same():
+    later = Check(3e-6, -5e-6)
+    found = trimsearch.search(linear, 0.0, lambda az_s, latch_s: 0.0, later, resolve_now=False)
+    assert found.resolution is None and later.codes == []
+    resolution = trimsearch.resolve(found.decisions, 0.0, later)
+    now = trimsearch.search(linear, 0.0, lambda az_s, latch_s: 0.0, Check(3e-6, -5e-6)).resolution
+    assert resolution == now
