@@ -75,20 +75,26 @@ def peak(codes, iip2_dbm):
 
 
 # MODEL
-def model_deck(folder, figures, sense, sample, codes):
-    """One model instance a code of I, its trim held by a logic-high source, receive mode."""
+def model_deck(folder, figures, sense, sample, codes, code_q=CODE_Q):
+    """One model instance a code of I, its trim held by a logic-high source, receive mode.
+
+    Q is held at code_q, or with code_q None at the same code as I.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     if not calibration.OSDI.exists():
         raise SystemExit(f"iip2_code: {calibration.OSDI} is not built (make model)")
-    bits_q = {f"tq{bit}": (CODE_Q[1] >> bit) & 1 for bit in range(5)} | {"tq5": CODE_Q[0]}
-    lines = [f"model of draw {DRAW} at fixed codes of I",
+
+    def bits(code, channel):
+        sign, magnitude = code
+        return {f"t{channel}{bit}": (magnitude >> bit) & 1 for bit in range(5)} | {f"t{channel}5": sign}
+
+    lines = [f"model of draw {sample.seed} at fixed codes of {'I and Q' if code_q is None else 'I'}",
              f".model sapiq_corner sapiq_model {calibration.assignments(calibration.model_parameters(figures, sense))}",
              "vhigh high 0 1",
              ""]
     prints = []
     for code in codes:
-        sign, magnitude = trim_code(code)
-        level = bits_q | {f"ti{bit}": (magnitude >> bit) & 1 for bit in range(5)} | {"ti5": sign}
+        level = bits(trim_code(code) if code_q is None else code_q, "q") | bits(trim_code(code), "i")
         inputs = " ".join("high" if level.get(name, 0) else "0" for name in calibration.MODEL_INPUTS)
         outputs = [f"{name}_{tag(code)}" for name in calibration.MODEL_OUTPUTS]
         lines += [f"nmodel_{tag(code)} {inputs} 0",
@@ -108,9 +114,9 @@ def model_deck(folder, figures, sense, sample, codes):
     return deck
 
 
-def run_model(folder, figures, sense, sample, codes):
+def run_model(folder, figures, sense, sample, codes, code_q=CODE_Q):
     """Every model output at each code of I, by code and output name."""
-    deck = model_deck(folder, figures, sense, sample, codes)
+    deck = model_deck(folder, figures, sense, sample, codes, code_q)
     with open(deck.with_suffix(".log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     log = deck.with_suffix(".log").read_text()
