@@ -11,7 +11,7 @@ sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 import calibration  # noqa: E402
 import draws        # noqa: E402
 import logic_reset  # noqa: E402
-from schedule import CLOCK_S, VOTES, WAIT_AZ, WAIT_CODE, WAIT_LATCH  # noqa: E402
+from schedule import CLOCK_S, ROUNDING, VOTES, WAIT_AZ, WAIT_CODE, WAIT_LATCH  # noqa: E402
 
 CASE = ROOT / "tests/cases/logic.toml"
 CLOCK_NS = CLOCK_S * 1e9
@@ -90,6 +90,49 @@ class Decision:
     channel: str
     votes: list = field(default_factory=list)
     times: list = field(default_factory=list)
+    rounding: int = 0   # 1 and 2 for the rounding step's comparisons at its first and second code
+
+
+MAJORITY = (VOTES + 1) // 2
+
+
+def majority_end(votes):
+    """How many votes it took one side to reach a majority, or all of them if none did."""
+    return next((k + 1 for k in range(len(votes))
+                 if max(sum(votes[:k + 1]), k + 1 - sum(votes[:k + 1])) == MAJORITY), len(votes))
+
+
+def check_rounding(trace, channel, groups, expected, trial):
+    """The rounding step after bit 0: ROUNDING comparisons at bit 0's trial code, as many at the
+    other of m and m + 1 after a code change, and m + 1 frozen when more than half agree with the
+    sign. expected[channel] holds m on entry and the code the step freezes on return."""
+    failures = []
+    floor = expected[channel]
+    if floor & 31 == 31:
+        if groups:
+            failures.append(f"{trace.suffix}: {channel} rounded at full scale")
+        return failures
+    sign = floor >> 5
+    outer = floor + 1
+    other = outer if trial == floor else floor
+    if [group.rounding for group in groups] != [1, 2]:
+        counts = ", ".join(str(len(group.votes)) for group in groups) or "no"
+        return [f"{trace.suffix}: {channel} rounding step took {counts} comparisons between code changes, "
+                f"not {ROUNDING} at bit 0's code and {ROUNDING} at the other"]
+    agree = 0
+    for group, code in zip(groups, (trial, other)):
+        if len(group.votes) != ROUNDING:
+            failures.append(f"{trace.suffix}: {channel} rounding step took {len(group.votes)} comparisons "
+                            f"at its code {group.rounding}, not {ROUNDING}")
+        # read halfway through each comparison, because the code changes on its last sample's edge
+        found = {trace.code(channel, time - WAIT_LATCH / 2 * CLOCK_NS) for time in group.times}
+        if found != {code}:
+            failures.append(f"{trace.suffix}: {channel} rounding step compared at "
+                            f"{', '.join(f'{c:06b}' if c is not None else 'x' for c in sorted(found, key=str))}, "
+                            f"expected {code:06b}")
+        agree += sum(vote == sign for vote in group.votes)
+    expected[channel] = outer if agree > ROUNDING else floor
+    return failures
 
 
 def check_draw(trace, end_ns):
@@ -117,46 +160,58 @@ def check_draw(trace, end_ns):
             continue
         samples.append((fall, vote, trace.at("sel", fall)))
 
-    # Code or sel changes end a decision.
+    # Code or sel changes end a decision. The rounding step's first comparisons follow bit 0's
+    # decision on the same code, so they are split off it at its majority.
     change_times = sorted({t for channel in "iq" for bit in CODE_BITS[channel]
                            for t in trace.series(bit)[0] if t > 0} | set(trace.edges("sel", 1)))
-    decisions, current, last_change = [], None, 0.0
+    segments, current, last_change = [], None, 0.0
     for time, vote, sel in samples:
         newest = max([t for t in change_times if t < time], default=0.0)
         if current is None or newest > last_change:
             current = Decision("q" if sel else "i")
-            decisions.append(current)
+            segments.append(current)
             last_change = newest
         current.votes.append(vote)
         current.times.append(time)
+    decisions = []
+    for channel in "iq":
+        mine = [d for d in segments if d.channel == channel]
+        for position, segment in enumerate(mine):
+            if position == 5:
+                ended = majority_end(segment.votes)
+                decisions.append(Decision(channel, segment.votes[:ended], segment.times[:ended]))
+                if ended < len(segment.votes):
+                    decisions.append(Decision(channel, segment.votes[ended:], segment.times[ended:], rounding=1))
+            else:
+                decisions.append(Decision(channel, segment.votes, segment.times, rounding=2 if position > 5 else 0))
+    decisions.sort(key=lambda decision: decision.times[0])
 
     # RULE
     expected = {"i": 0, "q": 0}
     order = []
     for channel in "iq":
-        mine = [d for d in decisions if d.channel == channel]
-        order += [channel] * len(mine)
+        mine = [d for d in decisions if d.channel == channel and not d.rounding]
+        rounding = [d for d in decisions if d.channel == channel and d.rounding]
+        order += [channel] * (len(mine) + len(rounding))
         if len(mine) != 6:
             failures.append(f"{trace.suffix}: {channel} took {len(mine)} decisions, not 6")
             continue
+        trial = None
         for position, decision in enumerate(mine):
             ones = sum(decision.votes)
             zeros = len(decision.votes) - ones
-            majority = (VOTES + 1) // 2
-            if max(ones, zeros) != majority or len(decision.votes) > VOTES:
+            if max(ones, zeros) != MAJORITY or len(decision.votes) > VOTES:
                 failures.append(f"{trace.suffix}: {channel} decision {position} ended at {ones} ones and {zeros} zeros")
-            ended = next((k + 1 for k in range(len(decision.votes))
-                          if max(sum(decision.votes[:k + 1]), k + 1 - sum(decision.votes[:k + 1])) == majority),
-                         len(decision.votes))
-            if ended != len(decision.votes):
+            if majority_end(decision.votes) != len(decision.votes):
                 failures.append(f"{trace.suffix}: {channel} decision {position} went on after a majority")
-            result = int(ones >= majority)
+            result = int(ones >= MAJORITY)
             after = decision.times[-1] + 1.5 * CLOCK_NS
             if position == 0:
                 expected[channel] = result << 5
             else:
                 bit = 5 - position
                 sign = expected[channel] >> 5
+                trial = expected[channel] | 1 << bit
                 if result == sign:
                     expected[channel] |= 1 << bit
             code = trace.code(channel, after + (WAIT_CODE // 2) * CLOCK_NS)
@@ -164,6 +219,7 @@ def check_draw(trace, end_ns):
             if code is not None and position < 5 and code != held:
                 failures.append(f"{trace.suffix}: {channel} code {code:06b} after decision {position}, "
                                 f"expected {held:06b}")
+        failures += check_rounding(trace, channel, rounding, expected, trial)
     if order != sorted(order):
         failures.append(f"{trace.suffix}: I and Q decisions interleave")
 
@@ -223,7 +279,7 @@ def main():
         found, decisions = check_draw(Trace(changes, str(index)), calibration.STOP_S * 1e9)
         failures += [f"draw {sample.seed}: {text}" for text in found]
         for decision in decisions:
-            if len(decision.votes) == VOTES:
+            if not decision.rounding and len(decision.votes) == VOTES:
                 close[decision.channel] += 1
         codes = results[sample.seed].code
         print(f"code_i_draw{sample.seed} = {codes['i']}")

@@ -186,11 +186,14 @@ def channel_search(comparison_noise, timing):
     takes that code's shift in volts, and returns the frozen code and the comparisons taken.
 
     The sign is decided at code zero (1 shunts the n load), and a trial magnitude bit stays set
-    while the decision still equals the sign.
+    while the decision still equals the sign. The rounding step then pools ROUNDING comparisons at
+    bit 0's trial code and as many at the other of m and m + 1, and freezes m + 1 when more than
+    half of them agree with the sign. At magnitude 31 there is no m + 1 and the step is skipped, as
+    it is with ROUNDING 0.
     """
     shift = yield (0, 0)
     sign, comparisons = schedule.decide(shift, comparison_noise, timing)
-    magnitude = 0
+    magnitude = trial = 0
     for bit in range(4, -1, -1):
         trial = magnitude | (1 << bit)
         shift = yield (sign, trial)
@@ -198,7 +201,17 @@ def channel_search(comparison_noise, timing):
         comparisons += taken
         if decision == sign:
             magnitude = trial
-    return (sign, magnitude), comparisons
+    if magnitude == 31 or not schedule.ROUNDING:
+        return (sign, magnitude), comparisons
+
+    # ROUNDING
+    timing.held()
+    agree = schedule.pooled(shift, sign, comparison_noise, timing)
+    outer = magnitude + 1
+    shift = yield (sign, outer if trial == magnitude else magnitude)
+    agree += schedule.pooled(shift, sign, comparison_noise, timing)
+    comparisons += 2 * schedule.ROUNDING
+    return (sign, outer if agree > schedule.ROUNDING else magnitude), comparisons
 
 
 @dataclass
@@ -256,6 +269,12 @@ def advance(search, shifts, code):
         return None, ended.value
 
 
+def record(decisions, code, shifts):
+    """Add a code the search decided on; the rounding step's return to a code already decided adds nothing."""
+    if all(signed(code) != known for known, _ in decisions):
+        decisions.append((signed(code), shifts[signed(code)]))
+
+
 def search(measure, offset_v, noise, check=None, resolve_now=True):
     """Both mixers searched by calctrl's rule on measured shifts, I and then Q, on one schedule.
 
@@ -296,7 +315,7 @@ def search(measure, offset_v, noise, check=None, resolve_now=True):
             take(code_i, code_q or (0, 0))
         if code_q is not None:
             code_q, _ = advance(guess_q, shifts["q"], code_q)
-        decisions["i"].append((signed(code_i), shifts["i"][signed(code_i)]))
+        record(decisions["i"], code_i, shifts["i"])
         code_i, result_i = advance(search_i, shifts["i"], code_i)
     (frozen_i, comparisons_i) = result_i
 
@@ -305,7 +324,7 @@ def search(measure, offset_v, noise, check=None, resolve_now=True):
     while result_q is None:
         if signed(code_q) not in shifts["q"]:
             take(frozen_i, code_q)
-        decisions["q"].append((signed(code_q), shifts["q"][signed(code_q)]))
+        record(decisions["q"], code_q, shifts["q"])
         code_q, result_q = advance(search_q, shifts["q"], code_q)
     (frozen_q, comparisons_q) = result_q
     resolution = resolve(decisions, offset_v, check) if check and resolve_now else None

@@ -1,3 +1,4 @@
+import bisect
 import sys
 from pathlib import Path
 
@@ -29,8 +30,11 @@ class Record:
             self.set(f"t{channel}{bit}", (code >> bit) & 1, cycle)
 
 
-def calibrate(votes, az_cycles=logic.WAIT_AZ, kept_wrong=None, extra_vote=None):
-    """Votes for the 12 decisions (sign, then bits 4 to 0, I then Q), laid out by calctrl's timing."""
+def calibrate(votes, az_cycles=logic.WAIT_AZ, kept_wrong=None, extra_vote=None, rounding=None,
+              rounded_wrong=None, round_wait=logic.WAIT_CODE, round_full_scale=False):
+    """Votes for the 12 decisions (sign, then bits 4 to 0, I then Q) and for each mixer's rounding
+    step (its comparisons at bit 0's trial code and at the other code), laid out by calctrl's timing."""
+    rounding = ROUNDING_VOTES if rounding is None else rounding
     record = Record()
     record.set("az", 1, 0)
     for name in ("cal", "sel", "blk", "done", "cmp"):
@@ -40,13 +44,9 @@ def calibrate(votes, az_cycles=logic.WAIT_AZ, kept_wrong=None, extra_vote=None):
     cycle = 10
     record.set("cal", 1, cycle)
     codes = {"i": 0, "q": 0}
-    for number, decision in enumerate(votes):
-        channel = "i" if number < 6 else "q"
-        position = number % 6
-        if number == 6:
-            record.set("sel", 1, cycle)
-        cycle += logic.WAIT_CODE
-        taken = list(decision) + ([extra_vote] if extra_vote == number else [])
+
+    def compare(taken):
+        nonlocal cycle
         for vote in taken:
             cycle += az_cycles
             record.set("az", 0, cycle)
@@ -56,15 +56,42 @@ def calibrate(votes, az_cycles=logic.WAIT_AZ, kept_wrong=None, extra_vote=None):
             cycle += logic.WAIT_LATCH
             record.set("blk", 0, cycle)
             record.set("az", 1, cycle)
+
+    for number, decision in enumerate(votes):
+        channel = "i" if number < 6 else "q"
+        position = number % 6
+        if number == 6:
+            record.set("sel", 1, cycle)
+        cycle += logic.WAIT_CODE
+        compare(list(decision) + ([extra_vote] if extra_vote == number else []))
         result = int(sum(decision) * 2 > len(decision))
+        trial = codes[channel] | 1 << (5 - position) if position else 0
         if position == 0:
             codes[channel] = result << 5
         elif result == codes[channel] >> 5:
             codes[channel] |= 1 << (5 - position)
         if kept_wrong == number:
             codes[channel] ^= 1 << (5 - position) if position else 1 << 5
-        trial = 1 << (4 - position) if position < 5 else 0
-        record.code(channel, codes[channel] | trial, cycle)
+        if position < 5:
+            record.code(channel, codes[channel] | 1 << (4 - position), cycle)
+            continue
+
+        # rounding step, on bit 0's trial code and then the other of m and m + 1
+        floor = codes[channel]
+        first, second = rounding[channel]
+        if floor & 31 == 31:
+            if round_full_scale:
+                compare(first + second)
+            continue
+        compare(first)
+        record.code(channel, floor + 1 if trial == floor else floor, cycle)
+        cycle += round_wait
+        compare(second)
+        agree = sum(vote == floor >> 5 for vote in first + second)
+        codes[channel] = floor + 1 if agree > logic.ROUNDING else floor
+        if rounded_wrong == channel:
+            codes[channel] = floor + floor + 1 - codes[channel]
+        record.code(channel, codes[channel], cycle)
     record.set("cal", 0, cycle)
     record.set("done", 1, cycle)
     end = cycle + 100
@@ -76,8 +103,10 @@ def calibrate(votes, az_cycles=logic.WAIT_AZ, kept_wrong=None, extra_vote=None):
     return record.changes, end * CLOCK
 
 
+# I ends on 45 (sign and 13, kept by a tied rounding step), Q on 11 (10, rounded up by four of six)
 VOTES = [[1, 1, 1, 1], [0, 0, 0, 0], [1, 0, 1, 0, 1, 1], [1, 1, 1, 1], [0, 1, 0, 1, 0, 1, 0], [1, 1, 1, 1],
          [0, 0, 0, 0], [1, 1, 1, 1], [0, 0, 0, 0], [1, 0, 1, 1, 1], [0, 0, 0, 0], [1, 1, 0, 0, 1, 0, 1]]
+ROUNDING_VOTES = {"i": ([1, 0, 1], [0, 0, 1]), "q": ([0, 0, 1], [0, 1, 0])}
 
 
 def failures(changes, end):
@@ -90,9 +119,60 @@ def test_rule_followed_passes():
 
 
 def test_decisions_and_close_votes_counted():
-    _, decisions = logic.check_draw(logic.Trace(*calibrate(VOTES)[:1], "1"), calibrate(VOTES)[1])
-    assert [len(d.votes) for d in decisions] == [len(v) for v in VOTES]
-    assert sum(len(d.votes) == logic.VOTES for d in decisions) == 2
+    changes, end = calibrate(VOTES)
+    _, decisions = logic.check_draw(logic.Trace(changes, "1"), end)
+    lengths = [len(v) for v in VOTES]
+    assert [len(d.votes) for d in decisions] == lengths[:6] + [3, 3] + lengths[6:] + [3, 3]
+    assert [d.rounding for d in decisions] == [0] * 6 + [1, 2] + [0] * 6 + [1, 2]
+    assert sum(len(d.votes) == logic.VOTES and not d.rounding for d in decisions) == 2
+    trace = logic.Trace(changes, "1")
+    assert (trace.code("i", end), trace.code("q", end)) == (45, 11)
+
+
+# ROUNDING STEP
+def test_rounding_against_its_count_fails():
+    for channel in "iq":
+        assert any("the votes give" in text for text in failures(*calibrate(VOTES, rounded_wrong=channel)))
+
+
+def test_short_code_wait_before_the_second_code_fails():
+    found = failures(*calibrate(VOTES, round_wait=logic.WAIT_CODE - 20))
+    assert any("after a code change" in text for text in found)
+
+
+@pytest.mark.parametrize("first, second", [([1, 0], [0, 0, 1]), ([1, 0, 1], [0, 0, 1, 1])])
+def test_rounding_with_a_wrong_count_fails(first, second):
+    found = failures(*calibrate(VOTES, rounding={"i": (first, second), "q": ROUNDING_VOTES["q"]}))
+    assert any("rounding step" in text or "decision" in text for text in found)
+
+
+def test_unknown_code_in_rounding_fails():
+    changes, end = calibrate(VOTES)
+    _, decisions = logic.check_draw(logic.Trace(changes, "1"), end)
+    first = next(d for d in decisions if d.channel == "i" and d.rounding == 1)
+    times, values = changes["ti0_1"]
+    at = bisect.bisect_right(times, first.times[0])
+    held = values[at - 1]
+    times[at:at] = [first.times[0] - 150 * CLOCK, first.times[0] - 50 * CLOCK]
+    values[at:at] = [None, held]
+    found = failures(changes, end)
+    assert any("rounding step" in text for text in found)
+    assert any("during a comparison" in text for text in found)
+
+
+def test_full_scale_skips_rounding():
+    # I keeps every bit, so it ends on 31 with no rounding step, and Q rounds as before
+    votes = [[1, 1, 1, 1]] * 6 + VOTES[6:]
+    changes, end = calibrate(votes)
+    found, decisions = logic.check_draw(logic.Trace(changes, "1"), end)
+    assert found == []
+    assert [d.rounding for d in decisions if d.channel == "i"] == [0] * 6
+    assert logic.Trace(changes, "1").code("i", end) == 63
+
+
+def test_rounding_at_full_scale_fails():
+    found = failures(*calibrate([[1, 1, 1, 1]] * 6 + VOTES[6:], round_full_scale=True))
+    assert any("rounded at full scale" in text for text in found)
 
 
 @pytest.mark.parametrize("number", [0, 4, 11])

@@ -49,6 +49,20 @@ def test_nearest_decisions_are_measured_again_in_one_measurement():
     assert resolution.unresolved["q"] == []
 
 
+@pytest.mark.parametrize("change_i, change_q", [(3e-6, -5e-6), (-5e-6, 3e-6)])
+def test_larger_change_is_the_resolution_in_either_order(change_i, change_q):
+    resolution = trimsearch.search(linear, 0.0, lambda az_s, latch_s: 0.0, Check(change_i, change_q)).resolution
+    assert resolution.resolution_v == pytest.approx(5e-6)
+    assert resolution.change_v == {"i": pytest.approx(abs(change_i)), "q": pytest.approx(abs(change_q))}
+
+
+def test_rounding_adds_no_decision_twice():
+    # I ends on 10 after a rounding step at 11 and 10, both decided on before
+    found = trimsearch.search(lambda code: linear(code, 10.7, -6.6), 0.0, lambda az_s, latch_s: 0.0)
+    codes = [code for code, _ in found.decisions["i"]]
+    assert codes == [0, 16, 8, 12, 10, 11] and found.code["i"] == (0, 10)
+
+
 def test_offset_moves_the_threshold():
     check = Check(1e-6, 1e-6)
     found = trimsearch.search(linear, 4e-6, lambda az_s, latch_s: 0.0, check)

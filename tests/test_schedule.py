@@ -39,6 +39,8 @@ def stepped(decisions):
     timing = schedule.Timing()
     az, latch = [], []
     for decision in decisions:
+        if decision.rounding == 1:
+            timing.held()
         for _ in decision.votes:
             az_s, latch_s = timing.comparison()
             az.append(az_s * 1e9)
@@ -70,8 +72,10 @@ def test_clock_and_start_are_the_decks(model_run):
 
 def test_comparison_instants_are_calctrls(model_run):
     _, trace, decisions, _ = model_run
-    counts = [len(decision.votes) for decision in decisions]
+    counts = [len(decision.votes) for decision in decisions if not decision.rounding]
     assert len(counts) == 12 and max(counts) > schedule.MAJORITY
+    assert [decision.rounding for decision in decisions].count(1) == 2
+    counts = [len(decision.votes) for decision in decisions]
     timing, az, latch = stepped(decisions)
 
     az_falls = trace.edges("az", 0)
@@ -87,3 +91,42 @@ def test_cycles_are_the_models(model_run):
     _, _, decisions, result = model_run
     timing, _, _ = stepped(decisions)
     assert timing.cycles == pytest.approx(result.cycles, abs=0.5)
+
+
+# ROUNDING STEP
+def test_rounding_comparisons_follow_bit_0_on_its_code():
+    timing = schedule.Timing()
+    for _ in range(schedule.MAJORITY):
+        timing.comparison()
+    timing.decided()
+    timing.held()
+    votes = iter([0.5, -0.5, 0.5, -0.5, -0.5, 0.5])
+    instants = []
+
+    def noise(az_s, latch_s):
+        instants.append((az_s, latch_s))
+        return next(votes)
+
+    last = timing.last_latch
+    assert schedule.pooled(0.0, 1, noise, timing) == 2
+    assert schedule.pooled(0.0, 0, noise, timing) == 2
+    assert len(instants) == 2 * schedule.ROUNDING
+    assert instants[0][0] == pytest.approx(schedule.Timing.time(last + schedule.WAIT_AZ))
+    gap = instants[schedule.ROUNDING][0] - instants[schedule.ROUNDING - 1][1]
+    assert gap == pytest.approx((schedule.WAIT_CODE + schedule.WAIT_AZ) * schedule.CLOCK_S)
+    assert timing.next_az == timing.last_latch + schedule.WAIT_CODE + schedule.WAIT_AZ
+
+
+def test_code_wait_keeps_az_high_25_us():
+    # on transistors az must stay high 25 us after a code change (doc/notes/sense-path.md)
+    assert schedule.WAIT_CODE + schedule.WAIT_AZ >= round(25e-6 / schedule.CLOCK_S)
+
+
+@pytest.mark.parametrize("step", ["held", "pooled"])
+def test_garbled_rounding_input_fails(step):
+    timing = schedule.Timing()
+    with pytest.raises(ValueError):
+        if step == "held":
+            timing.held()
+        else:
+            schedule.pooled(float("nan"), 0, lambda az_s, latch_s: 0.0, timing)

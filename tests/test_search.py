@@ -39,13 +39,20 @@ class Pattern:
 
 
 def stepped(counts):
-    """A Timing stepped through comparisons, a count for each decision, and the instants it gave."""
+    """A Timing stepped through comparisons, a count for each decision or a pair of counts for a
+    rounding step, and the instants it gave."""
     timing = schedule.Timing()
     instants = []
     for count in counts:
-        instants += [timing.comparison() for _ in range(count)]
-        timing.decided()
+        if isinstance(count, tuple):
+            timing.held()
+        for group in count if isinstance(count, tuple) else (count,):
+            instants += [timing.comparison() for _ in range(group)]
+            timing.decided()
     return timing, instants
+
+
+ROUNDED = 2 * schedule.ROUNDING
 
 
 # NOISE-FREE SEARCH
@@ -60,8 +67,9 @@ def test_search_lands_within_one_step_of_the_null(null_i, null_q, code_i, code_q
     found = trimsearch.search(mixers, 0.0, Pattern())
     assert found.code == {"i": code_i, "q": code_q}
     assert abs(trimsearch.signed(code_i) - null_i) <= 1 and abs(trimsearch.signed(code_q) - null_q) <= 1
+    # the rounding step's codes were visited as trials already
     assert found.runs == len(mixers.codes) == 6
-    assert found.comparisons == {"i": 6 * schedule.MAJORITY, "q": 6 * schedule.MAJORITY}
+    assert found.comparisons == {"i": 6 * schedule.MAJORITY + ROUNDED, "q": 6 * schedule.MAJORITY + ROUNDED}
 
 
 def test_search_respects_the_sense_offset():
@@ -78,18 +86,21 @@ def test_close_sign_goes_to_a_seventh_comparison(last, code_i):
     noise = Pattern([LSB_V, -LSB_V] * 3 + [last * LSB_V])
     found = trimsearch.search(LinearMixers(-0.2, 3.4), 0.0, noise)
     assert found.code == {"i": code_i, "q": (0, 3)}
-    assert found.comparisons == {"i": schedule.VOTES + 5 * schedule.MAJORITY, "q": 6 * schedule.MAJORITY}
+    assert found.comparisons == {"i": schedule.VOTES + 5 * schedule.MAJORITY + ROUNDED,
+                                 "q": 6 * schedule.MAJORITY + ROUNDED}
     assert found.runs == 6
 
 
 @pytest.mark.parametrize("flipped, noise_v, code_q, extra", [
     (0, -3 * LSB_V, (0, 0), [(0, 16), (0, 8), (0, 4), (0, 2), (0, 1)]),
-    (4, -2 * LSB_V, (1, 1), [(1, 1)]),
+    (4, -2 * LSB_V, (1, 2), [(1, 1)]),
 ])
 def test_q_off_its_guess_path_is_measured_at_the_frozen_i(flipped, noise_v, code_q, extra):
     # I's last trial (0, 3) is dropped, so its frozen code differs from the code of its last run.
-    # Q's noise-free guess ends at (1, 2); the noise turns one of Q's decisions the other way.
-    quiet_i = 6 * schedule.MAJORITY
+    # Q's noise-free guess ends at (1, 2); the noise turns one of Q's decisions the other way. In
+    # the second case bit 0 then keeps (1, 1), and the rounding step, where every comparison
+    # agrees, moves it to (1, 2).
+    quiet_i = 6 * schedule.MAJORITY + ROUNDED
     noise = Pattern([0.0] * (quiet_i + flipped * schedule.MAJORITY) + [noise_v] * schedule.MAJORITY)
     mixers = LinearMixers(2.6, -2.2)
     found = trimsearch.search(mixers, 0.0, noise)
@@ -102,10 +113,91 @@ def test_q_off_its_guess_path_is_measured_at_the_frozen_i(flipped, noise_v, code
 
 def test_cycles_follow_the_schedule():
     # I's sign takes seven comparisons, and Q's bit 2 at a shift of -0.3 LSB takes six
-    noise = Pattern([LSB_V, -LSB_V] * 3 + [LSB_V] + [0.0] * 32 + [-LSB_V, LSB_V] * 2)
+    noise = Pattern([LSB_V, -LSB_V] * 3 + [LSB_V] + [0.0] * 38 + [-LSB_V, LSB_V] * 2)
     found = trimsearch.search(LinearMixers(-0.2, -3.7), 0.0, noise)
-    counts = [7, 4, 4, 4, 4, 4] + [4, 4, 4, 6, 4, 4]
-    assert found.comparisons == {"i": sum(counts[:6]), "q": sum(counts[6:])}
+    rounding = (schedule.ROUNDING, schedule.ROUNDING)
+    counts = [7, 4, 4, 4, 4, 4, rounding] + [4, 4, 4, 6, 4, 4, rounding]
+    assert found.comparisons == {"i": 27 + ROUNDED, "q": 26 + ROUNDED}
     timing, instants = stepped(counts)
     assert found.cycles == timing.cycles
     assert noise.instants == instants
+
+
+# ROUNDING STEP
+# Noise-free up to bit 0, then a dither of half an LSB either way on the rounding step's
+# comparisons, so that the pooled count follows the null's fraction.
+DITHER = [-0.5 * LSB_V, 0.0, 0.5 * LSB_V]
+QUIET = [0.0] * 6 * schedule.MAJORITY
+
+
+def channel(null, noise):
+    """One mixer's search on a linear shift: its frozen code, the codes it asked for, its comparisons."""
+    timing = schedule.Timing()
+    search = trimsearch.channel_search(noise, timing)
+    asked = [next(search)]
+    try:
+        while True:
+            asked.append(search.send((trimsearch.signed(asked[-1]) - null) * LSB_V))
+    except StopIteration as ended:
+        code, comparisons = ended.value
+    return code, asked, comparisons
+
+
+@pytest.mark.parametrize("null, code, other", [
+    (10.3, (0, 10), (0, 10)),     # bit 0 rejected, so m + 1 is compared first
+    (10.7, (0, 11), (0, 10)),
+    (-10.3, (1, 10), (1, 10)),
+    (-10.7, (1, 11), (1, 10)),
+    (15.3, (0, 15), (0, 16)),     # bit 0 kept, so m is compared first
+    (15.7, (0, 16), (0, 16)),     # m + 1 carries through five bits
+])
+def test_rounding_picks_the_nearer_code(null, code, other):
+    found, asked, comparisons = channel(null, Pattern(QUIET + DITHER * 2))
+    assert found == code
+    assert len(asked) == 7 and asked[-1] == other
+    assert comparisons == 6 * schedule.MAJORITY + ROUNDED
+
+
+def test_rounding_tie_keeps_the_floor():
+    # without noise every comparison at m agrees and every one at m + 1 disagrees
+    for null, code in ((10.7, (0, 10)), (-15.7, (1, 15))):
+        assert channel(null, Pattern())[0] == code
+        assert trimsearch.search(LinearMixers(null, 0.4), 0.0, Pattern()).code["i"] == code
+
+
+def test_rounding_instants_follow_bit_0():
+    noise = Pattern(QUIET + DITHER * 2)
+    found = trimsearch.search(LinearMixers(10.7, 0.4), 0.0, noise)
+    assert found.code["i"] == (0, 11)
+    _, instants = stepped([4] * 6 + [(3, 3)])
+    assert noise.instants[:len(instants)] == instants
+    # the first three follow bit 0's sample on its own code, the second three a code wait
+    gaps = [round((b[0] - a[1]) / schedule.CLOCK_S) for a, b in zip(instants[23:29], instants[24:30])]
+    assert gaps == [schedule.WAIT_AZ] * 3 + [schedule.WAIT_CODE + schedule.WAIT_AZ] + [schedule.WAIT_AZ] * 2
+
+
+def test_full_scale_skips_rounding():
+    noise = Pattern()
+    found = trimsearch.search(LinearMixers(31.8, -31.8), 0.0, noise)
+    assert found.code == {"i": (0, 31), "q": (1, 31)}
+    assert found.comparisons == {"i": 6 * schedule.MAJORITY, "q": 6 * schedule.MAJORITY}
+    timing, _ = stepped([4] * 12)
+    assert found.cycles == timing.cycles
+
+
+def test_full_scale_with_rounding_below_it():
+    # m = 30 rounds to 31, and the step is taken there
+    found = trimsearch.search(LinearMixers(30.7, 0.4), 0.0, Pattern(QUIET + DITHER * 2))
+    assert found.code["i"] == (0, 31)
+    assert found.comparisons["i"] == 6 * schedule.MAJORITY + ROUNDED
+
+
+def test_garbled_shift_fails():
+    def garbled(code):
+        shifts = LinearMixers(10.7, 0.4)(code)
+        if trimsearch.signed(code[0]) == 10:
+            shifts["i"] = float("nan")
+        return shifts
+
+    with pytest.raises(ValueError):
+        trimsearch.search(garbled, 0.0, Pattern())

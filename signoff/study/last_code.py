@@ -41,17 +41,19 @@ def setting(name):
 # votes: calctrl's VOTES for the sign and for magnitude bits 4 to 0. split: with bit 0 rejected
 # by a vote that still held this many comparisons agreeing with the sign, its trial code stays.
 # rounding: comparisons at the frozen code and at the next one out, pooled to pick the nearer.
+# Every variant starts from the rule before calctrl's rounding step (WAIT_CODE 500, floor), so
+# channel_search runs with schedule.ROUNDING 0 here.
 @dataclass(frozen=True)
 class Variant:
     name: str
     votes: tuple = (7, 7, 7, 7, 7, 7)
-    wait_code: int = schedule.WAIT_CODE
+    wait_code: int = 500
     split: int = 0
     rounding: int = 0
 
 
 VARIANTS = [
-    Variant("today"),
+    Variant("floor"),
     Variant("split_2", split=2),
     Variant("round_3", rounding=3),
     Variant("round_4", rounding=4),
@@ -69,7 +71,7 @@ SCALES = (1.0, 2.5)
 # name and the repeat, so that the variants' figures rest on more than one noise sample a draw.
 REPEATS = 5
 # variants replayed on the earlier run's transistor shifts
-TRANSISTOR_VARIANTS = ("today", "split_2", "round_3", "wait_260_round_3", "wait_260_round_4")
+TRANSISTOR_VARIANTS = ("floor", "split_2", "round_3", "wait_260_round_3", "wait_260_round_4")
 
 
 @contextmanager
@@ -200,7 +202,7 @@ def round_step(shifts, frozen, trial, votes, comparison, timing):
 def calibrate_draw(variant, shifts, offset_v, record, figures, tau_s):
     """Both mixers by the variant's rule on one schedule, I and then Q: frozen signed codes and cycles."""
     frozen = {}
-    with rule("WAIT_CODE", variant.wait_code):
+    with rule("WAIT_CODE", variant.wait_code), rule("ROUNDING", 0):
         timing = schedule.Timing()
         for channel in "iq":
             comparison = Comparison(offset_v, record, figures, tau_s)
@@ -233,7 +235,8 @@ def replay(shifts, offset_v, record):
         return {channel: look_up(shifts[channel], trimsearch.signed(code[index]))
                 for index, channel in enumerate("iq")}
 
-    found = trimsearch.search(measure, offset_v, record)
+    with rule("WAIT_CODE", 500), rule("ROUNDING", 0):
+        found = trimsearch.search(measure, offset_v, record)
     return {channel: trimsearch.signed(found.code[channel]) for channel in "iq"}, found.cycles
 
 
@@ -336,7 +339,7 @@ def main(reference, chosen=None):
                                                  calibration.STOP_S, calibration.TAU_AZ_S)
                for seed in DRAWS for repeat in range(REPEATS)}
 
-    # today's rule against the earlier run's model with calctrl
+    # the floor rule against the earlier run's model with calctrl
     earlier = earlier_draws(source / "draws.csv")
     same_codes = same_cycles = 0
     for seed in DRAWS:
@@ -372,9 +375,9 @@ def main(reference, chosen=None):
                                                               records[key], figures, tau)
                     frozen_table.writerow([f"{scale:g}", variant.name, seed, repeat, frozen[key]["i"],
                                            frozen[key]["q"], cycles[key]])
-                if variant.name == "today" and scale == 1:
+                if variant.name == "floor" and scale == 1:
                     own = {key: codes for key, codes in frozen.items() if key[1] == 0}
-                    print(f"today_near_peak_own_record_pct = {near_peak(own, static):.1f}")
+                    print(f"floor_near_peak_own_record_pct = {near_peak(own, static):.1f}")
                 found = summary(variant, frozen, cycles, table, static)
                 print_summary(prefix + variant.name, found)
                 rows.append((variant, found))

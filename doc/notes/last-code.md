@@ -46,7 +46,7 @@ working tree after commit dfd5ffa, model only (its coefficients come from the ex
 | ss_cold | 178 of 200 | 165 of 200 |
 | ff_cold | 192 of 200 | 180 of 200 |
 
-The replay of `trimsearch.search` and the study's own driver with today's settings agree on every
+The replay of `trimsearch.search` and the study's own driver with the floor rule agree on every
 draw. The draws that differ from the calibration bench's draws.csv all have, in the replay, a
 comparison within 1.5 uV of the latch threshold (tt). That is about what the noise record moves in
 20 ns, inside the calibration deck's 25 ns maximum step, so these differences come from the
@@ -55,9 +55,9 @@ transient's sampling and not from the rule. The share near the peak on the draws
 
 ## Variants
 
-| Variant | Change against today |
+| Variant | Change against floor |
 |---|---|
-| today | VOTES 7 for every decision, WAIT_CODE 500, floor |
+| floor | VOTES 7 for every decision, WAIT_CODE 500, floor |
 | split_2 | bit 0 rejected by a vote in which two or three comparisons still agreed with the sign keeps its trial code (no cycles) |
 | round_3, round_4 | after bit 0, 3 (or 4) comparisons at the trial code still set and as many at the other of the frozen code and the next code out, after one code wait; the next code out is taken when more than half of them agree with the sign, and a tie keeps the frozen code |
 | votes_5_3_3_5_9_11 | VOTES for the sign and bits 4 to 0 |
@@ -65,6 +65,8 @@ transient's sampling and not from the rule. The share near the peak on the draws
 | wait_260, wait_150 | WAIT_CODE 260 or 150 |
 | wait_260_round_3, wait_260_round_4 | WAIT_CODE 260 with round_3 or round_4 |
 | wait_260_votes_5_3_3_7_9_11_round_4 | all three |
+
+The runs below printed the floor rule under the name today, which it was when they ran.
 
 The pooled vote of the rounding step decides the sign of the shift half a code out from the frozen
 code, because the agreeing comparisons at both codes exceed half only when the shift at the frozen
@@ -84,7 +86,7 @@ cycles and the searches over 40,000, over 1,000 searches a corner (200 draws, fi
 
 | Variant | Near peak | Code - null | sd | Code - peak | sd | Least IIP2 | Most cycles | Over 40,000 |
 |---|---|---|---|---|---|---|---|---|
-| today | 87.9 % | -0.44 | 0.80 | -0.44 | 0.80 | +39.1 dBm | 33,783 | 0 |
+| floor | 87.9 % | -0.44 | 0.80 | -0.44 | 0.80 | +39.1 dBm | 33,783 | 0 |
 | split_2 | 89.6 % | -0.22 | 0.76 | -0.21 | 0.76 | +39.1 dBm | 33,783 | 0 |
 | round_3 | 97.0 % | -0.09 | 0.62 | -0.08 | 0.62 | +42.3 dBm | 40,516 | 3 |
 | round_4 | 98.1 % | -0.08 | 0.59 | -0.08 | 0.59 | +41.7 dBm | 42,721 | 136 |
@@ -100,7 +102,7 @@ cycles and the searches over 40,000, over 1,000 searches a corner (200 draws, fi
 
 | Variant | Near peak | Code - null | sd | Code - peak | sd | Least IIP2 | Most cycles | Over 40,000 |
 |---|---|---|---|---|---|---|---|---|
-| today | 56.4 % | -0.36 | 1.30 | -0.35 | 1.30 | +36.8 dBm | 35,988 | 0 |
+| floor | 56.4 % | -0.36 | 1.30 | -0.35 | 1.30 | +36.8 dBm | 35,988 | 0 |
 | split_2 | 52.0 % | -0.15 | 1.35 | -0.15 | 1.35 | +36.8 dBm | 35,988 | 0 |
 | round_3 | 63.1 % | -0.08 | 1.20 | -0.08 | 1.20 | +37.2 dBm | 42,721 | 154 |
 | round_4 | 63.6 % | -0.05 | 1.19 | -0.05 | 1.19 | +37.2 dBm | 44,926 | 610 |
@@ -116,7 +118,7 @@ cycles and the searches over 40,000, over 1,000 searches a corner (200 draws, fi
 
 | Variant | Near peak | Code - null | sd | Code - peak | sd | Least IIP2 | Most cycles | Over 40,000 |
 |---|---|---|---|---|---|---|---|---|
-| today | 88.6 % | -0.45 | 0.78 | -0.44 | 0.77 | +42.6 dBm | 34,224 | 0 |
+| floor | 88.6 % | -0.45 | 0.78 | -0.44 | 0.77 | +42.6 dBm | 34,224 | 0 |
 | split_2 | 91.0 % | -0.24 | 0.73 | -0.23 | 0.72 | +42.6 dBm | 34,224 | 0 |
 | round_3 | 97.9 % | -0.10 | 0.58 | -0.09 | 0.58 | +43.9 dBm | 40,075 | 2 |
 | round_4 | 98.4 % | -0.09 | 0.56 | -0.08 | 0.56 | +45.8 dBm | 41,839 | 110 |
@@ -132,7 +134,7 @@ cycles and the searches over 40,000, over 1,000 searches a corner (200 draws, fi
 
 | Variant | Near peak | Code - null | sd | Code - peak | sd | Least IIP2 | Most cycles | Over 40,000 |
 |---|---|---|---|---|---|---|---|---|
-| today | 71.8 % | -0.43 | 1.07 | -0.43 | 1.07 | +39.0 dBm | 35,106 | 0 |
+| floor | 71.8 % | -0.43 | 1.07 | -0.43 | 1.07 | +39.0 dBm | 35,106 | 0 |
 | split_2 | 71.2 % | -0.21 | 1.07 | -0.21 | 1.07 | +39.0 dBm | 35,106 | 0 |
 | round_3 | 81.6 % | -0.13 | 0.90 | -0.12 | 0.90 | +40.5 dBm | 41,398 | 45 |
 | round_4 | 83.3 % | -0.12 | 0.88 | -0.11 | 0.88 | +40.4 dBm | 43,162 | 397 |
@@ -148,7 +150,7 @@ With the shift a code scaled by 2.5:
 
 | Variant | Near peak | Code - null | sd | Code - peak | sd | Least IIP2 | Most cycles | Over 40,000 |
 |---|---|---|---|---|---|---|---|---|
-| today | 96.5 % | -0.48 | 0.71 | -0.48 | 0.71 | +44.2 dBm | 32,901 | 0 |
+| floor | 96.5 % | -0.48 | 0.71 | -0.48 | 0.71 | +44.2 dBm | 32,901 | 0 |
 | split_2 | 97.7 % | -0.28 | 0.62 | -0.27 | 0.62 | +44.2 dBm | 32,901 | 0 |
 | round_3 | 99.9 % | -0.12 | 0.49 | -0.11 | 0.49 | +47.4 dBm | 39,193 | 0 |
 | round_4 | 99.9 % | -0.09 | 0.47 | -0.09 | 0.47 | +46.8 dBm | 40,516 | 19 |
@@ -164,7 +166,7 @@ With the shift a code scaled by 2.5:
 
 | Variant | Near peak | Code - null | sd | Code - peak | sd | Least IIP2 | Most cycles | Over 40,000 |
 |---|---|---|---|---|---|---|---|---|
-| today | 97.4 % | -0.45 | 0.66 | -0.45 | 0.65 | +41.0 dBm | 32,901 | 0 |
+| floor | 97.4 % | -0.45 | 0.66 | -0.45 | 0.65 | +41.0 dBm | 32,901 | 0 |
 | split_2 | 98.3 % | -0.26 | 0.57 | -0.26 | 0.57 | +41.0 dBm | 32,901 | 0 |
 | round_3 | 99.9 % | -0.10 | 0.46 | -0.10 | 0.46 | +42.3 dBm | 38,752 | 0 |
 | round_4 | 99.9 % | -0.10 | 0.44 | -0.10 | 0.43 | +42.3 dBm | 40,516 | 7 |
@@ -213,7 +215,7 @@ The calibration bench of the CI run of 6e33823 measured shifts only at the codes
 search visited (command.log lines shift_<i|q>_worst_code_<p|m>N_uv). The study replays each
 variant on those with the draw's offset and noise.
 
-| Corner, draw | Mixer | Measured shifts near the null (uV by code) | Run's code | today | round_3 | Needs |
+| Corner, draw | Mixer | Measured shifts near the null (uV by code) | Run's code | floor | round_3 | Needs |
 |---|---|---|---|---|---|---|
 | tt, 100 | I | 10: -1.1, 11: +20.1 | 10 | 10 | 10 | |
 | tt, 100 | Q | -7: +10.5, -8: -11.4 | -7 | -7 | -7 | |
@@ -229,9 +231,9 @@ variant on those with the draw's offset and noise.
   after I's rounding step, Q's sign decision at code zero turns, and the search would need the shift
   of Q at +16, which was not measured. wait_260_round_4 needs I at +9 on the worst draw at tt and
   ss_hot for the same reason.
-- At ss_cold today's rule replayed on the measured shifts does not follow the run's search. It
+- At ss_cold the floor rule replayed on the measured shifts does not follow the run's search. It
   rejects +16 on I, where the run kept it, and needs I at +8. The run's transistor search at commit
-  6e33823 and today's replay differ there, and that is not resolved here.
+  6e33823 and the replay differ there, and that is not resolved here.
 - Any variant that changes the waits or the count of comparisons moves the noise instants of every
   later decision, so on transistors it needs its own search. The rounding step needs one more
   measured code a mixer at least (the next code out, or the frozen code when bit 0 was rejected).
@@ -259,3 +261,36 @@ out taken when four or more of the six agree with the sign.
 
 The change needs a search on transistors of its own before the calibration bench can confirm it,
 because the transistor shifts measured so far do not cover its path on every draw.
+
+## Built
+
+calctrl now runs wait_260_round_3. WAIT_CODE is 260, and after bit 0 three comparisons are taken at
+bit 0's trial code and three at the other of m and m + 1 after a code wait. m + 1 is frozen when
+four or more of the six agree with the sign, and at m = 31 the step is skipped. The rule, its
+registers and its cycles are in doc/notes/calctrl-timing.md. model/schedule.py and
+`trimsearch.channel_search` take the same step with the same noise function, so the search on
+transistors and the model with calctrl follow one rule. The logic bench checks the step's six
+comparisons, its code wait and its frozen code against the pooled count.
+
+The rounding step's two codes have always been measured by the search already. m + 1 is the trial
+of the lowest bit that m lacks, which was rejected, and m is the trial of its lowest set bit, which
+was kept (or code zero). So on transistors the step adds comparisons to a search but no shift
+measurement.
+
+The model with calctrl over draws 1 to 200 at tt (`signoff sim signoff/study/model-corner.toml
+model_corner --corner tt -j 1`, working tree after commit 13c033c, model only with coefficients from
+the extracted mixer, one noise record a draw):
+
+| Figure | Before (CI run of 29127ed) | wait_260_round_3 |
+|---|---|---|
+| model_near_peak_pct (draws 1 to 200) | 90.5 % | 96.0 % |
+| frozen code less the DC null, mean outward and sd | | -0.09, 0.63 |
+| model_cal_cycles_max (draws 1 to 100) | 33,342 | 35,833 (draw 19) |
+| most cycles, draws 1 to 200 | | 36,274 |
+| model_draws_over_40000_cycles | 0 | 0 |
+| model_iip2_cal_min_dbm (draws 1 to 100) | +41.3 dBm | +43.5 dBm (draw 84) |
+
+This agrees with the replay above (97.3 % and -0.11 code at tt over 1,000 searches) within the
+scatter of one noise record. The study's variants all start from the rule before the rounding step,
+so its driver and its replay run `channel_search` with schedule.ROUNDING set to 0 (no step) and
+WAIT_CODE 500 where the variant does not set it. The study was not run again after that change.
