@@ -27,11 +27,20 @@ TONE_DBM = -40  # as in the twotone bench, whose record the two-tone runs here c
 # still drifts in both runs and cancels only over the same span (doc/notes/decision-window.md).
 WINDOW_START_NS = 75
 WINDOW_STOP_NS = 100
-DECISION_TRAN = f"tran 10p {WINDOW_STOP_NS}n 0"
-OPTIONS = "method=gear reltol=1e-4"
-# The decision nearest its threshold is measured again at a tenfold tighter reltol, and the change
-# stands for the resolution of every decision (doc/notes/decision-resolution.md).
-CHECK_OPTIONS = "method=gear reltol=1e-5"
+# The three runs step on one fixed 5 ps grid, so their truncation errors cancel in the shift. The
+# huge trtol keeps the truncation error from ever shortening a step, and the grid then follows
+# from the maximum step and the LO's breakpoints alone. On the adaptive grid of reltol 1e-4 the
+# blocker-off run took some 5 % fewer points, and the shift was up to a code off
+# (doc/notes/decision-resolution.md).
+DECISION_TRAN = f"tran 10p {WINDOW_STOP_NS}n 0 5p"
+OPTIONS = "method=trap reltol=1e-4 trtol=1e9"
+# The decision nearest its threshold is measured again on the same kind of grid at half the step,
+# and the change stands for the resolution of every decision. Trap's step error falls with the
+# square of the step, so the change is about three quarters of the decision's own step error, at
+# 2.5 times less CPU than gear at reltol 1e-6. It does not see what every trap grid shares (Q at tt
+# sits 1 uV, 0.05 code, from gear at reltol 1e-6 on every grid).
+CHECK_TRAN = f"tran 10p {WINDOW_STOP_NS}n 0 2.5p"
+CHECK_OPTIONS = OPTIONS
 
 # TWO-TONE RECORDS
 # As in the twotone bench: from 100 ns at the switching average, 200 ns coherent.
@@ -162,7 +171,7 @@ class Runner:
     def check_shifts(self, code):
         """The shifts of a code again at CHECK_OPTIONS, and the CPU seconds of their runs."""
         before = set(self.cpu)
-        shifts = self.shifts(code, options=CHECK_OPTIONS, tag="check_")
+        shifts = self.shifts(code, tran=CHECK_TRAN, options=CHECK_OPTIONS, tag="check_")
         return shifts, sum(seconds for deck, seconds in self.cpu.items() if deck not in before)
 
     def start_two_tone(self, name, code, step_ps):

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,16 +19,44 @@ STOP = trimsearch.WINDOW_STOP_NS
 
 # VARIANTS
 # name -> (tran line, options); "next" is the bench's setting one magnitude step further on both
-# mixers, which gives the code step
+# mixers, which gives the code step. The fixed-grid variants loosen trtol so far that the
+# truncation error never shortens a step, so every run steps at the maximum step and at the LO
+# edges' breakpoints only, and the three runs of a measurement share one grid.
+ADAPTIVE = f"tran 10p {STOP}n 0"
+FIXED = "method=gear reltol=1e-4 trtol=1e9"
 VARIANTS = {
     "bench": (trimsearch.DECISION_TRAN, trimsearch.OPTIONS),
     "next": (trimsearch.DECISION_TRAN, trimsearch.OPTIONS),
-    "reltol_1e-5": (trimsearch.DECISION_TRAN, "method=gear reltol=1e-5"),
-    "reltol_1e-6": (trimsearch.DECISION_TRAN, "method=gear reltol=1e-6"),
-    "step_5p": (f"tran 10p {STOP}n 0 5p", trimsearch.OPTIONS),
-    "step_20p": (f"tran 10p {STOP}n 0 20p", trimsearch.OPTIONS),
+    "check": (trimsearch.CHECK_TRAN, trimsearch.CHECK_OPTIONS),
+    "check_gear_1e-6": (trimsearch.DECISION_TRAN, "method=gear reltol=1e-6"),
+    "reltol_1e-4": (ADAPTIVE, "method=gear reltol=1e-4"),
+    "reltol_1e-5": (ADAPTIVE, "method=gear reltol=1e-5"),
+    "reltol_1e-6": (ADAPTIVE, "method=gear reltol=1e-6"),
+    "step_5p": (f"tran 10p {STOP}n 0 5p", "method=gear reltol=1e-4"),
+    "step_20p": (f"tran 10p {STOP}n 0 20p", "method=gear reltol=1e-4"),
     "reltol_1e-5_step_5p": (f"tran 10p {STOP}n 0 5p", "method=gear reltol=1e-5"),
     "reltol_1e-5_step_20p": (f"tran 10p {STOP}n 0 20p", "method=gear reltol=1e-5"),
+    "grid_5p": (f"tran 10p {STOP}n 0 5p", FIXED),
+    "grid_4p": (f"tran 10p {STOP}n 0 4p", FIXED),
+    "grid_3p": (f"tran 10p {STOP}n 0 3p", FIXED),
+    "grid_5p_reltol_1e-5": (f"tran 10p {STOP}n 0 5p", "method=gear reltol=1e-5 trtol=1e9"),
+    "grid_4p5": (f"tran 10p {STOP}n 0 4.5p", FIXED),
+    "grid_5p_trap": (f"tran 10p {STOP}n 0 5p", "method=trap reltol=1e-4 trtol=1e9"),
+    "grid_4p_trap": (f"tran 10p {STOP}n 0 4p", "method=trap reltol=1e-4 trtol=1e9"),
+    "grid_2p5_trap": (f"tran 10p {STOP}n 0 2.5p", "method=trap reltol=1e-4 trtol=1e9"),
+}
+
+# REFERENCE
+# reltol 1e-6 with the 10 ps maximum step, draw 100 at FINAL_CODES, and the code step there:
+# study decision-resolution, bench decision_remedy (tt, working tree after commit 72148b8) and
+# decision_remedy (ss_hot, working tree after commit c091b36). The decks are unchanged since.
+REFERENCE_UV = {
+    "tt": {"i": -15.17, "q": -10.07},
+    "ss_hot": {"i": -5.25, "q": 13.07},
+}
+CODE_STEP_UV = {
+    "tt": {"i": 24.7, "q": 19.6},
+    "ss_hot": {"i": 8.8, "q": 8.8},
 }
 
 
@@ -36,6 +65,17 @@ def setting(name):
     if not value:
         raise SystemExit(f"decision_resolution: {name} is not set")
     return value
+
+
+def points(folder):
+    """Time points of each run in a variant's folder, from ngspice's own count."""
+    counts = {}
+    for log in sorted(folder.glob("*.log")):
+        found = re.findall(r"^No\. of Data Rows\s*:\s*(\d+)", log.read_text(), re.M)
+        if not found:
+            raise SystemExit(f"decision_resolution: no time points in {log}")
+        counts[log.stem[3:]] = int(found[-1])
+    return counts
 
 
 def further(code):
@@ -74,6 +114,15 @@ def main():
         for deck, seconds in runner.cpu.items():
             print(f"cpu_{name}_{Path(deck).stem[3:]}_s = {seconds:.1f}")
         print(f"cpu_{name}_s = {sum(runner.cpu.values()):.1f}")
+        counts = points(folder / name)
+        for deck, count in counts.items():
+            print(f"points_{name}_{deck} = {count}")
+        print(f"same_grid_{name} = {int(len(set(counts.values())) == 1)}")
+        if name != "next":
+            for channel in "iq":
+                off = shifts[name][channel] * 1e6 - REFERENCE_UV[corner][channel]
+                print(f"off_{channel}_{name}_uv = {off:.3f}")
+                print(f"off_{channel}_{name}_codes = {off / CODE_STEP_UV[corner][channel]:.3f}")
 
     # SPREAD
     steps = {}
