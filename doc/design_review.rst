@@ -478,12 +478,14 @@ resolution of the decision runs) are open in ``signoff/pending``.
        ss_hot (I +10, Q -5) the I shift is 9.2 uV (1.05 codes) off and its sign flips, and
        the same remedy holds both mixers within 0.05 code at 1.8 times the CPU.
      - high
-     - Partly. The bench measures the decision nearest its threshold of each mixer again at
-       reltol 1e-5 and prints the change as the decisions' resolution, in uV and in codes, and
-       every decision closer to its threshold than that as unresolved. The finer setting is not
-       yet the bench's, because its CPU in CI (some 270 minutes more, estimated) has not been
-       measured (doc/notes/decision-resolution.md).
-     - ``signoff/study/decision-resolution.toml`` at tt; ``calibration`` at every corner.
+     - The three runs of a measurement now step on one fixed 5 ps grid (trap, trtol 1e9), so
+       their truncation errors cancel in the shift. At tt and ss_hot the shifts lie within
+       0.064 code of gear at reltol 1e-6, at the old CPU. The bench measures the decision
+       nearest its threshold of each mixer again on the 2.5 ps grid, prints the change as the
+       decisions' resolution, and lists every decision closer to its threshold than that as
+       unresolved (doc/notes/decision-resolution.md).
+     - ``signoff/study/decision-resolution.toml`` at tt and ss_hot; ``calibration`` at every
+       corner.
    * - V11
      - The frozen code lies within one code of the model's IIP2 peak on 56 % of draws at
        ss_hot and 68.5 % at ss_cold, against 95 %, because a code moves the shift by only
@@ -496,3 +498,20 @@ resolution of the decision runs) are open in ``signoff/pending``.
        2.5 times. The sense noise is mostly the mixer's own and the preamp's, so it would rise
        far less.
      - ``calibration`` (model_near_peak_pct) at every corner.
+   * - V12
+     - calctrl kept a trial bit while the decision still equalled the sign, so without noise the
+       search froze up to one code short of the DC null, 0.45 code on average at every corner
+       (model, draws 1 to 200, study signoff/study/last-code.toml on the CI run of commit
+       6e33823). At tt this floor cost about as much of the share near the peak as the noise.
+     - medium
+     - After bit 0, three comparisons at its trial code and three at the other of m and m + 1
+       are pooled, and m + 1 is frozen when four or more agree with the sign, so the sense noise
+       dithers the choice of the nearer code. WAIT_CODE falls from 500 to 260 cycles (az stays
+       high 25 us after a code change, as the sense path needs), which pays for the step. Both
+       codes were already measured by the search, so the search on transistors takes no extra
+       shift measurement. On the model at tt the share near the peak rose from 90.5 to 96.0 %
+       and the most cycles are 35,833 (doc/notes/last-code.md, doc/notes/calctrl-timing.md).
+       A threshold moved by half a code was ruled out, because the preamp auto-zeroes any
+       static offset and half a code is 4.4 to 17 uV over the corners.
+     - ``logic`` (the step's comparisons, code wait and frozen code); ``calibration``
+       (model_near_peak_pct, model_cal_cycles_max) at every corner.
