@@ -30,6 +30,12 @@ xmp3 vg_lna pgate vdd vdd sg13_lv_pmos w=17u l=1u     $ 42 uA, 1/25 of an input 
 xmr3 vg_lna vg_lna vss vss sg13_lv_nmos w=10u l=0.13u ng=2  $ 200 um / 20
 xcf3 vg_lna vss cap_cmim w=20u l=20u
 
+* LNA CURRENT BOOST, CALIBRATION ONLY
+* It lifts the blocker by about 0.5 dB on top of the tank's retuning, which leaves the fast corner
+* at 1.08 V within 2 % of its former calibration-mode gain.
+xmp5 nboost pgate vdd vdd sg13_lv_pmos w=2u l=1u      $ 5 uA, about 11 % more LNA current
+xms5 vg_lna calb nboost vdd sg13_lv_pmos w=2u l=0.13u $ opens the boost in receive mode
+
 * SENSE PATH BIAS, CALIBRATION ONLY
 xmi1 calb cal_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmi2 calb cal_en vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -23,11 +23,22 @@ xm2_n out_n vdd d1_n vss sg13_lv_nmos w=300u l=0.13u ng=30 $ wider than the inpu
 * TANK
 xld_p vdd out_p coil l=3.6n q=8 $ 440 ohm parallel loss sets the calibration gain near 26 dB
 xld_n vdd out_n coil l=3.6n q=8 $ 440 ohm parallel loss sets the calibration gain near 26 dB
-xctank out_p out_n cap_cmim w=15.7u l=15.7u $ 370 fF across the pair tunes Ld to 2.44 GHz
+xctank out_p out_n cap_cmim w=12.9u l=12.9u $ 250 fF, with the tuning pair 370 fF in receive mode as before
 
 * GAIN SHUNT
-xrsh_p out_p sh_p vss rppd w=4u l=1.9u b=0 $ 140 ohm per side holds receive gain near 16 dB
-xrsh_n out_n sh_n vss rppd w=4u l=1.9u b=0 $ 140 ohm per side holds receive gain near 16 dB
+xrsh_p out_p sh_p vss rppd w=4u l=1.92u b=0 $ 141 ohm per side, the tuning switch's loss included, holds receive gain near 16 dB
+xrsh_n out_n sh_n vss rppd w=4u l=1.92u b=0 $ 141 ohm per side, the tuning switch's loss included, holds receive gain near 16 dB
 xmsh sh_p cal_en sh_n vdd sg13_lv_pmos w=100u l=0.13u ng=10 $ 14 to 30 ohm on, under a tenth of the shunt
+
+* CALIBRATION-MODE TUNING
+* The switch takes 117 fF out of the tank while cal_en is high, so the unshunted peak moves from
+* about 2.28 GHz to the 2.48 GHz blocker at the slow corners and above it at the fast ones.
+xmi_p calb cal_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi_n calb cal_en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xctune_p out_p tune_p cap_cmim w=12.5u l=12.5u $ 234 fF per side, 117 fF across the pair
+xctune_n out_n tune_n cap_cmim w=12.5u l=12.5u $ 234 fF per side, 117 fF across the pair
+xmtune tune_p calb tune_n vss sg13_lv_nmos w=80u l=0.13u ng=16 $ its on loss costs 0.06 dB of receive gain, made up in the shunt
+xrtune_p tune_p vss vss rppd w=0.5u l=19u b=0 $ 10 kOhm holds the switch at vss, far above the capacitor's reactance
+xrtune_n tune_n vss vss rppd w=0.5u l=19u b=0 $ 10 kOhm holds the switch at vss, far above the capacitor's reactance
 
 .ends lna
