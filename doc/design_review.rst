@@ -491,12 +491,15 @@ resolution of the decision runs) are open in ``signoff/pending``.
        ss_hot and 68.5 % at ss_cold, against 95 %, because a code moves the shift by only
        8.8 uV at ss_hot against about 39 uV of noise a comparison.
      - medium
-     - Open, no change tried yet. The blocker swing at the mixer outputs in calibration mode is
-       43 mV at ss_hot and 55 mV at ss_cold (calibration bench, CI run of commit 6e33823)
-       against the 0.1 V allowance at 1.08 V, so about 4 dB more calibration-mode gain at the
-       mixer input would fit at both slow corners and would raise the shift a code by about
-       2.5 times. The sense noise is mostly the mixer's own and the preamp's, so it would rise
-       far less.
+     - The unshunted tank peaked near 2.28 GHz at the slow corners, 3 dB down the skirt at the
+       2.48 GHz blocker. In calibration mode a switch now takes 117 fF out of the tank (on in
+       receive mode, so the tank is as before), which moves its peak onto the blocker at the slow
+       corners and above it at the fast ones, and the bias cell adds 11 % to the LNA current.
+       The shift a code rose 2.35 times at ss_hot and 2.43 times at ss_cold, the swing is 69 and
+       89 mV there and 79 mV at ff_hot_low_bcs, and receive gain, S11, NF and supply current
+       moved by no more than 0.03 dB or 0.01 % at tt. On the model, before the rounding step
+       (V12), the share near the peak became 88 % at ss_hot and 94 % at ss_cold
+       (doc/notes/cal-gain.md).
      - ``calibration`` (model_near_peak_pct) at every corner.
    * - V12
      - calctrl kept a trial bit while the decision still equalled the sign, so without noise the
