@@ -483,7 +483,9 @@ resolution of the decision runs) are open in ``signoff/pending``.
        0.064 code of gear at reltol 1e-6, at the old CPU. The bench measures the decision
        nearest its threshold of each mixer again on the 2.5 ps grid, prints the change as the
        decisions' resolution, and lists every decision closer to its threshold than that as
-       unresolved (doc/notes/decision-resolution.md).
+       unresolved (doc/notes/decision-resolution.md). In the CI run of commit 07b7374 that
+       check printed 0.023, 0.066, 0.315 and 0.063 code at tt, ss_hot, ss_cold and ff_cold, so
+       ss_cold is still open (signoff/pending, decision_resolution).
      - ``signoff/study/decision-resolution.toml`` at tt and ss_hot; ``calibration`` at every
        corner.
    * - V11
@@ -498,8 +500,9 @@ resolution of the decision runs) are open in ``signoff/pending``.
        The shift a code rose 2.35 times at ss_hot and 2.43 times at ss_cold, the swing is 69 and
        89 mV there and 79 mV at ff_hot_low_bcs, and receive gain, S11, NF and supply current
        moved by no more than 0.03 dB or 0.01 % at tt. On the model, before the rounding step
-       (V12), the share near the peak became 88 % at ss_hot and 94 % at ss_cold
-       (doc/notes/cal-gain.md).
+       (V12), the share near the peak became 88 % at ss_hot and 94 % at ss_cold, and with it
+       100, 95.0, 100 and 99.5 % at tt, ss_hot, ss_cold and ff_cold in the CI run of commit
+       07b7374 (doc/notes/cal-gain.md).
      - ``calibration`` (model_near_peak_pct) at every corner.
    * - V12
      - calctrl kept a trial bit while the decision still equalled the sign, so without noise the

@@ -44,13 +44,10 @@ depend on the reference.
 
 ## Results
 
-Figures are from the CI run (`.ci/run` on a clean clone) of commit bff9f4f. There
-`signoff/mixer.toml` ended SIGNOFF PASS, and `signoff/sapiq.toml` passed 20 of 24 spec items and
-ended SIGNOFF FAIL only because the pending row of the lift at tt had nothing left under it (the
-lift met its limit). Its three other open items are in `signoff/pending`. The row was then removed,
-and the CI run of commit 6e33823 printed the same figures and ended SIGNOFF OPEN, with the
-three open items alone. The transistor figures of the benches whose decks did not change equal those
-of the CI runs of commits 29127ed and 26417c4. Corners: tt (1.2 V, 27 C),
+Figures are from the CI run (`.ci/run` on a clean clone) of commit 07b7374. There
+`signoff/mixer.toml` ended SIGNOFF PASS, and `signoff/sapiq.toml` passed 20 of 23 spec items and
+ended SIGNOFF OPEN on the three rows of calctrl's flow, which is not built; every open item is in
+`signoff/pending`. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
 Nominal devices except where mismatch samples or draws are named. "Extracted" is the whole
 front-end with both mixers drawn (layout of commit ec27de4) and extracted (Magic's netlist,
@@ -60,15 +57,15 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Image rejection, least of 10 mismatch samples | 30 dB min | 38.7 dB | | | | extracted | rx |
-| Image rejection, nominal devices | 30 dB min | 88.6 dB | 108.5 dB | 96.6 dB | 92.1 dB | extracted | rx |
-| Conversion gain, lower of I and Q | 16 dB min | 20.9 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx |
-| Conversion gain, 10 mismatch samples | 16 dB min | 20.6 to 21.7 dB | | | | extracted | rx |
+| Image rejection, least of 10 mismatch samples | 30 dB min | 39.7 dB | | | | extracted | rx |
+| Image rejection, nominal devices | 30 dB min | 87.8 dB | 108.6 dB | 99.6 dB | 91.3 dB | extracted | rx |
+| Conversion gain, lower of I and Q | 16 dB min | 21.0 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx |
+| Conversion gain, 10 mismatch samples | 16 dB min | 20.5 to 21.7 dB | | | | extracted | rx |
 | Conversion gain, lower of I and Q, mixer's own configuration | 16 dB min | 20.9 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx in mixer.toml |
 | Supply current, receive mode | 12 mA max at tt | 7.48 mA | | | | extracted | rx |
-| IIP3, worse of I and Q | -22 dBm min | -11.2 dBm | -11.5 dBm | -11.9 dBm | -10.9 dBm | extracted | twotone |
-| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.07 dB | 0.08 dB | 0.08 dB | 0.05 dB | extracted | twotone |
-| IIP2, nominal devices (floor-limited bound) | none | +58.8 dBm or more | +58.7 dBm or more | +52.3 dBm or more | +58.4 dBm or more | extracted | twotone |
+| IIP3, worse of I and Q | -22 dBm min | -11.0 dBm | -11.3 dBm | -11.7 dBm | -10.7 dBm | extracted | twotone |
+| Gain compression of one tone 10 dB above the test level | 1 dB max | 0.06 dB | 0.08 dB | 0.08 dB | 0.04 dB | extracted | twotone |
+| IIP2, nominal devices (floor-limited bound) | none | +61.2 dBm or more | +60.1 dBm or more | +57.0 dBm or more | +59.7 dBm or more | extracted | twotone |
 | S11, 2.4 to 2.4835 GHz | -10 dB max | -17.5 dB | -14.6 dB | -15.2 dB | -15.7 dB | extracted | sparam |
 | LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | extracted | noise |
 | Trim range, either load | 3.3 % min | 4.72 % | 4.73 % | 3.62 % | 5.07 % | extracted | trim |
@@ -76,21 +73,23 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | extracted | sense |
 | Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | sensepath |
 | Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic (no mixer) | stability |
-| Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | calibration |
-| Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +41.3 dBm | +39.4 dBm | +42.1 dBm | +41.9 dBm | model | calibration |
-| Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 33,342 | 35,547 | 33,783 | 31,578 | model | calibration |
-| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 90.5 % | 56 % | 68.5 % | 98.5 % | model | calibration |
-| Uncalibrated IIP2, least of draws 1 to 100 (draw 100 at every corner) | | +26.7 dBm | +28.9 dBm | +27.2 dBm | +26.0 dBm | model | calibration |
-| Conversion gain, model (rx on transistors) | | 21.1 dB (20.9) | 20.1 dB (19.9) | 22.0 dB (21.8) | 21.1 dB (21.0) | model (extracted) | calibration (rx) |
-| IIP3, model (twotone on transistors) | within 1 dB of twotone | -11.1 dBm (-11.2) | -10.9 dBm (-11.5) | -11.8 dBm (-11.9) | -11.3 dBm (-10.9) | model (extracted) | calibration (twotone) |
-| Sense noise a sample, estimate from .noise | | 27.9 uV | 27.7 uV | 25.0 uV | 28.5 uV | schematic and extracted mixer | calibration |
-| Blocker tone at the mixer outputs, calibration mode, peak to peak | 0.10 V at 1.08 V | 70 mV | 43 mV | 55 mV | 103 mV | extracted | calibration |
-| Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.5 to +45.9 dBm | +31.2 to +46.5 dBm | +28.8 to +44.6 dBm | +26.5 to +43.4 dBm | extracted | calibration |
-| Least-calibrated draw of the model (85), worse channel before and after its own trim search | +38 dBm min after | | +39.6 to +39.3 dBm, lift -0.3 dB | | | extracted | calibration |
-| Worst draw, lift | 15 dB min at tt | 18.4 dB | 15.3 dB | 15.8 dB | 16.9 dB | extracted | calibration |
-| Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.83 dB | 2.34 dB | 1.59 dB | 0.48 dB | model and extracted | calibration |
-| Worst draw, codes found on transistors (model's), I and Q | | +10 (+12), -7 (-7) | +10 (+11), -5 (-7) | +16 (+16), -9 (-11) | +10 (+11), -5 (-7) | extracted (model) | calibration |
-| Worst draw, comparisons taken on transistors, I and Q | | 29, 29 | 31, 28 | 29, 29 | 27, 29 | extracted | calibration |
+| Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
+| Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
+| Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 35,392 | 36,274 | 35,392 | 34,951 | model | calibration |
+| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 100 % | 95 % | 100 % | 99.5 % | model | calibration |
+| Uncalibrated IIP2, least of draws 1 to 100 (draw 100 at every corner) | | +26.7 dBm | +29.0 dBm | +27.4 dBm | +26.0 dBm | model | calibration |
+| Conversion gain, model (rx on transistors) | | 21.1 dB (21.0) | 20.1 dB (19.9) | 22.0 dB (21.8) | 21.2 dB (21.0) | model (extracted) | calibration (rx) |
+| IIP3, model (twotone on transistors) | within 1 dB of twotone | -11.0 dBm (-11.0) | -11.3 dBm (-11.3) | -11.7 dBm (-11.7) | -10.8 dBm (-10.7) | model (extracted) | calibration (twotone) |
+| Sense noise a sample, estimate from .noise | | 28.6 uV | 29.0 uV | 27.1 uV | 27.4 uV | schematic and extracted mixer | calibration |
+| Blocker tone at the mixer outputs, calibration mode, peak to peak | 0.10 V at 1.08 V | 92 mV | 69 mV | 89 mV | 109 mV | extracted | calibration |
+| Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.4 to +46.4 dBm | +31.1 to +48.8 dBm | +28.9 to +45.5 dBm | +26.5 to +43.1 dBm | extracted | calibration |
+| Least-calibrated draw of the model (9), worse channel before and after its own trim search | +38 dBm min after | | +44.3 to +49.6 dBm, lift 5.3 dB | | | extracted | calibration |
+| Worst draw, lift | 15 dB min at tt | 19.0 dB | 17.7 dB | 16.7 dB | 16.7 dB | extracted | calibration |
+| Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.68 dB | 2.12 dB | 1.54 dB | 0.45 dB | model and extracted | calibration |
+| Worst draw, codes found on transistors (model's), I and Q | | +12 (+13), -6 (-8) | +12 (+13), -6 (-8) | +15 (+16), -7 (-11) | +11 (+11), -5 (-7) | extracted (model) | calibration |
+| Worst draw, comparisons taken on transistors, I and Q | | 33, 32 | 37, 32 | 30, 35 | 30, 31 | extracted | calibration |
+| Worst draw, model's DC null and IIP2 peak against the transistors', worse mixer | half a code (own row) | 1.70, 1.43 codes | 2.72, 1.63 codes | 2.81, 2.17 codes | 1.11, 1.07 codes | model and extracted | calibration |
+| Worst draw, decision runs' resolution, worse mixer | a tenth of a code (own row) | 0.023 code | 0.066 code (draw 9: 0.112) | 0.315 code | 0.063 code | extracted | calibration |
 | Failures of the logic bench, 4 draws with close votes | 0 | 0 | | | | model and calctrl | logic |
 | Outputs unknown after reset | 0 | 0 | | | | calctrl in Icarus | logic |
 | Mixer core area | | 9,708 um2 | | | | layout | mixer.toml |
@@ -100,18 +99,19 @@ corner. The calibration bench calibrates it on transistors by calctrl's rule, ea
 seven comparisons of the measured shift plus the draw's sense offset and its own seeded noise at
 calctrl's instants (doc/notes/search-noise.md). At ss_hot, where the model's margin is least, the
 model's least-calibrated draw (draw 85) also runs on transistors, the row's calibrated IIP2 is the
-lower of the two, and its lift is printed apart. Draw 85 is nearly balanced, so its search stayed at
-code zero in both mixers. The model's sense noise is an estimate from .noise runs
+lower of the two, and its lift is printed apart. Draw 9 is nearly balanced, so its search stayed at
+code zero on I. The model's sense noise is an estimate from .noise runs
 (doc/notes/sense-noise.md). The model's gain and IIP3 come from a two-tone run of the whole
 front-end at the corner (doc/notes/model-iip3.md), and its IIP3 lies within 0.6 dB of the twotone
 bench at every corner. The blocker tone's swing stays inside the 0.10 V allowance at 1.08 V; at
-1.32 V (ff_cold), where the calibration gain is highest, it reaches 103 mV peak to peak with
-0.24 V more supply. The planted faults (a trim unit of twice its length, the latch's inputs
-swapped, and a vote counted for the wrong side in calctrl) are each caught by the row they aim at.
+1.32 V (ff_cold) it reaches 109 mV peak to peak with 0.24 V more supply. In calibration mode the
+LNA's tank is retuned onto the blocker and its current raised by 11 % (doc/notes/cal-gain.md), and
+calctrl rounds its last code between the two nearest (doc/notes/last-code.md). The planted faults (a trim unit of twice its length, the latch's
+inputs swapped, and a vote counted for the wrong side in calctrl) are each caught by the row they aim at.
 signoff's label "met on the schematic" lists the cells of the run that have no layout, which are
-every block but the mixer. `signoff/pending` lists every row and part not met or built yet. The two
-CI runs took 493.8 and 467.1 CPU minutes against a budget of 240 and a ceiling of 360 with the
-model in (doc/cpu-time.md), which `signoff/pending` lists too (cpu_budget).
+every block but the mixer. `signoff/pending` lists every row and part not met or built yet. The
+CI run took 618.3 CPU minutes against a budget of 240 and a ceiling of 360 with the model in
+(doc/cpu-time.md), which `signoff/pending` lists too (cpu_budget).
 
 ## Set-up and use
 

@@ -7,6 +7,7 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 | Commit | Wall time | CPU minutes (user, system) | spec check of `signoff/sapiq.toml` |
 |---|---|---|---|
+| 07b7374 | 82 min 31 s | 618.3 (616.6, 1.7) | 4,836 s |
 | 6e33823 | 67 min 28 s | 467.1 (465.9, 1.2) | 3,966 s |
 | bff9f4f | 70 min 39 s | 493.8 (492.5, 1.3) | 4,159 s |
 | 29127ed | 65 min 47 s | 479.8 (478.5, 1.3) | 3,874 s |
@@ -16,7 +17,11 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores; commit
 bff9f4f's ran with PATH=/usr/local/bin:/usr/bin:/bin, so that the distribution's python3 (3.13)
-made the virtual environment. Commit bff9f4f is the first with one calibration bench and the
+made the virtual environment, as did commit 07b7374's. Commit 07b7374 is the first with the
+decision runs on a fixed 5 ps trap grid, their resolution check on the 2.5 ps grid beside each
+calibrated record, calctrl's rounding step and the calibration-mode retuning of the LNA. Its five
+transistor draws took 32 shift measurements (7 at tt, 6 and 6 at ss_hot, 6 at ss_cold, 7 at
+ff_cold) and five checks of three runs each. The CPU of its parts was not split. Commit bff9f4f is the first with one calibration bench and the
 draws' sense noise in the transistor search: five draws on transistors took 34 shift measurements
 (6 at tt, 6 and 7 at ss_hot, 9 at ss_cold, 6 at ff_cold), each of three decision runs. The
 machine's load average stood between 15 and 24 for most of the run. Its spec check passed 20 of 24

@@ -164,3 +164,19 @@ final variant ran the `model_corner` bench, at the five corners above.
   own runs (rx with 10 samples, every corner) are for CI.
 - The receive-mode IIP3 moved by 0.2 dB (twotone, ss_hot), in the good direction, and its cause
   is not traced.
+
+## In CI
+
+The CI run of commit 07b7374 (`.ci/run` on a clean clone, calibration bench, model with the
+schematic LNA and bias and the extracted mixer) has this change together with calctrl's rounding
+step (doc/notes/last-code.md):
+
+| Corner | a_cal | shift_load | Swing (pp) | Near peak | Least calibrated IIP2 | Cycles, most |
+|---|---|---|---|---|---|---|
+| tt | 8.66 | -19.32 mV | 92 mV | 100 % | +46.3 dBm | 35,392 |
+| ss_hot | 8.01 | -12.32 mV | 69 mV | 95.0 % | +44.2 dBm | 36,274 |
+| ss_cold | 8.37 | -21.45 mV | 89 mV | 100 % | +48.1 dBm | 35,392 |
+| ff_cold | 8.63 | -20.80 mV | 109 mV | 99.5 % | +43.3 dBm | 34,951 |
+
+The stretch row code_near_peak is met at every corner, at ss_hot with no margin. On transistors the
+worst draw's lift at tt is 19.0 dB.

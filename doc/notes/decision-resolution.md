@@ -203,6 +203,22 @@ code at both corners measured.
 The run of `decision_check` used the gear check when that was the bench's `check` variant. The
 study now names it `check_gear_1e-6`, and `check` is the trap 2.5 ps grid.
 
+## In CI
+
+The CI run of commit 07b7374 ran the calibration bench with this setting at every corner (worst
+draw 100, and draw 9 at ss_hot). Its check on the 2.5 ps grid printed:
+
+| Corner | Resolution (uV) | I (codes) | Q (codes) | Unresolved decisions |
+|---|---|---|---|---|
+| tt | 0.76 | 0.022 | 0.023 | none |
+| ss_hot | 1.34 | 0.061 | 0.066 | none |
+| ss_hot, draw 9 | 2.26 | 0.112 | 0.106 | none |
+| ss_cold | 8.26 | 0.289 | 0.315 | I at +15 |
+| ff_cold | 2.41 | 0.060 | 0.063 | I at +11 |
+
+So the grid holds a tenth of a code at tt, ff_cold and on the worst draw at ss_hot, and misses it
+at ss_cold and on draw 9 at ss_hot. The ss_cold case was not studied outside CI.
+
 ## What is left
 
 - The new setting has not yet been through a CI run of the calibration bench, so its CPU there
