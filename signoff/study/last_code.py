@@ -40,9 +40,9 @@ def setting(name):
 # VARIANTS
 # votes: calctrl's VOTES for the sign and for magnitude bits 4 to 0. split: with bit 0 rejected
 # by a vote that still held this many comparisons agreeing with the sign, its trial code stays.
-# rounding: comparisons at the frozen code and at the next one out, pooled to pick the nearer.
-# Every variant starts from the rule before calctrl's rounding step (WAIT_CODE 500, floor), so
-# channel_search runs with schedule.ROUNDING 0 here.
+# rounding: calctrl's rounding step (trimsearch.channel_search) with this many comparisons at each
+# of its two codes, 0 for none. Every variant starts from the rule before that step was calctrl's
+# (WAIT_CODE 500, floor).
 @dataclass(frozen=True)
 class Variant:
     name: str
@@ -176,33 +176,10 @@ def look_up(shifts, code):
 
 
 # SEARCH OF ONE VARIANT
-def round_step(shifts, frozen, trial, votes, comparison, timing):
-    """Comparisons at the frozen code and at the next code out, first at the trial code still set;
-    the next code is taken when more than half of them agree with the sign. A tie keeps the frozen
-    code, so without noise the step changes nothing."""
-    sign, magnitude = frozen
-    if magnitude == 31:
-        return frozen
-    outer = (sign, magnitude + 1)
-    codes = [trial, outer if trial == frozen else frozen]
-    # The trial code stands after the last bit's decision, so its comparisons need no code wait.
-    timing.next_az = timing.last_latch + schedule.WAIT_AZ
-    agree = 0
-    for index, code in enumerate(codes):
-        if index:
-            comparison.change(timing.time(timing.last_latch), trimsearch.signed(codes[0]), trimsearch.signed(code))
-        shift = look_up(shifts, trimsearch.signed(code))
-        for _ in range(votes):
-            vote = shift + comparison(*timing.comparison()) > 0
-            agree += vote == bool(sign)
-        timing.decided()
-    return outer if agree > votes else frozen
-
-
 def calibrate_draw(variant, shifts, offset_v, record, figures, tau_s):
     """Both mixers by the variant's rule on one schedule, I and then Q: frozen signed codes and cycles."""
     frozen = {}
-    with rule("WAIT_CODE", variant.wait_code), rule("ROUNDING", 0):
+    with rule("WAIT_CODE", variant.wait_code), rule("ROUNDING", variant.rounding):
         timing = schedule.Timing()
         for channel in "iq":
             comparison = Comparison(offset_v, record, figures, tau_s)
@@ -214,7 +191,8 @@ def calibrate_draw(variant, shifts, offset_v, record, figures, tau_s):
                                       trimsearch.signed(trial))
                 shift = look_up(shifts[channel], trimsearch.signed(trial))
                 comparison.taken.clear()
-                with rule("MAJORITY", (variant.votes[decision] + 1) // 2):
+                # the rounding step's second code follows the last bit and takes no majority
+                with rule("MAJORITY", (variant.votes[min(decision, len(variant.votes) - 1)] + 1) // 2):
                     before, (trial, result) = trial, trimsearch.advance(search, shifts[channel], trial)
                 decision += 1
             code, _ = result
@@ -222,8 +200,6 @@ def calibrate_draw(variant, shifts, offset_v, record, figures, tau_s):
                 agree = sum((shift + value > 0) == bool(code[0]) for value in comparison.taken)
                 if agree >= variant.split:
                     code = before
-            if variant.rounding:
-                code = round_step(shifts[channel], code, before, variant.rounding, comparison, timing)
             frozen[channel] = trimsearch.signed(code)
     return frozen, timing.cycles
 

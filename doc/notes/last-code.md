@@ -291,6 +291,9 @@ the extracted mixer, one noise record a draw):
 | model_iip2_cal_min_dbm (draws 1 to 100) | +41.3 dBm | +43.5 dBm (draw 84) |
 
 This agrees with the replay above (97.3 % and -0.11 code at tt over 1,000 searches) within the
-scatter of one noise record. The study's variants all start from the rule before the rounding step,
-so its driver and its replay run `channel_search` with schedule.ROUNDING set to 0 (no step) and
-WAIT_CODE 500 where the variant does not set it. The study was not run again after that change.
+scatter of one noise record. The study's variants all start from the rule before the rounding step
+(WAIT_CODE 500 where the variant does not set it), and its rounding variants now take calctrl's
+step from `channel_search` with schedule.ROUNDING set to their count, 0 for none, instead of a copy
+of the step in the study. Run again at tt after that change (bench last_code, run folder
+build/study/last-code/tt_mend, on the CI run of commit 6e33823), every variant froze the same codes
+with the same cycles as before on all 22,000 searches.
