@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -9,18 +8,11 @@ import calibrate    # noqa: E402
 import calibration  # noqa: E402
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"model_corner: {name} is not set")
-    return value
-
-
 def main():
-    corner = setting("SIGNOFF_CORNER")
-    folder = Path(setting("SIGNOFF_DIR"))
-    figures, sense, sigma, results = calibration.corner_model(folder / "model", setting("SIGNOFF_HEADER"),
-                                                              setting("SIGNOFF_NETLIST"), corner,
+    corner = calibrate.setting("SIGNOFF_CORNER")
+    folder = Path(calibrate.setting("SIGNOFF_DIR"))
+    figures, sense, sigma, results = calibration.corner_model(folder / "model", calibrate.setting("SIGNOFF_HEADER"),
+                                                              calibrate.setting("SIGNOFF_NETLIST"), corner,
                                                               calibrate.PEAK_DRAWS, swing=True)
     calibration.write_table(folder / "draws.csv", results)
     calibrate.print_model(figures, sense, sigma, results)
