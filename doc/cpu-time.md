@@ -21,7 +21,7 @@ made the virtual environment, as did commit 07b7374's. Commit 07b7374 is the fir
 decision runs on a fixed 5 ps trap grid, their resolution check on the 2.5 ps grid beside each
 calibrated record, calctrl's rounding step and the calibration-mode retuning of the LNA. Its five
 transistor draws took 32 shift measurements (7 at tt, 6 and 6 at ss_hot, 6 at ss_cold, 7 at
-ff_cold) and five checks of three runs each. The CPU of its parts was not split. Commit bff9f4f is the first with one calibration bench and the
+ff_cold) and five checks of three runs each, split below. Commit bff9f4f is the first with one calibration bench and the
 draws' sense noise in the transistor search: five draws on transistors took 34 shift measurements
 (6 at tt, 6 and 7 at ss_hot, 9 at ss_cold, 6 at ff_cold), each of three decision runs. The
 machine's load average stood between 15 and 24 for most of the run. Its spec check passed 20 of 24
@@ -37,6 +37,28 @@ rows. Commit 43d64e3 differs from 26417c4 only in docs, comments and the text of
 rows, and its run printed the same figures; its 14 % more CPU time is the machine's, not the
 decks'. All are over the budget of 240 CPU minutes, and 29127ed, bff9f4f and 6e33823 are over the ceiling
 of 360 that holds with the model in; `signoff/pending` lists it (cpu_budget).
+
+## Split of the CI run of commit 07b7374
+
+As before, signoff gives no CPU time for each bench. The calibration bench prints the process CPU
+time of its sense-chain decks and of its resolution checks from the run's own folder, and those
+lines are measured. The other lines are estimates from the count of runs in that run and the CPU
+of one run timed outside CI (doc/notes/decision-resolution.md and the split of commit 6e33823
+below), and were not measured in this run.
+
+| Bench | Runs in the CI run | CPU each | CPU |
+|---|---|---|---|
+| calibration, sense chain with the swing | 4 corners | 149 to 164 s, measured | 10.4 min, measured |
+| calibration, resolution checks on the 2.5 ps grid | 5 draws, 3 runs each | 596 to 705 s a check, measured | 54.8 min, measured |
+| calibration, decision runs on the 5 ps grid | 32 shift measurements of 3 runs (7 at tt, 6 and 6 at ss_hot, 6 at ss_cold, 7 at ff_cold) | about 106 to 111 s | about 170 to 180 min |
+| calibration, coefficient sets, model draws and two-tone records | as in the split of commit 6e33823 | | about 155 min |
+| twotone, rx, rx in `signoff/mixer.toml`, the short benches, logic, faults, builds, pytest | as in the split of commit 6e33823 | | about 135 min |
+
+The lines add to about 525 to 535 CPU minutes against the 618.3 measured. The machine's load
+average stood near 20 for most of the run, against 15 to 24 in the run of commit bff9f4f, so the
+per-run figures timed on a quieter machine are low for this run, and we do not know which
+benches took the difference. The measured checks alone are 54.8 minutes. The budget and the
+ceiling are not met, and `signoff/pending` lists it (cpu_budget).
 
 ## Split of the CI run of commit 6e33823
 
