@@ -32,7 +32,7 @@ def print_model(figures, sense, sigma, results):
     for name, value in figures.items():
         print(f"coefficient_{name} = {value:.6g}")
     for name, value in sense.items():
-        print(f"sense_{name} = {value:.6g}")
+        print(f"{'' if name.startswith('onset_') else 'sense_'}{name} = {value:.6g}")
     print("The sense noise is an estimate from .noise, because ngspice has no periodic noise analysis.")
     print(f"sense_sample_sigma_uv = {sigma * 1e6:.3f}")
 
@@ -60,17 +60,20 @@ def print_model(figures, sense, sigma, results):
 
 
 # TRANSISTORS
-def transistors(sample, devices, folder, header, netlist, comparison_noise):
-    """One draw on transistors: its trim search with its own noise, and its records at code zero and at the found code."""
+def transistors(sample, devices, folder, header, netlist, comparison_noise, onset_v):
+    """One draw on transistors: its trim search with its own noise and the onset's error of each
+    channel, and its records at code zero and at the found code."""
     runner = trimsearch.Runner(sample, devices, folder, header, netlist)
     # the uncalibrated record needs no decision, so it runs beside the search, and the calibrated
     # record beside the resolution check
     uncalibrated = runner.start_two_tone("uncal", ((0, 0), (0, 0)), trimsearch.UNCALIBRATED_STEP_PS)
     calibrated = []
     try:
-        found = trimsearch.search(runner.shifts, sample.sense_offset_v, comparison_noise, resolve_now=False)
+        found = trimsearch.search(runner.shifts, sample.sense_offset_v, comparison_noise, resolve_now=False,
+                                  onset_v=onset_v)
         calibrated = runner.start_two_tone("cal", (found.code["i"], found.code["q"]), trimsearch.CALIBRATED_STEP_PS)
-        found.resolution = trimsearch.resolve(found.decisions, sample.sense_offset_v, runner.check_shifts)
+        found.resolution = trimsearch.resolve(found.decisions, trimsearch.biases(sample.sense_offset_v, onset_v),
+                                              runner.check_shifts)
     except BaseException:
         for _, process in uncalibrated + calibrated:
             process.kill()
@@ -84,6 +87,7 @@ def print_draw(label, model, found, before, after, runs):
     print(f"draw_{label} = {model.seed}")
     for channel, (tone_before, tone_after) in zip("iq", zip(before, after)):
         print(f"model_code_{channel}_{label} = {model.code[channel]}")
+        print(f"onset_{channel}_{label}_uv = {model.onset_v[channel] * 1e6:.3f}")
         print(f"code_{channel}_{label} = {trimsearch.signed(found.code[channel])}")
         print(f"comparisons_{channel}_{label} = {found.comparisons[channel]}")
         print(f"model_iip2_uncal_{channel}_{label}_dbm = {model.iip2_uncal_dbm[channel]:.3f}")
@@ -215,7 +219,7 @@ def main():
     def measure(label, model):
         comparison_noise = noise.Comparisons(model.seed, corner, sigma, calibration.STOP_S, calibration.TAU_AZ_S)
         return transistors(draws.draw(model.seed, mixers, devices), devices, folder / f"draw_{label}", header,
-                           netlist, comparison_noise)
+                           netlist, comparison_noise, model.onset_v)
 
     with ThreadPoolExecutor(len(chosen)) as pool:
         futures = {label: pool.submit(measure, label, model) for label, model in chosen.items()}

@@ -247,14 +247,15 @@ class Resolution:
         return max(self.change_v.values())
 
 
-def resolve(decisions, offset_v, check):
+def resolve(decisions, bias_v, check):
     """Measure the decision nearest its threshold of each mixer again, and mark every decision
-    whose shift plus offset lies within the larger change of the two as unresolved.
+    whose shift plus bias lies within the larger change of the two as unresolved.
 
+    bias_v is the offset and onset error that every comparison of a channel adds (channel -> V).
     Both codes go into one measurement, since the mixers' loads don't interact, so a change also
     holds what the other mixer's code moved.
     """
-    nearest = {channel: min(decisions[channel], key=lambda decision: abs(decision[1] + offset_v))
+    nearest = {channel: min(decisions[channel], key=lambda decision: abs(decision[1] + bias_v[channel]))
                for channel in "iq"}
     again, cpu_s = check(tuple((int(code < 0), abs(code)) for code, _ in nearest.values()))
     change = {channel: abs(again[channel] - nearest[channel][1]) for channel in "iq"}
@@ -265,8 +266,8 @@ def resolve(decisions, offset_v, check):
             raise SystemExit(f"trimsearch: the {channel} search decided on one code, so it gives no code step")
         step[channel] = abs(np.polyfit(codes, shifts, 1)[0])
     limit = max(change.values())
-    unresolved = {channel: [(code, shift + offset_v) for code, shift in decisions[channel]
-                            if abs(shift + offset_v) < limit] for channel in "iq"}
+    unresolved = {channel: [(code, shift + bias_v[channel]) for code, shift in decisions[channel]
+                            if abs(shift + bias_v[channel]) < limit] for channel in "iq"}
     return Resolution({channel: nearest[channel][0] for channel in "iq"}, change, step, unresolved, cpu_s)
 
 
@@ -284,12 +285,21 @@ def record(decisions, code, shifts):
         decisions.append((signed(code), shifts[signed(code)]))
 
 
-def search(measure, offset_v, noise, check=None, resolve_now=True):
+def biases(offset_v, onset_v=None):
+    """What every comparison of each channel adds to its shift: the draw's offset and the onset's error."""
+    onset_v = onset_v or {"i": 0.0, "q": 0.0}
+    return {channel: offset_v + onset_v[channel] for channel in "iq"}
+
+
+def search(measure, offset_v, noise, check=None, resolve_now=True, onset_v=None):
     """Both mixers searched by calctrl's rule on measured shifts, I and then Q, on one schedule.
 
     measure(code) takes ((sign, magnitude) of I, (sign, magnitude) of Q) and returns the shift of
-    each mixer in volts. Each comparison adds the draw's offset and noise(az_s, latch_s), its noise
-    at the instants that calctrl's schedule gives. The mixers' loads don't interact, so each
+    each mixer in volts. Each comparison adds the draw's offset, the error that the blocker's
+    onset leaves in the sense path (onset_v, channel -> V, zero if not given) and noise(az_s,
+    latch_s), its noise at the instants that calctrl's schedule gives. The shift is the mean of two
+    blocker starts half a period apart, which cancels their onsets at bb, so the onset's error in
+    the sense path comes in only through onset_v. The mixers' loads don't interact, so each
     measurement serves both: while I is searched, Q's slot follows the path of Q's decisions
     without noise, which Q's own search, on the schedule after I, reuses as far as it agrees.
 
@@ -311,12 +321,14 @@ def search(measure, offset_v, noise, check=None, resolve_now=True):
         shifts["i"][signed(code_i)] = measured["i"]
         shifts["q"][signed(code_q)] = measured["q"]
 
-    def comparison(az_s, latch_s):
-        return offset_v + noise(az_s, latch_s)
+    bias_v = biases(offset_v, onset_v)
+
+    def comparison(channel):
+        return lambda az_s, latch_s: bias_v[channel] + noise(az_s, latch_s)
 
     timing = schedule.Timing()
-    search_i = channel_search(comparison, timing)
-    guess_q = channel_search(lambda az_s, latch_s: offset_v, schedule.Timing())
+    search_i = channel_search(comparison("i"), timing)
+    guess_q = channel_search(lambda az_s, latch_s: bias_v["q"], schedule.Timing())
     code_i, code_q = next(search_i), next(guess_q)
     result_i = None
     while result_i is None:
@@ -328,7 +340,7 @@ def search(measure, offset_v, noise, check=None, resolve_now=True):
         code_i, result_i = advance(search_i, shifts["i"], code_i)
     (frozen_i, comparisons_i) = result_i
 
-    search_q = channel_search(comparison, timing)
+    search_q = channel_search(comparison("q"), timing)
     code_q, result_q = next(search_q), None
     while result_q is None:
         if signed(code_q) not in shifts["q"]:
@@ -336,6 +348,6 @@ def search(measure, offset_v, noise, check=None, resolve_now=True):
         record(decisions["q"], code_q, shifts["q"])
         code_q, result_q = advance(search_q, shifts["q"], code_q)
     (frozen_q, comparisons_q) = result_q
-    resolution = resolve(decisions, offset_v, check) if check and resolve_now else None
+    resolution = resolve(decisions, bias_v, check) if check and resolve_now else None
     return Search({"i": frozen_i, "q": frozen_q}, {"i": comparisons_i, "q": comparisons_q}, timing.cycles, shifts, runs,
                   decisions, resolution)

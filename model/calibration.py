@@ -40,8 +40,8 @@ READ_AT_START = ["iip2_i", "iip2_q", "peak_i", "peak_q", "gain", "iip3", "null_i
 READ_AT_END = ["iip2_i", "iip2_q", "code_i", "code_q", "cycles", "done"]
 
 
-def model_parameters(coefficients, sense):
-    """The corner's coefficients as the model's parameters."""
+def model_parameters(coefficients, sense, onset_v=0.0):
+    """The corner's coefficients as the model's parameters, with onset_v as the onset's error in both channels."""
     take = {
         "a_rx": "a_rx_v", "gain_low": "gain_low_vv", "k3": "k3_v_per_v3", "blocker": "blocker_v",
         "shift_base": "shift_base_v", "shift_switch_delvto": "shift_switch_delvto_v_per_v",
@@ -62,6 +62,7 @@ def model_parameters(coefficients, sense):
     parameters["tau_lpf"] = sense["lpf_tau_s"]
     parameters["preamp_gain"] = sense["preamp_gain"]
     parameters["tau_az"] = TAU_AZ_S
+    parameters["onset_i"] = parameters["onset_q"] = onset_v
     return parameters
 
 
@@ -97,6 +98,7 @@ class Calibrated:
     done: bool
     gain_db: float
     iip3_dbm: float
+    onset_v: dict = None   # channel -> the onset's error that the run applied
 
     @property
     def uncalibrated_dbm(self):
@@ -138,7 +140,7 @@ def code_of_trim(trim, coefficients):
     return sign * span * unit / (upper * (upper - span))
 
 
-def write_deck(folder, corner, coefficients, sense, samples, sigma_v, events=False):
+def write_deck(folder, corner, coefficients, sense, samples, sigma_v, events=False, onset_v=0.0):
     """The deck, the noise records and a copy of calctrl for each draw.
 
     With events, every digital node of the logic is written to events.vcd after the run.
@@ -149,7 +151,7 @@ def write_deck(folder, corner, coefficients, sense, samples, sigma_v, events=Fal
         raise SystemExit(f"calibration: {COSIM.name} or {OSDI.name} is not built (make model)")
 
     lines = [f"model calibration of {len(samples)} draws at {corner}",
-             f".model sapiq_corner sapiq_model {assignments(model_parameters(coefficients, sense))}",
+             f".model sapiq_corner sapiq_model {assignments(model_parameters(coefficients, sense, onset_v))}",
              "",
              "* CLOCK, RESET AND START",
              "* A NAND ring, because d_osc makes its edges only at analog time points and drops cycles",
@@ -215,7 +217,7 @@ def write_deck(folder, corner, coefficients, sense, samples, sigma_v, events=Fal
     return deck
 
 
-def read_log(log, samples):
+def read_log(log, samples, onset_v=0.0):
     values = {}
     for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
         values[name.lower()] = float(value)
@@ -237,13 +239,14 @@ def read_log(log, samples):
             cycles=take("end_cycles"),
             done=take("end_done") > 0.5,
             gain_db=take("start_gain"),
-            iip3_dbm=take("start_iip3"))
+            iip3_dbm=take("start_iip3"),
+            onset_v={c: onset_v for c in "iq"})
     return results
 
 
-def run(folder, corner, coefficients, sense, samples, sigma_v, events=False):
+def run(folder, corner, coefficients, sense, samples, sigma_v, events=False, onset_v=0.0):
     """Calibrate the draws in one deck and return their figures, by seed."""
-    deck = write_deck(folder, corner, coefficients, sense, samples, sigma_v, events)
+    deck = write_deck(folder, corner, coefficients, sense, samples, sigma_v, events, onset_v)
     log_path = deck.with_suffix(".log")
     with open(log_path, "w") as log:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
@@ -253,7 +256,7 @@ def run(folder, corner, coefficients, sense, samples, sigma_v, events=False):
                if re.search(r"^\s*(error|fatal)\b|timestep too small|interrupted|failed", line, re.I)]
     if status or trouble:
         raise SystemExit(f"calibration: {deck.name} failed: {(trouble or ['exit code %d' % status])[0]}")
-    return read_log(log, samples)
+    return read_log(log, samples, onset_v)
 
 
 # With the step held at 25 ns a deck costs about 1.1 s a draw at tt up to 50 draws and 1.3 s a
@@ -262,18 +265,41 @@ DRAWS_PER_DECK = 50
 DECKS_AT_ONCE = 4
 
 
-def run_all(folder, corner, coefficients, sense, samples, sigma_v):
-    """Calibrate every draw on the model, in decks side by side, and return their figures, by seed."""
+def run_all(folder, corner, coefficients, sense, samples, sigma_v, onsets=(0.0,)):
+    """Calibrate every draw on the model once for each onset error, in decks side by side, and
+    return their figures by seed, each channel from the run that left it the lower calibrated IIP2."""
     from concurrent.futures import ThreadPoolExecutor
 
     groups = [samples[start:start + DRAWS_PER_DECK] for start in range(0, len(samples), DRAWS_PER_DECK)]
+    jobs = [(Path(folder) / f"onset_{index}_deck_{number:02d}", group, onset_v)
+            for index, onset_v in enumerate(onsets, start=1) for number, group in enumerate(groups, start=1)]
     with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
-        parts = list(pool.map(lambda item: run(Path(folder) / f"deck_{item[0]:02d}", corner, coefficients,
-                                               sense, item[1], sigma_v), enumerate(groups, start=1)))
-    results = {}
-    for part in parts:
-        results.update(part)
-    return results
+        parts = list(pool.map(lambda job: run(job[0], corner, coefficients, sense, job[1], sigma_v, onset_v=job[2]),
+                              jobs))
+    runs = [{} for _ in onsets]
+    for index, part in enumerate(parts):
+        runs[index // len(groups)].update(part)
+    return {seed: worse_channels([run[seed] for run in runs]) for seed in runs[0]}
+
+
+def worse_channels(results):
+    """One draw's results under several onset errors, each channel taken from the result that
+    calibrated it lowest; the cycles are the most of any, and the draw is done if every run was."""
+    first = results[0]
+    chosen = {c: min(results, key=lambda result: result.iip2_cal_dbm[c]) for c in "iq"}
+    return Calibrated(
+        seed=first.seed,
+        iip2_uncal_dbm=first.iip2_uncal_dbm,
+        iip2_cal_dbm={c: chosen[c].iip2_cal_dbm[c] for c in "iq"},
+        code={c: chosen[c].code[c] for c in "iq"},
+        peak=first.peak,
+        null=first.null,
+        peak_fine=first.peak_fine,
+        cycles=max(result.cycles for result in results),
+        done=all(result.done for result in results),
+        gain_db=first.gain_db,
+        iip3_dbm=first.iip3_dbm,
+        onset_v={c: chosen[c].onset_v[c] for c in "iq"})
 
 
 def write_table(path, results):
@@ -289,24 +315,44 @@ def write_table(path, results):
                       f"{result.cycles:.0f},{int(result.done)}\n")
 
 
+def code_step_v(coefficients):
+    """The shift that one code makes next to code zero, the smaller of the two loads' first codes."""
+    return abs(coefficients["shift_load_v"]) * min(abs(trim_of_code(1, coefficients)), abs(trim_of_code(-1, coefficients)))
+
+
 def corner_model(folder, header, netlist, corner, seeds, swing=False):
     """Coefficients and sense figures from transistor runs at this corner, then every draw calibrated on the model.
 
-    Returns the coefficients, the sense figures, the sense noise of one sample and the results by seed.
+    With swing, the blocker's swing at the mixer outputs is measured too, and with it the error
+    that the blocker's onset leaves in the sense path (model/onset.py). Each draw is then
+    calibrated with the onset's lowest and with its highest error, and each channel keeps the
+    result that calibrated it lower. Returns the coefficients, the sense figures (the onset's among
+    them), the sense noise of one sample and the results by seed.
     """
     import coefficients
     import draws
+    import onset
     import sensechain
 
     folder = Path(folder)
     figures = coefficients.measure(folder / "coefficients", header, netlist)
     decks = [name for name in sensechain.FIGURES if swing or name != "calswing"]
     sense = sensechain.run_decks(folder / "sense", header, netlist, names=decks)
+    onsets = (0.0,)
+    if swing:
+        beat = max(sense["swing_diff_i_peak_v"], sense["swing_diff_q_peak_v"])
+        try:
+            sense |= onset.measure(folder / "onset", header, netlist, beat, code_step_v(figures))
+        except onset.OnsetError as error:
+            for name, value in error.figures.items():
+                print(f"sense_{name} = {value:.6g}")
+            raise SystemExit(f"calibration: onset: {error}")
+        onsets = (sense["onset_low_v"], sense["onset_high_v"])
     # The sense band lies far under the calibration-mode pole, so the conversion gain at the
     # 25 MHz tone stands for the gain there as well.
     sigma = sensechain.sample_sigma_v(sense, figures["gain_low_vv"])
     devices = draws.mixer_devices(draws.read_netlist(netlist))
     mixers = draws.instances_of(draws.read_netlist(ROOT / "cells/sapiq.sp"), "sapiq", "mixer")
     samples = [draws.draw(seed, mixers, devices) for seed in seeds]
-    results = run_all(folder / "calibration", corner, figures, sense, samples, sigma)
+    results = run_all(folder / "calibration", corner, figures, sense, samples, sigma, onsets)
     return figures, sense, sigma, results

@@ -26,6 +26,8 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
   parameter real shift_load = 0.0;      // V per unit relative rise of the p load
   parameter real cm_step = 0.0;         // common-mode move of the mixer outputs, blocker on
   parameter real cm_residual = 0.0;     // differential residual of the sense path per volt of common mode
+  parameter real onset_i = 0.0;         // input-referred error at the latch that the blocker's onset leaves, I
+  parameter real onset_q = 0.0;
   parameter real load = 266.0;
   parameter real upper_p = 159.0;
   parameter real unit_p = 48e3;
@@ -170,11 +172,12 @@ module sapiq_model(ti0, ti1, ti2, ti3, ti4, ti5, tq0, tq1, tq2, tq3, tq4, tq5,
 
     // SENSE INPUTS
     // The code steps the load DC by the load current times its drop; the blocker adds its
-    // shift and what the sense path lets through of its common-mode step.
+    // shift, what the sense path lets through of its common-mode step and the error that its
+    // onset leaves at the latch.
     blk = V(blk_en) > logic_threshold;
     sel = V(sel_q) > logic_threshold;
-    level_i = -load_current * load * trim_i + blk * (dc_i + cm_step * cm_residual);
-    level_q = -load_current * load * trim_q + blk * (dc_q + cm_step * cm_residual);
+    level_i = -load_current * load * trim_i + blk * (dc_i + cm_step * cm_residual + onset_i);
+    level_q = -load_current * load * trim_q + blk * (dc_q + cm_step * cm_residual + onset_q);
 
     // RECEIVE MODE AT THE 20 MHZ BEAT
     beat_re = draw_beat_re_i + trim_beat_re * shift_load * trim_i;

@@ -79,22 +79,23 @@ def trouble(log):
 
 # RUNS
 
-def run_decks(folder, header, netlist, names=None, parallel=PARALLEL):
-    """Run the decks in folder, at most `parallel` at once, and return their figures and CPU times.
+def run_jobs(folder, jobs, parallel=PARALLEL):
+    """Run decks side by side, at most `parallel` at once, and return each one's figures and CPU time.
 
-    A deck's CPU time is its own ngspice's user and system time, from the rusage of its exit.
+    jobs is a list of (name, deck text, figure names). A deck's CPU time is its own ngspice's user
+    and system time, from the rusage of its exit.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    queue = list(names or FIGURES)
+    queue = list(jobs)
     running = {}
     finished = {}
     try:
         while queue or running:
             while queue and len(running) < parallel:
-                name = queue.pop(0)
+                name, text, _ = queue.pop(0)
                 deck = folder / f"{name}.sp"
-                deck.write_text(deck_text(name, header, netlist))
+                deck.write_text(text)
                 # The log goes to a file, because a pipe that nobody reads stalls a long run.
                 with open(deck.with_suffix(".log"), "w") as log:
                     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
@@ -114,14 +115,24 @@ def run_decks(folder, header, netlist, names=None, parallel=PARALLEL):
             process.kill()
             process.wait()
 
-    figures = {}
-    for name in names or FIGURES:
+    results = {}
+    for name, _, names in jobs:
         code, cpu = finished[name]
         log = (folder / f"{name}.log").read_text()
         lines = trouble(log)
         if code or lines:
             raise SenseChainError(f"{name}: {(lines or ['exit code %d' % code])[0].strip()}")
-        figures.update(read_figures(log, FIGURES[name], name))
+        results[name] = (read_figures(log, names, name), cpu)
+    return results
+
+
+def run_decks(folder, header, netlist, names=None, parallel=PARALLEL):
+    """Run the named decks of benches/ and return their figures and CPU times in one mapping."""
+    names = list(names or FIGURES)
+    jobs = [(name, deck_text(name, header, netlist), FIGURES[name]) for name in names]
+    figures = {}
+    for name, (found, cpu) in run_jobs(folder, jobs, parallel).items():
+        figures.update(found)
         figures[f"cpu_{name}_s"] = cpu
     return figures
 

@@ -172,3 +172,24 @@ def test_log_read_takes_the_lower_in_both_orders(sample):
 def test_log_missing_figure_fails(sample):
     with pytest.raises(SystemExit):
         calibration.read_log(LOG.replace("end_cycles_1 = 30123.4\n", ""), [sample])
+
+
+# ONSET ERRORS
+def test_worse_channels_takes_each_channel_from_its_lower_run(sample):
+    low = calibration.read_log(LOG, [sample], -2e-6)[sample.seed]
+    high = calibration.read_log(LOG.replace("end_iip2_i_1 = 6.1e+01", "end_iip2_i_1 = 4.9e+01").replace(
+        "end_code_i_1 = 3.0", "end_code_i_1 = 5.0").replace("end_cycles_1 = 30123.4", "end_cycles_1 = 31000"),
+        [sample], 2e-6)[sample.seed]
+    for runs in ([low, high], [high, low]):
+        result = calibration.worse_channels(runs)
+        assert result.iip2_cal_dbm == {"i": 49.0, "q": 55.0}
+        assert result.code == {"i": 5, "q": -1}
+        assert result.onset_v["i"] == 2e-6 and result.cycles == 31000
+
+
+def test_onset_error_reaches_the_model_parameters():
+    coefficients = tomllib.loads((ROOT / "tests/cases/logic.toml").read_text())["coefficients"]
+    sense = tomllib.loads((ROOT / "tests/cases/logic.toml").read_text())["sense"]
+    parameters = calibration.model_parameters(coefficients, sense, -3e-6)
+    assert parameters["onset_i"] == parameters["onset_q"] == -3e-6
+    assert {"onset_i", "onset_q"} <= VA_PARAMETERS

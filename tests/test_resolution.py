@@ -74,6 +74,6 @@ def test_resolution_taken_later_is_the_same():
     later = Check(3e-6, -5e-6)
     found = trimsearch.search(linear, 0.0, lambda az_s, latch_s: 0.0, later, resolve_now=False)
     assert found.resolution is None and later.codes == []
-    resolution = trimsearch.resolve(found.decisions, 0.0, later)
+    resolution = trimsearch.resolve(found.decisions, {"i": 0.0, "q": 0.0}, later)
     now = trimsearch.search(linear, 0.0, lambda az_s, latch_s: 0.0, Check(3e-6, -5e-6)).resolution
     assert resolution == now

@@ -79,6 +79,18 @@ def test_search_respects_the_sense_offset():
     assert trimsearch.search(LinearMixers(0.0, 0.2), 0.5 * LSB_V, Pattern()).code["q"][0] == 1
 
 
+def test_onset_error_moves_its_own_channel_alone():
+    # the same nulls as above, with the half LSB as the onset's error of one channel
+    mixers = LinearMixers(-0.2, 0.2)
+    assert trimsearch.search(mixers, 0.0, Pattern()).code == {"i": (1, 0), "q": (0, 0)}
+    found = trimsearch.search(mixers, 0.0, Pattern(), onset_v={"i": -0.5 * LSB_V, "q": 0.0})
+    assert found.code == {"i": (0, 0), "q": (0, 0)}
+    found = trimsearch.search(mixers, 0.0, Pattern(), onset_v={"i": 0.0, "q": 0.5 * LSB_V})
+    assert found.code == {"i": (1, 0), "q": (1, 0)}
+    found = trimsearch.search(mixers, 0.0, Pattern(), onset_v={"i": -0.5 * LSB_V, "q": 0.5 * LSB_V})
+    assert found.code == {"i": (0, 0), "q": (1, 0)}
+
+
 # NOISY SEARCH
 @pytest.mark.parametrize("last, code_i", [(1, (1, 0)), (-1, (0, 0))])
 def test_close_sign_goes_to_a_seventh_comparison(last, code_i):
