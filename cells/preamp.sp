@@ -102,7 +102,11 @@ xm5_n out_p g5_n t5 vss sg13_lv_nmos w=10u l=0.5u ng=1
 xmt5 t5 vn vss vss sg13_lv_nmos w=2u l=1u ng=1
 xrl5_p vdd out_p vss rppd w=0.5u l=175u b=0
 xrl5_n vdd out_n vss rppd w=0.5u l=175u b=0
-xcl5 out_p out_n cap_cmim w=17u l=17u
+* The output capacitors go to vss, so they also hold the latch's kickback, which is mostly common
+* mode. Across the outputs they let each clock edge lift both outputs by about 0.45 V. In overload
+* that drove the high output past vdd and opened the off az switches, which left an offset.
+xcl5_p out_p vss cap_cmim w=24u l=24u $ 0.87 pF a side, the 2 MHz pole of 0.44 pF across
+xcl5_n out_n vss cap_cmim w=24u l=24u
 xs5_pn g5_p az_on out_n vss sg13_lv_nmos w=2u l=0.13u
 xs5_pp g5_p az_b out_n vdd sg13_lv_pmos w=4u l=0.13u
 xs5_nn g5_n az_on out_p vss sg13_lv_nmos w=2u l=0.13u

@@ -521,3 +521,10 @@ resolution of the decision runs) are open in ``signoff/pending``.
        static offset and half a code is 4.4 to 17 uV over the corners.
      - ``logic`` (the step's comparisons, code wait and frozen code); ``calibration``
        (model_near_peak_pct, model_cal_cycles_max) at every corner.
+   * - V13
+     - With the blocker started at 0 or 180 degrees, shifts of 1.25 codes were decided wrongly
+       at tt and ff_cold.
+     - high
+     - Stage 5's output capacitors go to vss, so the latch's kickback no longer opens the az
+       switches.
+     - ``calibration``, row ``sense_onset``, every corner.

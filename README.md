@@ -70,8 +70,10 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | extracted | noise |
 | Trim range, either load | 3.3 % min | 4.72 % | 4.73 % | 3.62 % | 5.07 % | extracted | trim |
 | Trim step against a load skew at the 20 MHz beat | 10 % max | 1.38 % | 1.48 % | 2.03 % | 1.17 % | extracted | trim |
-| Wrong decisions, mixers to latch, both signs, I and Q | 0 | 0 | 0 | 0 | 0 | extracted | sense |
-| Wrong decisions, sense path alone | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | sensepath |
+| Wrong decisions, mixers to latch, both signs, I and Q, a reference step for the blocker | 0 | 0 | 0 | 0 | 0 | extracted | sense |
+| Wrong decisions, sense path alone, no blocker started or stopped around az | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | sensepath |
+| Wrong decisions, sense path with the blocker's beat started one clock after az falls, +-1.25 codes at 0 and 180 degrees | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | calibration |
+| Error that the blocker's stop and start leave at the latch, worst phase | | 4.54 uV, 0.141 code | 9.40 uV, 0.457 code | 10.92 uV, 0.407 code | 0.92 uV, 0.024 code | schematic (no mixer) | calibration |
 | Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic (no mixer) | stability |
 | Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
 | Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
@@ -96,8 +98,13 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 
 The worst draw is the model's lowest uncalibrated draw of draws 1 to 100, draw 100 at every
 corner. The calibration bench calibrates it on transistors by calctrl's rule, each decision up to
-seven comparisons of the measured shift plus the draw's sense offset and its own seeded noise at
-calctrl's instants (doc/notes/search-noise.md). At ss_hot, where the model's margin is least, the
+seven comparisons of the measured shift plus the draw's sense offset, the error that the
+blocker's stop and start leave in the sense path and its own seeded noise at calctrl's instants
+(doc/notes/search-noise.md). The shift is the mean of two blocker starts half a blocker period
+apart, which measures the IM2 shift at the mixer alone. The edges' error comes from sense-path
+runs at phases 0 and 180 degrees (doc/notes/sense-onset.md), and each channel takes the sign that
+calibrated it lower on the model. The model calibrates each draw twice, with the lowest and the
+highest of that error in both channels, and keeps for each channel the lower result. At ss_hot, where the model's margin is least, the
 model's least-calibrated draw (draw 85) also runs on transistors, the row's calibrated IIP2 is the
 lower of the two, and its lift is printed apart. Draw 9 is nearly balanced, so its search stayed at
 code zero on I. The model's sense noise is an estimate from .noise runs

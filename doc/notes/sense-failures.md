@@ -1,7 +1,8 @@
 # Sense path: what failed and how it was fixed
 
 The sense path as it stands is described in doc/notes/sense-path.md. Its cells and the sensepath
-bench are unchanged since commit 2b4b9fc. The failures below were met on earlier versions of the
+bench are unchanged since commit 2b4b9fc but for stage 5's output capacitors, which the blocker's
+start in overload called for (doc/notes/sense-onset.md). The failures below were met on earlier versions of the
 cells, in sensepath runs and in separate runs of single cells, all on the schematic with nominal
 devices before that commit, except where another run is named.
 

@@ -35,9 +35,11 @@ divided by the gain of all five stages.
 | 2 | 10/0.5 um | 10 uA (2/1 um) | 90 kOhm | 2.9 pF, 300 kHz | 2 pF |
 | 3 | 10/0.5 um | 10 uA | 90 kOhm | 2.9 pF, 300 kHz | 1 pF |
 | 4 | 10/0.5 um | 10 uA | 90 kOhm | 0.44 pF, 2 MHz | 1 pF |
-| 5 | 10/0.5 um | 10 uA | 90 kOhm | 0.44 pF, 2 MHz | latch |
+| 5 | 10/0.5 um | 10 uA | 90 kOhm | 0.87 pF to vss a side, 2 MHz | latch |
 
-The az switches are 2 um NMOS and 4 um PMOS pass gates in every stage. The tails mirror vn with
+Stage 5's output capacitance goes to vss, so that it also holds the latch's kickback, which is
+mostly common mode (doc/notes/sense-onset.md). The az switches are 2 um NMOS and 4 um PMOS pass
+gates in every stage. The tails mirror vn with
 L = 1 um and widths in steps of the 2 um reference, so the preamp draws nothing when the bias cell
 pulls vn to vss. Five stages are needed because a stage in unity feedback runs its input pair at
 Vds = Vgs, which costs about a third of the gain that its load would give. The two 300 kHz poles set
@@ -62,7 +64,8 @@ each stage. A loop gain that does not cross unity fails the bench. The loop gain
 | ff_cold | 1.23 to 17.2 MHz | 97.1 degrees | 3 |
 
 These are from `signoff sim signoff/sapiq.toml stability --corner C`, schematic, working tree of
-commit 6a78871, and the CI run of commit d271f31 gave the same least margins. Only stage 1 moves
+commit 6a78871, and the CI run of commit d271f31 gave the same least margins, as did the cells with
+stage 5's output capacitors to vss (run folder build/study/sense-rows). Only stage 1 moves
 with the common mode. At ss_cold it has 121, 88 and 82 degrees at 0.6, 0.7 and 0.876 V. The row
 stability holds the least margin to 60 degrees.
 
@@ -99,10 +102,13 @@ cmp holds through the low phase of clk.
 The sensepath bench makes 24 decisions over channel, DC of +25, 0 and -25 mV, and shifts of +-60
 and +-150 uV (the 150 uV shifts with the 26 mV common-mode step, four of them with the 40 MHz
 tone), plus one I-to-Q switch-over decision. The latch starts opposite to the expected level and
-must give it on three clocks in a row. The figures below are from the bench on commit 2b4b9fc,
-schematic with wire estimates, nominal devices unless mismatch samples are named. The cells and
-the bench are unchanged since, and the CI run of commit d271f31 again made no wrong decision at
-any corner.
+must give it on three clocks in a row. None of its cases starts or stops the blocker's beat around
+az. The onset bench does, and its decisions and the error that the blocker's edges leave are in
+doc/notes/sense-onset.md. The figures below are from the bench on commit 2b4b9fc,
+schematic with wire estimates, nominal devices unless mismatch samples are named. The CI run of
+commit d271f31 again made no wrong decision at any corner. With stage 5's output capacitors moved
+to vss the bench gave the same figures to the digits below (`signoff sim signoff/sapiq.toml
+sensepath`, run folder build/study/sense-rows, working tree after commit 3aa6441).
 
 | Corner | errors | offset_uv | preamp_gain_db | sense_current_ua | off_current_ua |
 |---|---|---|---|---|---|
