@@ -78,7 +78,7 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
 | Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
 | Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 35,392 | 36,274 | 35,392 | 34,951 | model | calibration |
-| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 100 % | 95 % | 100 % | 99.5 % | model | calibration |
+| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 100 % | 95 % without the onset's error, under 95 % with it | 100 % | 99.5 % | model | calibration |
 | Uncalibrated IIP2, least of draws 1 to 100 (draw 100 at every corner) | | +26.7 dBm | +29.0 dBm | +27.4 dBm | +26.0 dBm | model | calibration |
 | Conversion gain, model (rx on transistors) | | 21.1 dB (21.0) | 20.1 dB (19.9) | 22.0 dB (21.8) | 21.2 dB (21.0) | model (extracted) | calibration (rx) |
 | IIP3, model (twotone on transistors) | within 1 dB of twotone | -11.0 dBm (-11.0) | -11.3 dBm (-11.3) | -11.7 dBm (-11.7) | -10.8 dBm (-10.7) | model (extracted) | calibration (twotone) |
@@ -104,9 +104,12 @@ blocker's stop and start leave in the sense path and its own seeded noise at cal
 apart, which measures the IM2 shift at the mixer alone. The edges' error comes from sense-path
 runs at phases 0 and 180 degrees (doc/notes/sense-onset.md), and each channel takes the sign that
 calibrated it lower on the model. The model calibrates each draw twice, with the lowest and the
-highest of that error in both channels, and keeps for each channel the lower result. At ss_hot, where the model's margin is least, the
-model's least-calibrated draw (draw 85) also runs on transistors, the row's calibrated IIP2 is the
-lower of the two, and its lift is printed apart. Draw 9 is nearly balanced, so its search stayed at
+highest of that error in both channels, and keeps for each channel the lower result. The
+calibration rows are from the CI run of commit 07b7374, before this error entered the model and
+the trim search. With it, the frozen code at ss_hot lies within one code of the IIP2 peak on fewer
+than 95 % of draws 1 to 200, so that stretch row is not met there. At ss_hot, where the model's
+margin is least, the model's least-calibrated draw (draw 85) also runs on transistors, the row's
+calibrated IIP2 is the lower of the two, and its lift is printed apart. Draw 9 is nearly balanced, so its search stayed at
 code zero on I. The model's sense noise is an estimate from .noise runs
 (doc/notes/sense-noise.md). The model's gain and IIP3 come from a two-tone run of the whole
 front-end at the corner (doc/notes/model-iip3.md), and its IIP3 lies within 0.6 dB of the twotone
