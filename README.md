@@ -44,8 +44,8 @@ depend on the reference.
 
 ## Results
 
-Figures are from the CI run (`.ci/run` on a clean clone) of commit 07b7374. There
-`signoff/mixer.toml` ended SIGNOFF PASS, and `signoff/sapiq.toml` passed 20 of 23 spec items and
+Figures are from the CI run (`.ci/run` on a clean clone) of commit 4e20afe. There
+`signoff/mixer.toml` ended SIGNOFF PASS, and `signoff/sapiq.toml` passed 21 of 24 spec items and
 ended SIGNOFF OPEN on the three rows of calctrl's flow, which is not built; every open item is in
 `signoff/pending`. Corners: tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C, wcs passives), ss_cold (1.08 V, -40 C, wcs), ff_cold (1.32 V, -40 C, bcs).
@@ -58,14 +58,14 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Image rejection, least of 10 mismatch samples | 30 dB min | 39.7 dB | | | | extracted | rx |
-| Image rejection, nominal devices | 30 dB min | 87.8 dB | 108.6 dB | 99.6 dB | 91.3 dB | extracted | rx |
+| Image rejection, nominal devices | 30 dB min | 94.5 dB | 108.5 dB | 103.7 dB | 97.0 dB | extracted | rx |
 | Conversion gain, lower of I and Q | 16 dB min | 21.0 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx |
 | Conversion gain, 10 mismatch samples | 16 dB min | 20.5 to 21.7 dB | | | | extracted | rx |
-| Conversion gain, lower of I and Q, mixer's own configuration | 16 dB min | 20.9 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx in mixer.toml |
+| Conversion gain, lower of I and Q, mixer's own configuration | 16 dB min | 21.0 dB | 19.9 dB | 21.8 dB | 21.0 dB | extracted | rx in mixer.toml |
 | Supply current, receive mode | 12 mA max at tt | 7.48 mA | | | | extracted | rx |
 | IIP3, worse of I and Q | -22 dBm min | -11.0 dBm | -11.3 dBm | -11.7 dBm | -10.7 dBm | extracted | twotone |
 | Gain compression of one tone 10 dB above the test level | 1 dB max | 0.06 dB | 0.08 dB | 0.08 dB | 0.04 dB | extracted | twotone |
-| IIP2, nominal devices (floor-limited bound) | none | +61.2 dBm or more | +60.1 dBm or more | +57.0 dBm or more | +59.7 dBm or more | extracted | twotone |
+| IIP2, nominal devices (floor-limited bound) | none | +61.1 dBm or more | +60.1 dBm or more | +56.9 dBm or more | +59.7 dBm or more | extracted | twotone |
 | S11, 2.4 to 2.4835 GHz | -10 dB max | -17.5 dB | -14.6 dB | -15.2 dB | -15.7 dB | extracted | sparam |
 | LNA spot noise figure at 2.44 GHz | 4 dB max | 2.06 dB | 2.65 dB | 1.81 dB | 1.64 dB | extracted | noise |
 | Trim range, either load | 3.3 % min | 4.72 % | 4.73 % | 3.62 % | 5.07 % | extracted | trim |
@@ -73,25 +73,25 @@ beside it, with coefficients from transistor runs (extracted mixer) at the same 
 | Wrong decisions, mixers to latch, both signs, I and Q, a reference step for the blocker | 0 | 0 | 0 | 0 | 0 | extracted | sense |
 | Wrong decisions, sense path alone, no blocker started or stopped around az | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | sensepath |
 | Wrong decisions, sense path with the blocker's beat started one clock after az falls, +-1.25 codes at 0 and 180 degrees | 0 | 0 | 0 | 0 | 0 | schematic (no mixer) | calibration |
-| Error that the blocker's stop and start leave at the latch, worst phase | | 4.54 uV, 0.141 code | 9.40 uV, 0.457 code | 10.92 uV, 0.407 code | 0.92 uV, 0.024 code | schematic (no mixer) | calibration |
+| Error that the blocker's stop and start leave at the latch, worst phase | | 4.54 uV, 0.141 code | 9.42 uV, 0.458 code | 10.92 uV, 0.407 code | 0.92 uV, 0.024 code | schematic (no mixer) | calibration |
 | Least phase margin of the preamp's auto-zero loops | 60 degrees min | 97.6 | 96.5 | 82.2 | 97.1 | schematic (no mixer) | stability |
-| Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
-| Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +46.3 dBm | +44.2 dBm | +48.1 dBm | +43.3 dBm | model | calibration |
-| Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 35,392 | 36,274 | 35,392 | 34,951 | model | calibration |
-| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 100 % | 95 % without the onset's error, under 95 % with it | 100 % | 99.5 % | model | calibration |
+| Calibrated IIP2, least of draws 1 to 100 | +38 dBm min | +44.3 dBm | +44.1 dBm | +46.5 dBm | +43.3 dBm | model | calibration |
+| Calibrated IIP2, least of draws 1 to 100 (stretch) | +50 dBm min | +44.3 dBm | +44.1 dBm | +46.5 dBm | +43.3 dBm | model | calibration |
+| Clock cycles to calibrate both mixers, most of draws 1 to 100 | 40,000 max | 35,392 | 36,274 | 35,833 | 34,951 | model | calibration |
+| Frozen code within one code of the IIP2 peak, draws 1 to 200 (stretch) | 95 % min | 99.5 % | 82.0 % | 95.5 % | 99.5 % | model | calibration |
 | Uncalibrated IIP2, least of draws 1 to 100 (draw 100 at every corner) | | +26.7 dBm | +29.0 dBm | +27.4 dBm | +26.0 dBm | model | calibration |
 | Conversion gain, model (rx on transistors) | | 21.1 dB (21.0) | 20.1 dB (19.9) | 22.0 dB (21.8) | 21.2 dB (21.0) | model (extracted) | calibration (rx) |
 | IIP3, model (twotone on transistors) | within 1 dB of twotone | -11.0 dBm (-11.0) | -11.3 dBm (-11.3) | -11.7 dBm (-11.7) | -10.8 dBm (-10.7) | model (extracted) | calibration (twotone) |
 | Sense noise a sample, estimate from .noise | | 28.6 uV | 29.0 uV | 27.1 uV | 27.4 uV | schematic and extracted mixer | calibration |
 | Blocker tone at the mixer outputs, calibration mode, peak to peak | 0.10 V at 1.08 V | 92 mV | 69 mV | 89 mV | 109 mV | extracted | calibration |
-| Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.4 to +46.4 dBm | +31.1 to +48.8 dBm | +28.9 to +45.5 dBm | +26.5 to +43.1 dBm | extracted | calibration |
-| Least-calibrated draw of the model (9), worse channel before and after its own trim search | +38 dBm min after | | +44.3 to +49.6 dBm, lift 5.3 dB | | | extracted | calibration |
-| Worst draw, lift | 15 dB min at tt | 19.0 dB | 17.7 dB | 16.7 dB | 16.7 dB | extracted | calibration |
-| Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.68 dB | 2.12 dB | 1.54 dB | 0.45 dB | model and extracted | calibration |
-| Worst draw, codes found on transistors (model's), I and Q | | +12 (+13), -6 (-8) | +12 (+13), -6 (-8) | +15 (+16), -7 (-11) | +11 (+11), -5 (-7) | extracted (model) | calibration |
-| Worst draw, comparisons taken on transistors, I and Q | | 33, 32 | 37, 32 | 30, 35 | 30, 31 | extracted | calibration |
-| Worst draw, model's DC null and IIP2 peak against the transistors', worse mixer | half a code (own row) | 1.70, 1.43 codes | 2.72, 1.63 codes | 2.81, 2.17 codes | 1.11, 1.07 codes | model and extracted | calibration |
-| Worst draw, decision runs' resolution, worse mixer | a tenth of a code (own row) | 0.023 code | 0.066 code (draw 9: 0.112) | 0.315 code | 0.063 code | extracted | calibration |
+| Worst draw (100), worse channel before and after its own trim search | +38 dBm min after | +27.4 to +46.4 dBm | +31.1 to +46.6 dBm | +28.9 to +45.6 dBm | +26.5 to +43.1 dBm | extracted | calibration |
+| Least-calibrated draw of the model (8), worse channel before and after its own trim search | +38 dBm min after | | +33.0 to +50.1 dBm, lift 17.1 dB | | | extracted | calibration |
+| Worst draw, lift | 15 dB min at tt | 19.0 dB | 15.4 dB | 16.7 dB | 16.7 dB | extracted | calibration |
+| Worst draw, uncalibrated IIP2, model against transistors | 3 dB max | 0.69 dB | 2.13 dB | 1.55 dB | 0.45 dB | model and extracted | calibration |
+| Worst draw, codes found on transistors (model's), I and Q | | +12 (+13), -6 (-8) | +11 (+12), -5 (-8) | +15 (+17), -7 (-10) | +11 (+11), -5 (-7) | extracted (model) | calibration |
+| Worst draw, comparisons taken on transistors, I and Q | | 33, 32 | 36, 34 | 31, 33 | 30, 31 | extracted | calibration |
+| Worst draw, model's DC null and IIP2 peak against the transistors', worse mixer | half a code (own row) | 1.70, 1.43 codes | 2.72, 1.60 codes | 2.81, 2.17 codes | 1.11, 1.07 codes | model and extracted | calibration |
+| Worst draw, decision runs' resolution, worse mixer | a tenth of a code (own row) | 0.023 code | 0.040 code (draw 8: 0.085) | 0.102 code | 0.063 code | extracted | calibration |
 | Failures of the logic bench, 4 draws with close votes | 0 | 0 | | | | model and calctrl | logic |
 | Outputs unknown after reset | 0 | 0 | | | | calctrl in Icarus | logic |
 | Mixer core area | | 9,708 um2 | | | | layout | mixer.toml |
@@ -104,13 +104,11 @@ blocker's stop and start leave in the sense path and its own seeded noise at cal
 apart, which measures the IM2 shift at the mixer alone. The edges' error comes from sense-path
 runs at phases 0 and 180 degrees (doc/notes/sense-onset.md), and each channel takes the sign that
 calibrated it lower on the model. The model calibrates each draw twice, with the lowest and the
-highest of that error in both channels, and keeps for each channel the lower result. The
-calibration rows are from the CI run of commit 07b7374, before this error entered the model and
-the trim search. With it, the frozen code at ss_hot lies within one code of the IIP2 peak on fewer
-than 95 % of draws 1 to 200, so that stretch row is not met there. At ss_hot, where the model's
-margin is least, the model's least-calibrated draw (draw 85) also runs on transistors, the row's
-calibrated IIP2 is the lower of the two, and its lift is printed apart. Draw 9 is nearly balanced, so its search stayed at
-code zero on I. The model's sense noise is an estimate from .noise runs
+highest of that error in both channels, and keeps for each channel the lower result. With that
+error the frozen code at ss_hot lies within one code of the IIP2 peak on 82 % of draws 1 to 200,
+so that stretch row is not met there. At ss_hot, where the model's margin is least, the model's
+least-calibrated draw (draw 8) also runs on transistors, the row's calibrated IIP2 is the lower
+of the two, and its lift is printed apart. The model's sense noise is an estimate from .noise runs
 (doc/notes/sense-noise.md). The model's gain and IIP3 come from a two-tone run of the whole
 front-end at the corner (doc/notes/model-iip3.md), and its IIP3 lies within 0.6 dB of the twotone
 bench at every corner. The blocker tone's swing stays inside the 0.10 V allowance at 1.08 V; at
@@ -120,8 +118,9 @@ calctrl rounds its last code between the two nearest (doc/notes/last-code.md). T
 inputs swapped, and a vote counted for the wrong side in calctrl) are each caught by the row they aim at.
 signoff's label "met on the schematic" lists the cells of the run that have no layout, which are
 every block but the mixer. `signoff/pending` lists every row and part not met or built yet. The
-CI run took 618.3 CPU minutes against a budget of 240 and a ceiling of 360 with the model in
-(doc/cpu-time.md), which `signoff/pending` lists too (cpu_budget).
+CI run took 1003.8 CPU minutes against a budget of 240 and a ceiling of 360 with the model in, and
+130 minutes of wall time on eight cores, over the 120 minutes that CI is given (doc/cpu-time.md);
+`signoff/pending` lists it too (cpu_budget).
 
 ## Set-up and use
 

@@ -7,6 +7,7 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 | Commit | Wall time | CPU minutes (user, system) | spec check of `signoff/sapiq.toml` |
 |---|---|---|---|
+| 4e20afe | 130 min 1 s | 1003.8 (1000.3, 3.4) | 7,694 s |
 | 07b7374 | 82 min 31 s | 618.3 (616.6, 1.7) | 4,836 s |
 | 6e33823 | 67 min 28 s | 467.1 (465.9, 1.2) | 3,966 s |
 | bff9f4f | 70 min 39 s | 493.8 (492.5, 1.3) | 4,159 s |
@@ -17,7 +18,7 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores; commit
 bff9f4f's ran with PATH=/usr/local/bin:/usr/bin:/bin, so that the distribution's python3 (3.13)
-made the virtual environment, as did commit 07b7374's. Commit 07b7374 is the first with the
+made the virtual environment, as did those of commits 07b7374 and 4e20afe. Commit 07b7374 is the first with the
 decision runs on a fixed 5 ps trap grid, their resolution check on the 2.5 ps grid beside each
 calibrated record, calctrl's rounding step and the calibration-mode retuning of the LNA. Its five
 transistor draws took 32 shift measurements (7 at tt, 6 and 6 at ss_hot, 6 at ss_cold, 7 at
@@ -35,8 +36,30 @@ Commit 29127ed is the first with the model, calctrl, the logic bench and the wor
 `signoff/mixer.toml` ended SIGNOFF PASS and `signoff/sapiq.toml` SIGNOFF OPEN with the same open
 rows. Commit 43d64e3 differs from 26417c4 only in docs, comments and the text of pending
 rows, and its run printed the same figures; its 14 % more CPU time is the machine's, not the
-decks'. All are over the budget of 240 CPU minutes, and 29127ed, bff9f4f and 6e33823 are over the ceiling
-of 360 that holds with the model in; `signoff/pending` lists it (cpu_budget).
+decks'. All are over the budget of 240 CPU minutes, and every run from commit 29127ed on is over
+the ceiling of 360 that holds with the model in; `signoff/pending` lists it (cpu_budget).
+
+## Split of the CI run of commit 4e20afe
+
+Commit 4e20afe is the first CI run with the sense path's runs of the blocker's stop and start at
+each corner (`model/onset.py`) and with each corner's model draws calibrated twice, once with
+the lowest and once with the highest error that those runs give. signoff gives no CPU time for
+each bench. The calibration bench prints the process CPU time of the lines below from the run's
+own folder, and they are measured; the rest of the run is not split.
+
+| Bench | Runs in the CI run | CPU each | CPU |
+|---|---|---|---|
+| calibration, the blocker's stop and start in the sense path | 4 corners, 10 runs each | 1,419 to 1,527 s a corner | 98.4 min |
+| calibration, coefficient sets | 4 corners | 1,202 to 1,261 s | 81.7 min |
+| calibration, sense chain with the swing | 4 corners | 213 to 223 s | 14.5 min |
+| calibration, resolution checks on the 2.5 ps grid | 5 draws, 3 runs each | 631 to 718 s a check | 55.9 min |
+
+The measured lines add to 250.5 CPU minutes. The other 753 minutes hold the decision runs (33
+shift measurements: 7 at tt, 6 and 7 at ss_hot, 6 at ss_cold, 7 at ff_cold), the model's draws,
+the two-tone records and the other benches, and were not split. The machine's load average, read
+once during the calibration bench, was 22.3, 23.2 and 21.4 over 1, 5 and 15 minutes. The wall
+time, 130 minutes, is over the 120 minutes that CI is given. The budget and the ceiling are not met, and `signoff/pending` lists it
+(cpu_budget).
 
 ## Split of the CI run of commit 07b7374
 

@@ -178,5 +178,6 @@ step (doc/notes/last-code.md):
 | ss_cold | 8.37 | -21.45 mV | 89 mV | 100 % | +48.1 dBm | 35,392 |
 | ff_cold | 8.63 | -20.80 mV | 109 mV | 99.5 % | +43.3 dBm | 34,951 |
 
-The stretch row code_near_peak is met at every corner, at ss_hot with no margin. On transistors the
-worst draw's lift at tt is 19.0 dB.
+In that run the stretch row code_near_peak was met at every corner, at ss_hot with no margin. With
+the blocker edges' error in the model it is not met at ss_hot, 82.0 % (CI run of commit 4e20afe,
+doc/notes/sense-onset.md). On transistors the worst draw's lift at tt is 19.0 dB.
