@@ -18,8 +18,8 @@ because wall time varies with the machine. `.ci/run` prints both at its end.
 
 Each is `.ci/run` on a clean clone with an empty HOME on a machine of eight cores; commit
 bff9f4f's ran with PATH=/usr/local/bin:/usr/bin:/bin, so that the distribution's python3 (3.13)
-made the virtual environment, as did those of commits 07b7374 and 4e20afe. Commit 07b7374 is the first with the
-decision runs on a fixed 5 ps trap grid, their resolution check on the 2.5 ps grid beside each
+made the virtual environment, as did those of commits 07b7374 and 4e20afe. Commit 07b7374 is the
+first with the decision runs on a fixed 5 ps trap grid, their resolution check on the 2.5 ps grid beside each
 calibrated record, calctrl's rounding step and the calibration-mode retuning of the LNA. Its five
 transistor draws took 32 shift measurements (7 at tt, 6 and 6 at ss_hot, 6 at ss_cold, 7 at
 ff_cold) and five checks of three runs each, split below. Commit bff9f4f is the first with one calibration bench and the
@@ -58,8 +58,8 @@ The measured lines add to 250.5 CPU minutes. The other 753 minutes hold the deci
 shift measurements: 7 at tt, 6 and 7 at ss_hot, 6 at ss_cold, 7 at ff_cold), the model's draws,
 the two-tone records and the other benches, and were not split. The machine's load average, read
 once during the calibration bench, was 22.3, 23.2 and 21.4 over 1, 5 and 15 minutes. The wall
-time, 130 minutes, is over the 120 minutes that CI is given. The budget and the ceiling are not met, and `signoff/pending` lists it
-(cpu_budget).
+time, 130 minutes, is over the 120 minutes that CI is given. The budget and the ceiling are not
+met, and `signoff/pending` lists it (cpu_budget).
 
 ## Split of the CI run of commit 07b7374
 

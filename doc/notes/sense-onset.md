@@ -89,10 +89,8 @@ the mixer alone, so the edges' error enters only through the measured figure.
 The CI run of commit 4e20afe (calibration bench, every corner, nominal devices, schematic sense
 path) printed the same errors as the study above, but 9.42 uV (0.458 code) at ss_hot, and decided
 all four comparisons right at every corner. With the error in the model and the trim search, the
-model's least calibrated IIP2 of draws 1 to 100 is +44.3, +44.1, +46.5 and +43.3 dBm at tt,
-ss_hot, ss_cold and ff_cold, and the frozen code lies within one code of the IIP2 peak on 99.5,
-82.0, 95.5 and 99.5 % of draws 1 to 200. The stretch row code_near_peak (95 %) is not met at
-ss_hot, and `signoff/pending` lists it.
+stretch row code_near_peak is not met at ss_hot; its figures stand in the README and in
+`signoff/pending`.
 
 ## Numerics
 
